@@ -1,0 +1,59 @@
+* ==============================================================================
+* clock_buffer.spice        Clock receiver, CML buffers and encoder clock
+* ==============================================================================
+* Every npn13G2 carries selft=0, which removes its thermal node.
+
+* ------------------------------------------------------------------------------
+* CML buffer with emitter-follower outputs
+* ------------------------------------------------------------------------------
+* Outputs sit at VCCA - 0.85 V (high) and VCCA - 1.15 V (low), the clock level
+* of the comparators' lower pairs.
+.subckt clock_cml VCCA VSS NBIAS INP INN OUTP OUTN
+
+* pair
+xq1  CN INP E VSS npn13G2 Nx=1 selft=0   ; 1 mA, near the fT peak of Nx=1
+xq2  CP INN E VSS npn13G2 Nx=1 selft=0   ; matched to xq1
+xmt  E NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=20 as=3p ad=3p ps=20.6u pd=20.6u   ; 20 units, 1 mA
+
+* loads
+xrp  VCCA CP VSS rsil w=2u l=80u   ; 300 ohm, 0.3 V swing switches the next pair fully at 125 C
+xrn  VCCA CN VSS rsil w=2u l=80u   ; matched to xrp
+
+* emitter followers
+xqfp VCCA CP OUTP VSS npn13G2 Nx=2 selft=0                                           ; 2 mA peak into the spine
+xqfn VCCA CN OUTN VSS npn13G2 Nx=2 selft=0                                           ; matched to xqfp
+xmfp OUTP NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=30 as=3p ad=3p ps=20.6u pd=20.6u   ; 30 units, 1.5 mA sets the falling slew
+xmfn OUTN NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=30 as=3p ad=3p ps=20.6u pd=20.6u   ; 30 units, 1.5 mA
+
+.ends clock_cml
+
+* ------------------------------------------------------------------------------
+* Clock buffer
+* ------------------------------------------------------------------------------
+.subckt clock_buffer VCCA VDDD VSS NBIAS PD CLKP CLKN
++ CKFP CKFN CKCP CKCN ENCCLK
+
+* receiver
+xqr1 RN CLKP ER VSS npn13G2 Nx=1 selft=0                                             ; 1 mA
+xqr2 RP CLKN ER VSS npn13G2 Nx=1 selft=0                                             ; matched to xqr1
+xmr  ER NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=20 as=3p ad=3p ps=20.6u pd=20.6u   ; 20 units, 1 mA
+xrrp VCCA RP VSS rsil w=2u l=80u                                                      ; 300 ohm, 0.3 V swing
+xrrn VCCA RN VSS rsil w=2u l=80u                                                      ; matched to xrrp
+cwr1 RP VSS 30f                                                                       ; wire estimate, three buffers
+cwr2 RN VSS 30f                                                                       ; wire estimate, three buffers
+
+* fine, coarse and encoder buffers
+xbf  VCCA VSS NBIAS RP RN CKFP CKFN clock_cml
+xbc  VCCA VSS NBIAS RP RN CKCP CKCN clock_cml
+xbe  VCCA VSS NBIAS RP RN CKEP CKEN clock_cml
+
+* spine wire estimates
+cwf1 CKFP VSS 150f   ; wire estimate, spine along the fine array
+cwf2 CKFN VSS 150f   ; wire estimate, spine along the fine array
+cwc1 CKCP VSS 60f    ; wire estimate, six coarse comparators
+cwc2 CKCN VSS 60f    ; wire estimate, six coarse comparators
+
+* encoder clock converter
+xce  VCCA VDDD VSS NBIAS PD CKEP CKEN ENCCLK clock_converter
+
+.ends clock_buffer

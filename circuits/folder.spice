@@ -1,0 +1,92 @@
+* ==============================================================================
+* folder.spice        Folding block with dummy CDPs and post-amplifier
+* ==============================================================================
+* Every npn13G2 carries selft=0, which removes its thermal node. The first cut
+* has one instance per matched device; the parallel instances that the DNL
+* budget asks for come with the mismatch work.
+
+* ------------------------------------------------------------------------------
+* Coupled differential pair
+* ------------------------------------------------------------------------------
+* OUTA takes current as INP - INN rises past REFP - REFN.
+.subckt folder_cdp OUTA OUTB INP INN REFP REFN NBIAS VSS
+
+* input and reference pairs
+xq1  OUTA INP  EA VSS npn13G2 Nx=1 selft=0   ; 0.3 mA, near the fT peak of Nx=1
+xq2  OUTB REFP EA VSS npn13G2 Nx=1 selft=0   ; matched to xq1
+xq3  OUTB INN  EB VSS npn13G2 Nx=1 selft=0   ; matched to xq1
+xq4  OUTA REFN EB VSS npn13G2 Nx=1 selft=0   ; matched to xq1
+
+* tails
+* The tail node follows the higher base by 0.4 V across the input range. A unit
+* of twice the length halves the output conductance for the same W/L, so the
+* saturated CDPs of a fold keep their current within 2 percent.
+xma  EA NBIAS VSS VSS sg13_hv_nmos w=20u l=1u m=6 as=6p ad=6p ps=40.6u pd=40.6u   ; 6 long units, 0.3 mA
+xmb  EB NBIAS VSS VSS sg13_hv_nmos w=20u l=1u m=6 as=6p ad=6p ps=40.6u pd=40.6u   ; 6 long units, 0.3 mA
+
+.ends folder_cdp
+
+* ------------------------------------------------------------------------------
+* Folding block
+* ------------------------------------------------------------------------------
+* R0 and R5 are the dummy CDPs 16 LSB beyond each end; R1 to R4 are the four
+* folding CDPs. Polarity alternates, so OUTP - OUTN rises through zero at R1
+* and R3 and falls at R0, R2, R4.
+.subckt folder VCCA VSS NBIAS INP INN
++ R0P R0N R1P R1N R2P R2N R3P R3N R4P R4N R5P R5N
++ OUTP OUTN
+
+* CDPs
+xc0  FP FN INP INN R0P R0N NBIAS VSS folder_cdp
+xc1  FN FP INP INN R1P R1N NBIAS VSS folder_cdp
+xc2  FP FN INP INN R2P R2N NBIAS VSS folder_cdp
+xc3  FN FP INP INN R3P R3N NBIAS VSS folder_cdp
+xc4  FP FN INP INN R4P R4N NBIAS VSS folder_cdp
+xc5  FN FP INP INN R5P R5N NBIAS VSS folder_cdp
+
+* centring current
+* Six alternating CDPs leave FN one saturated CDP light on every other fold.
+* Two always-on npn with CDP tails from CAS supply it, so the tail level and the
+* collector current match a saturated CDP. A plain HV NMOS on FN gave 15 percent
+* more from its high Vds and moved every crossing by 2 LSB.
+xqca FN CAS ECA VSS npn13G2 Nx=1 selft=0                                                  ; as a CDP half
+xqcb FN CAS ECB VSS npn13G2 Nx=1 selft=0                                                  ; as a CDP half
+xmca ECA NBIAS VSS VSS sg13_hv_nmos w=20u l=1u m=6 as=6p ad=6p ps=40.6u pd=40.6u     ; as the CDP tails
+xmcb ECB NBIAS VSS VSS sg13_hv_nmos w=20u l=1u m=6 as=6p ad=6p ps=40.6u pd=40.6u     ; as the CDP tails
+
+* folder loads
+xrlp VCCA FP VSS rsil w=2u l=24u    ; 90 ohm, 0.2 V drop at 2.1 mA, the EF stack allows no more
+xrln VCCA FN VSS rsil w=2u l=24u    ; matched to xrlp
+cwfp FP VSS 40f                     ; wire estimate, six collectors
+cwfn FN VSS 40f                     ; wire estimate, six collectors
+
+* emitter followers
+xqfp VCCA FP EP VSS npn13G2 Nx=1 selft=0                                                  ; 0.6 mA
+xqfn VCCA FN EN VSS npn13G2 Nx=1 selft=0                                                  ; matched to xqfp
+xmfp EP NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=12 as=3p ad=3p ps=20.6u pd=20.6u   ; 12 units, 0.6 mA
+xmfn EN NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=12 as=3p ad=3p ps=20.6u pd=20.6u   ; 12 units, 0.6 mA
+
+* post-amplifier input pair
+xqap CA EP SA VSS npn13G2 Nx=1 selft=0   ; 0.3 mA per side
+xqan CB EN SB VSS npn13G2 Nx=1 selft=0   ; matched to xqap
+xrdg SA SB VSS rsil w=1u l=11u           ; 80 ohm, gain near 6 into the interpolator ring
+xmsa SA NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=6 as=3p ad=3p ps=20.6u pd=20.6u    ; 6 units, 0.3 mA
+xmsb SB NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=6 as=3p ad=3p ps=20.6u pd=20.6u    ; 6 units, 0.3 mA
+
+* cascodes
+* The input pair's emitter sits two Vbe below VCCA, so without the cascode its
+* Vce would reach 1.9 V at 2.75 V and -40 C.
+xqcp OUTN CAS CA VSS npn13G2 Nx=1 selft=0   ; cascode of xqap
+xqcn OUTP CAS CB VSS npn13G2 Nx=1 selft=0   ; cascode of xqan
+
+* cascode bias
+xrcs VCCA CAS VSS rppd w=1u l=30u                                                      ; 8 kohm, CAS at VCCA - 0.4 V
+xmcs CAS NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=1 as=3p ad=3p ps=20.6u pd=20.6u    ; 1 unit, 50 uA
+
+* post-amplifier loads
+xrop VCCA OUTP VSS rsil w=1u l=140u   ; 1 kohm, 0.3 V drop sets the interpolator at VCCA - 0.3 V
+xron VCCA OUTN VSS rsil w=1u l=140u   ; matched to xrop
+cwop OUTP VSS 30f                     ; wire estimate, run to the interpolator
+cwon OUTN VSS 30f                     ; wire estimate, run to the interpolator
+
+.ends folder
