@@ -1,0 +1,49 @@
+* ==============================================================================
+* converter_fixture.inc        Supplies, references, clock and loads
+* ==============================================================================
+* Each whole-converter deck sets tclk, clkstop (1 holds CLKP low), pd0 (the
+* power-down level before tpd), tpd (power-down release) and its input
+* sources vinp_s and vinn_s, then includes this file.
+
+.include $ROOT/circuits/nectar_encoder.spice
+.include $ROOT/circuits/nectar_adc.spice
+
+* supplies
+vcca  vcca  0 {vdd}
+vddd  vddd  0 {vddd}
+
+* bench reference, 2 ohm output
+vrefp vrefp_s 0 {vdd-0.1}
+vrefn vrefn_s 0 {vdd-0.7}
+rrefp vrefp_s vrefp 2
+rrefn vrefn_s vrefn 2
+
+* clock, 0.4 V differential, 50 ohm source, 60 ps edges
+* Rising edges of CLKP - CLKN fall at tclk/2 + n tclk.
+vclkp clkp_s 0 pulse({vdd-0.5} {vdd-0.3-0.2*clkstop} {tclk/2-30p} 60p 60p {tclk/2-60p} {tclk})
+vclkn clkn_s 0 pulse({vdd-0.3} {vdd-0.5+0.2*clkstop} {tclk/2-30p} 60p 60p {tclk/2-60p} {tclk})
+rclkp clkp_s clkp 50
+rclkn clkn_s clkn 50
+
+* input, 25 ohm per side
+rinp  vinp_s inp 25
+rinn  vinn_s inn 25
+
+* power-down, VDDD driver with 200 ps edges
+vpd   pd_s 0 pwl(0 {pd0} {tpd} {pd0} {tpd+200p} 0)
+rpd   pd_s pd 100
+
+* converter
+xadc  vcca vddd 0 inp inn vrefp vrefn vcmo clkp clkn pd
++     d0 d1 d2 d3 d4 d5 ovr dclk nectar_adc
+
+* output loads, one standard-cell input and its wire each
+cd0   d0   0 10f
+cd1   d1   0 10f
+cd2   d2   0 10f
+cd3   d3   0 10f
+cd4   d4   0 10f
+cd5   d5   0 10f
+covr  ovr  0 10f
+cdclk dclk 0 10f
+cvcmo vcmo 0 1p

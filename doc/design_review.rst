@@ -1,0 +1,114 @@
+.. ==============================================================================
+.. design_review.rst        Plan review findings and their cover
+.. ==============================================================================
+
+NECTAR plan review
+==================
+
+1. Scope
+--------
+
+The plan was reviewed before any circuit existed by reviewers who had only the
+specification and the plan. They worked concrete cases by hand and with
+one-device ngspice checks of the kit, and no circuit was simulated. A second
+set of cases was found later by reading the plan and the specification. The
+plan was fixed after the first review, and the second set was taken with the
+first landing of transistors.
+
+2. Findings
+-----------
+
+The table below lists every finding, its fix in the plan or the design, and the
+bench or run that covers it. A bench named here runs in CI unless the pending
+list says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - S0 and S1 come from inverted FB0 and rise in odd folds while S2 to S15
+       fall, so 63 of 64 codes decode wrongly.
+     - serious
+     - The interpolator takes S0 and S1 with their sides swapped, so every S
+       rises in even folds and the twist of the cyclic code sits between
+       positions 15 and 0.
+     - function, encoder_bench
+   * - 2
+     - The outer CDPs of a folder have a neighbour on one side only, which
+       moves folds 0 and 3 by up to 1.5 LSB at 125 C.
+     - serious
+     - One dummy CDP 16 LSB beyond each end of every folder, fed from a
+       96-segment ladder with full scale on taps 16 to 80.
+     - static (dnl, inl), function
+   * - 3
+     - The merge f = n - [p >= 8] switches where a fold-centre comparator
+       trips, so a coarse lag of 100 ps gives 16-LSB errors in the sine.
+     - serious
+     - The fold parity comes from the cyclic code, and f is whichever of n - 1
+       and n has that parity.
+     - encoder_bench (coarse thresholds moved by 4 LSB), function, sine
+   * - 4
+     - An npn pair fed from an emitter follower sees 1.9 V collector-emitter
+       at 2.75 V and -40 C, and the x8 device of the reference core 2.07 V.
+     - serious
+     - Every pair fed from an emitter follower is cascoded, and the reference
+       core has a cascode or an rsil drop.
+     - vce
+   * - 5
+     - Folder gain near 0.55 and a single-instance preamplifier give a worst
+       DNL of 1.6 to 2.1 LSB over 30 seeds.
+     - serious
+     - A cascoded post-amplifier per folding block ahead of the interpolator,
+       and separate parallel instances of the matched devices.
+     - static at 30 seeds (dnl_mismatch)
+   * - 6
+     - Above k = 63 all fine bits have crossed and the fold count wraps, so
+       code 63 and OVR never appear.
+     - serious
+     - Range comparators at k = 0 and 64 take priority, and the fold number is
+       carried in three bits and saturated.
+     - function (ramp to 1.25 FS), encoder_bench
+   * - 7
+     - The bias lines hold tens of picocoulombs of tail gate charge and slew
+       too slowly from the reference alone, so wake-up reaches 111 to 126 ns.
+     - serious
+     - A one-shot drives the bias lines from a low-impedance replica for about
+       10 ns after power-down is released.
+     - wake, ref_start
+   * - 8
+     - Eighteen whole-converter runs per CI pass at 15 minutes each exceed the
+       CI time.
+     - serious
+     - The vce bench takes short points, the averaging fault reruns only its
+       own bench, and one whole run was timed at the first landing.
+     - CI time of the first landing
+   * - 9
+     - A 5-to-1 extrapolation for codes 1 and 62 reads a folder in its
+       compressed region.
+     - minor
+     - Removed with the dummy CDPs of finding 2.
+     - static
+   * - 10
+     - In power-down the comparator and clock converters conduct no current,
+       so their CMOS outputs float and the standard-cell inputs they drive can
+       draw current from VDDD that no row reads.
+     - serious
+     - Every converter output, the encoder clock included, is held low while
+       PD is high. The sleep bench reports the VDDD current and the largest
+       distance of any converter output from its rail.
+     - sleep (iddd_ua, output_float_mv)
+   * - 11
+     - An extraction of capacitance alone cannot show clock skew along the
+       fine array's spine, so the sine row reads the same for a resistive
+       spine as for an ideal one.
+     - serious
+     - The spine's segment resistances, computed from the drawn geometry, are
+       to be added to the extracted array in the sine benches, with the skew
+       between the first and last comparator reported against 3 ps.
+     - not built yet, listed in signoff/pending

@@ -1,0 +1,166 @@
+# ==============================================================================
+# converter_post.py        Codes and figures from a whole-converter run
+# ==============================================================================
+import argparse
+import math
+import os
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import nectar_measure as measure  # noqa: E402
+
+COLUMNS = ["clock", "input", "dclk", "d0", "d1", "d2", "d3", "d4", "d5", "ovr"]
+SUPPLY_COLUMNS = ["icca", "iddd"]
+
+
+# ------------------------------------------------------------------------------
+# Run file
+# ------------------------------------------------------------------------------
+def read_run(path, supplies):
+    names = COLUMNS + (SUPPLY_COLUMNS if supplies else [])
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise measure.MeasurementError(f"{path}: {error}")
+    if data.shape[1] != 2 * len(names) or data.shape[0] < 10:
+        raise measure.MeasurementError(f"{path}: expected {len(names)} vectors, read {data.shape[1] // 2}")
+    run = {"time": data[:, 0]}
+    for index, name in enumerate(names):
+        run[name] = data[:, 2 * index + 1]
+    return run
+
+
+def rising_edges(time, signal, threshold):
+    above = signal > threshold
+    edges = np.nonzero(~above[:-1] & above[1:])[0]
+    return np.array([time[i] + (threshold - signal[i]) * (time[i + 1] - time[i]) / (signal[i + 1] - signal[i])
+                     for i in edges])
+
+
+def sampled_codes(run, vddd):
+    """Sampling instants, the input there, and the code at each DCLK edge."""
+    samples = rising_edges(run["time"], run["clock"], 0.0)
+    readouts = rising_edges(run["time"], run["dclk"], 0.5 * vddd)
+    if samples.size < 8 or readouts.size < 8:
+        raise measure.MeasurementError("fewer than 8 clock or DCLK edges in the run")
+    inputs = np.interp(samples, run["time"], run["input"])
+    bits = np.column_stack([np.interp(readouts, run["time"], run[f"d{b}"]) for b in range(6)])
+    codes = measure.codes_from_bits(bits, vddd)
+    return samples, inputs, readouts, codes
+
+
+def align(samples, readouts, codes, latency):
+    """Code of each sample, taken at the DCLK edge latency cycles after it."""
+    period = np.median(np.diff(samples))
+    aligned = np.full(samples.size, -1)
+    for readout, code in zip(readouts, codes):
+        index = int(math.floor((readout - samples[0]) / period + 1e-3)) - latency
+        if 0 <= index < samples.size:
+            aligned[index] = code
+    return aligned
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+def ramp_figures(run, vddd, start, stop):
+    samples, inputs, readouts, codes = sampled_codes(run, vddd)
+    window = (samples > start) & (samples < stop)
+    best = None
+    for latency in range(1, 7):
+        aligned = align(samples, readouts, codes, latency)
+        chosen = window & (aligned >= 0)
+        if chosen.sum() < window.sum():
+            continue
+        error = measure.code_error(aligned[chosen], inputs[chosen])
+        if best is None or error < best[1]:
+            best = (latency, error)
+    if best is None:
+        raise measure.MeasurementError("no latency reads a code for every sample of the window")
+    return {"code_error_lsb": best[1], "latency_cycles": best[0], "samples": int(window.sum())}
+
+
+def sine_figures(run, vddd, start, samples_in_record, cycles):
+    samples, _, readouts, codes = sampled_codes(run, vddd)
+    first = np.nonzero(samples > start)[0]
+    if first.size == 0:
+        raise measure.MeasurementError("no sampling edge after the start of the record")
+    best = None
+    for latency in range(1, 7):
+        aligned = align(samples, readouts, codes, latency)
+        record = aligned[first[0]:first[0] + samples_in_record]
+        if record.size < samples_in_record or np.any(record < 0):
+            continue
+        error = measure.sine_code_error(record, cycles)
+        if best is None or error < best[1]:
+            best = (latency, error, samples[first[0]], samples[first[0] + samples_in_record - 1])
+    if best is None:
+        raise measure.MeasurementError("no latency reads a full record")
+    latency, error, begin, end = best
+    figures = {"code_error_lsb": error, "latency_cycles": latency}
+    if "icca" in run:
+        window = (run["time"] >= begin) & (run["time"] <= end)
+        icca = -np.trapezoid(run["icca"][window], run["time"][window]) / (end - begin)
+        iddd = -np.trapezoid(run["iddd"][window], run["time"][window]) / (end - begin)
+        figures["icca_ma"] = icca * 1e3
+        figures["iddd_ma"] = iddd * 1e3
+    return figures
+
+
+def wake_figures(run, vddd, release, latency):
+    samples, inputs, readouts, codes = sampled_codes(run, vddd)
+    aligned = align(samples, readouts, codes, latency)
+    after = samples > release
+    if after.sum() < 8:
+        raise measure.MeasurementError("fewer than 8 samples after power-down release")
+    ideal = measure.ideal_code(inputs)
+    bad = after & ((aligned < 0) | (np.abs(aligned - ideal) > 1))
+    indices = np.nonzero(after)[0]
+    if bad[indices[-4:]].any():
+        raise measure.MeasurementError("codes are still wrong at the end of the run")
+    good_from = indices[0] if not bad.any() else np.nonzero(bad)[0][-1] + 1
+    return {"time_ns": (samples[good_from] - release) * 1e9}
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("mode", choices=["ramp", "sine", "wake"])
+    parser.add_argument("--file", default="converter_run.txt")
+    parser.add_argument("--vddd", type=float, default=float(os.environ.get("SIGNOFF_VDDD", "nan")))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "nan")))
+    parser.add_argument("--start", type=float, default=0.0)
+    parser.add_argument("--stop", type=float, default=1.0)
+    parser.add_argument("--samples", type=int, default=64)
+    parser.add_argument("--cycles", type=int, default=31)
+    parser.add_argument("--latency", type=int, default=3)
+    arguments = parser.parse_args()
+    if not math.isfinite(arguments.vddd):
+        raise measure.MeasurementError("the logic supply is not known")
+
+    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.file)
+    run = read_run(path, supplies=arguments.mode == "sine")
+    if arguments.mode == "ramp":
+        figures = ramp_figures(run, arguments.vddd, arguments.start, arguments.stop)
+    elif arguments.mode == "sine":
+        figures = sine_figures(run, arguments.vddd, arguments.start, arguments.samples, arguments.cycles)
+        if "icca_ma" in figures:
+            if not math.isfinite(arguments.vdd):
+                raise measure.MeasurementError("the analog supply is not known")
+            figures["power_mw"] = figures["icca_ma"] * arguments.vdd + figures["iddd_ma"] * arguments.vddd
+    else:
+        figures = wake_figures(run, arguments.vddd, arguments.start, arguments.latency)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasurementError as error:
+        print(f"converter_post: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,173 @@
+# ==============================================================================
+# static_bench.py        Static linearity from DC sweep and comparator offsets
+# ==============================================================================
+import os
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import nectar_measure as measure  # noqa: E402
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+osdi {pdk}/libs.tech/ngspice/osdi/psp103.osdi
+osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
+"""
+COMPARATORS = 16
+SWEEP_STEP_V = 0.0025
+RAMP_V = 0.02
+RAMP_CYCLES = 60
+CLOCK_S = 2e-9
+SETTLE_CYCLES = 8
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+def signals(prefix=""):
+    return " ".join(f"{prefix}sp{p} {prefix}sn{p}" for p in range(COMPARATORS))
+
+
+def common_lines(title):
+    return [f"* {title}",
+            f".include {os.environ['SIGNOFF_HEADER']}",
+            f".include {os.environ['SIGNOFF_NETLIST']}",
+            f".include {ROOT}/circuits/nectar_adc.spice",
+            "vcca vcca 0 {vdd}",
+            "vddd vddd 0 {vddd}",
+            "vpd pd 0 0",
+            "xbias vcca vddd 0 pd nbias bias_reference"]
+
+
+def sweep_deck():
+    lines = common_lines("static: DC sweep of ladder, folders and interpolator")
+    lines += ["vrefp vrefp_s 0 {vdd-0.1}",
+              "vrefn vrefn_s 0 {vdd-0.7}",
+              "rrefp vrefp_s vrefp 2",
+              "rrefn vrefn_s vrefn 2",
+              "vd vd 0 0",
+              "bvinp inp_s 0 v = {vdd-0.4} + v(vd)/2",
+              "bvinn inn_s 0 v = {vdd-0.4} - v(vd)/2",
+              "rinp inp_s inp 25",
+              "rinn inn_s inn 25",
+              "xfront vcca 0 nbias inp inn vrefp vrefn vcmo t16 t24 t40 t56 t72 t80",
+              f"+ {signals()} nectar_frontend",
+              ".control",
+              "set num_threads=1",
+              f"dc vd -0.55 0.55 {SWEEP_STEP_V}",
+              "wrdata static_sweep.txt " + " ".join(f"v(sp{p})-v(sn{p})" for p in range(COMPARATORS)),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def offset_deck():
+    # Every comparator sees one slow ramp through the ring's source resistance.
+    start = SETTLE_CYCLES * CLOCK_S
+    stop = start + RAMP_CYCLES * CLOCK_S
+    lines = common_lines("static: clocked offsets of the fine comparators")
+    lines += [f"vramp ramp 0 pwl(0 {-RAMP_V} {start} {-RAMP_V} {stop} {RAMP_V})",
+              "bsp sp_s 0 v = {vdd-0.3} + v(ramp)/2",
+              "bsn sn_s 0 v = {vdd-0.3} - v(ramp)/2"]
+    for p in range(COMPARATORS):
+        lines += [f"rsp{p} sp_s sp{p} 270", f"rsn{p} sn_s sn{p} 270"]
+    lines += [f"vclkp clkp_s 0 pulse({{vdd-0.5}} {{vdd-0.3}} {CLOCK_S / 2 - 30e-12} 60p 60p {CLOCK_S / 2 - 60e-12} {CLOCK_S})",
+              f"vclkn clkn_s 0 pulse({{vdd-0.3}} {{vdd-0.5}} {CLOCK_S / 2 - 30e-12} 60p 60p {CLOCK_S / 2 - 60e-12} {CLOCK_S})",
+              "rclkp clkp_s clkp 50",
+              "rclkn clkn_s clkn 50",
+              "xclk vcca vddd 0 nbias pd clkp clkn ckfp ckfn ckcp ckcn encclk clock_buffer",
+              "xfine vcca vddd 0 nbias pd ckfp ckfn",
+              f"+ {signals()}",
+              "+ " + " ".join(f"fine{p}" for p in range(COMPARATORS)),
+              "+ fine_array"]
+    for p in range(COMPARATORS):
+        lines.append(f"cfine{p} fine{p} 0 5f")
+    lines += [".control",
+              "set num_threads=1",
+              "save v(ramp) v(clkp) v(clkn) " + " ".join(f"v(fine{p})" for p in range(COMPARATORS)),
+              f"tran 50p {stop + 2 * CLOCK_S}",
+              "wrdata static_offsets.txt v(clkp)-v(clkn) v(ramp) " + " ".join(f"v(fine{p})" for p in range(COMPARATORS)),
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(folder, name, text):
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write(text)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, f"{name}.log")) as log:
+        text = log.read()
+    if result.returncode != 0 or "error" in text.lower():
+        raise BenchError(f"{name}: ngspice failed, see {name}.log")
+
+
+# ------------------------------------------------------------------------------
+# Measurements
+# ------------------------------------------------------------------------------
+def comparator_offsets(path, vddd):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * (COMPARATORS + 2):
+        raise BenchError(f"{path}: expected {COMPARATORS + 2} vectors")
+    time, clock, ramp = data[:, 0], data[:, 1], data[:, 3]
+    outputs = data[:, 5::2]
+    # read each decision half a period after its sampling edge
+    rising = np.nonzero((clock[:-1] <= 0) & (clock[1:] > 0))[0]
+    edges = time[rising]
+    edges = edges[edges > SETTLE_CYCLES * CLOCK_S - CLOCK_S / 2]
+    reads = edges + CLOCK_S / 2
+    reads = reads[reads < time[-1]]
+    edges = edges[:reads.size]
+    levels = np.interp(edges, time, ramp)
+    offsets = []
+    for p in range(COMPARATORS):
+        decisions = np.interp(reads, time, outputs[:, p]) > 0.5 * vddd
+        if decisions[0] or not decisions[-1]:
+            raise BenchError(f"comparator {p}: the ramp does not cover its offset")
+        last_low = np.nonzero(~decisions)[0][-1]
+        offsets.append(0.5 * (levels[last_low] + levels[last_low + 1]))
+    return np.array(offsets)
+
+
+def transitions(path, offsets):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 2 * COMPARATORS:
+        raise BenchError(f"{path}: expected {COMPARATORS} vectors")
+    volts = data[:, 0]
+    crossings = []
+    for p in range(COMPARATORS):
+        crossings += list(measure.zero_crossings(volts, data[:, 2 * p + 1] - offsets[p]))
+    levels = np.array(crossings) / measure.LSB_V + 32
+    return measure.sort_crossings(levels)
+
+
+def main():
+    folder = os.environ["SIGNOFF_DIR"]
+    vddd = float(os.environ["SIGNOFF_VDDD"])
+    with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+        handle.write(SPICEINIT.format(pdk=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")))
+
+    run(folder, "static_sweep", sweep_deck())
+    run(folder, "static_offsets", offset_deck())
+
+    offsets = comparator_offsets(os.path.join(folder, "static_offsets.txt"), vddd)
+    levels = transitions(os.path.join(folder, "static_sweep.txt"), offsets)
+    dnl, inl = measure.linearity(levels)
+    print(f"offset_max_mv = {1e3 * np.max(np.abs(offsets)):.4f}")
+    print(f"dnl_lsb = {abs(measure.worst(dnl)):.4f}")
+    print(f"inl_lsb = {abs(measure.worst(inl)):.4f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasurementError, OSError, KeyError, ValueError) as error:
+        print(f"static_bench: {error}", file=sys.stderr)
+        sys.exit(1)
