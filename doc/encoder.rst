@@ -69,7 +69,7 @@ DCLK        output    Data clock, D is stable at its rising edge
 The results below come from RTL simulation in Icarus Verilog 13 and from
 ngspice 45 with the compiled RTL co-simulated through d_cosim, at the typical
 corner as run by ``signoff sim``. Yosys 0.69 reads the RTL with both
-``read_slang`` and ``read_verilog -sv``. Its generic synthesis gives 197 cells,
+``read_slang`` and ``read_verilog -sv``. Its generic synthesis gives 198 cells,
 and a trial mapping onto the slow library (1.08 V, 125 C) with OpenSTA and
 ideal clocks, no wires and no derate gave a worst register-to-register setup
 slack of 0.44 ns at 500 MHz. That trial is not the sign-off flow, which has
