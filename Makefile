@@ -6,9 +6,18 @@ PYTHON  := /usr/bin/python3
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff clean
+.PHONY: all test unit signoff clean encoder
 
-all:
+all: encoder
+
+# ------------------------------------------------------------------------------
+# Encoder logic for d_cosim
+# ------------------------------------------------------------------------------
+encoder: $(BUILD)/encoder/nectar_encoder.vvp
+
+$(BUILD)/encoder/nectar_encoder.vvp: rtl/nectar_encoder.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -o $@ $<
 
 # ------------------------------------------------------------------------------
 # Tests
