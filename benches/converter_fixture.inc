@@ -6,6 +6,10 @@
 * sources vinp_s and vinn_s, then includes this file.
 
 .include $ROOT/circuits/nectar_encoder.spice
+
+* encoder logic, compiled by make encoder
+.model nectar_encoder_logic d_cosim simulation="ivlng" delay=10p
++ sim_args=["$ROOT/build/encoder/nectar_encoder.vvp"]
 .include $ROOT/circuits/nectar_adc.spice
 
 * supplies
@@ -30,7 +34,9 @@ rinp  vinp_s inp 25
 rinn  vinn_s inn 25
 
 * power-down, VDDD driver with 200 ps edges
-vpd   pd_s 0 pwl(0 {pd0} {tpd} {pd0} {tpd+200p} 0)
+* PD rises just after time 0 because ivlng hands over the first levels before
+* the logic waits on edges, and a PD already high would leave D unknown.
+vpd   pd_s 0 pwl(0 0 50p 0 100p {pd0} {tpd} {pd0} {tpd+200p} 0)
 rpd   pd_s pd 100
 
 * converter

@@ -1,9 +1,9 @@
 * ==============================================================================
 * wake.sp        Whole converter, power-down release with a moving input
 * ==============================================================================
-* PD is released at 10 ns with the clock running; the input is a 20 MHz sine
+* PD is released at 30 ns with the clock running; the input is a 20 MHz sine
 * of 0.9 full scale, so every code moves between samples.
-.param clkstop=0 tclk=2n tpd=10n pd0={vddd}
+.param clkstop=0 tclk=2n tpd=30n pd0={vddd}
 
 vsine vd 0 sin(0 0.36 20meg)
 bvinp vinp_s 0 v = {vdd-0.4} + v(vd)/2
@@ -14,7 +14,7 @@ bvinn vinn_s 0 v = {vdd-0.4} - v(vd)/2
 .control
 set num_threads=1
 save v(clkp) v(clkn) v(vd) v(dclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr)
-tran 50p 140n
+tran 50p 160n
 wrdata converter_run.txt v(clkp)-v(clkn) v(vd) v(dclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr)
 .endc
 .end
