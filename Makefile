@@ -6,7 +6,7 @@ PYTHON  := /usr/bin/python3
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff clean encoder
+.PHONY: all test unit signoff clean encoder flow
 
 all: encoder
 
@@ -18,6 +18,12 @@ encoder: $(BUILD)/encoder/nectar_encoder.vvp
 $(BUILD)/encoder/nectar_encoder.vvp: rtl/nectar_encoder.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Encoder place and route
+# ------------------------------------------------------------------------------
+flow:
+	bash scripts/encoder_flow.sh
 
 # ------------------------------------------------------------------------------
 # Tests
