@@ -1,0 +1,263 @@
+* ==============================================================================
+* fine_array.spice        Sixteen averaging fine comparators with dummies
+* ==============================================================================
+* Every npn13G2 carries selft=0, which removes the thermal node of the model.
+* Self-heating stalls the solver at zero current and in the cold.
+
+* ------------------------------------------------------------------------------
+* Master latch, two-level CML
+* ------------------------------------------------------------------------------
+* Tracks while CKP is low and latches on the rising edge of CKP - CKN. The clock
+* comes from the emitter followers of the clock buffer, so the clock-pair
+* emitters sit one Vbe under the clock high level.
+.subckt fine_master VCCA VSS NBIAS CKP CKN INP INN OUTP OUTN
+
+* loads, 100 uA x 3 kohm = 0.3 V swing
+xr_loadp    VCCA OUTP VSS       rppd w=1u l=11.3u
+xr_loadn    VCCA OUTN VSS       rppd w=1u l=11.3u
+
+* input pair, one instance per device in this first cut (four planned for matching)
+xq_inp      OUTN INP  track VSS npn13G2 selft=0
+xq_inn      OUTP INN  track VSS npn13G2 selft=0
+
+* regeneration pair
+xq_latchp   OUTP OUTN latch VSS npn13G2 selft=0
+xq_latchn   OUTN OUTP latch VSS npn13G2 selft=0
+
+* clock pair
+xq_track    track CKN tail  VSS npn13G2 selft=0
+xq_hold     latch CKP tail  VSS npn13G2 selft=0
+
+* tail, two units
+xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=2
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.ends fine_master
+
+* ------------------------------------------------------------------------------
+* Averaging slave latch
+* ------------------------------------------------------------------------------
+* Transparent while CKP is high. Three clock devices split the tail into equal
+* thirds for the pairs of the lower, own and upper master, so the output takes
+* the majority of the three. Holds while CKP is low.
+.subckt fine_slave VCCA VSS NBIAS CKP CKN LOWP LOWN MIDP MIDN UPP UPN OUTP OUTN
+
+* loads, 150 uA x 2.5 kohm = 0.375 V held swing, 0.125 V for a two-to-one vote
+xr_loadp    VCCA OUTP VSS       rppd w=1u l=9.4u
+xr_loadn    VCCA OUTN VSS       rppd w=1u l=9.4u
+
+* voting pairs
+xq_lowp     OUTN LOWP lower VSS npn13G2 selft=0
+xq_lown     OUTP LOWN lower VSS npn13G2 selft=0
+xq_midp     OUTN MIDP middle VSS npn13G2 selft=0
+xq_midn     OUTP MIDN middle VSS npn13G2 selft=0
+xq_upp      OUTN UPP  upper VSS npn13G2 selft=0
+xq_upn      OUTP UPN  upper VSS npn13G2 selft=0
+
+* hold pair
+xq_latchp   OUTP OUTN latch VSS npn13G2 selft=0
+xq_latchn   OUTN OUTP latch VSS npn13G2 selft=0
+
+* clock devices, equal thirds by matching
+xq_clklow   lower  CKP tail VSS npn13G2 selft=0
+xq_clkmid   middle CKP tail VSS npn13G2 selft=0
+xq_clkup    upper  CKP tail VSS npn13G2 selft=0
+xq_hold     latch  CKN tail VSS npn13G2 selft=0
+
+* tail, three units
+xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=3
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.ends fine_slave
+
+* ------------------------------------------------------------------------------
+* CML to CMOS converter
+* ------------------------------------------------------------------------------
+* OUT is high when INP is above INN, and is held low while PD is high. A
+* two-to-one vote leaves only a third of the slave swing, so a buffer restores
+* full swing before the pmos pair, which cannot steer fully on 0.13 V.
+.subckt fine_converter VCCA VDDD VSS NBIAS PD INP INN OUT
+
+* buffer, 100 uA x 4 kohm = 0.4 V
+xr_bufferp  VCCA bufferp VSS    rppd w=1u l=15.3u
+xr_buffern  VCCA buffern VSS    rppd w=1u l=15.3u
+xq_bufferp  buffern INP buffer VSS npn13G2 selft=0
+xq_buffern  bufferp INN buffer VSS npn13G2 selft=0
+xm_buffer   buffer NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=2
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* emitter followers, 1.5 kohm adds 0.15 V of shift for the pmos tail
+xq_followp  VCCA bufferp emitp VSS npn13G2 selft=0
+xq_followm  VCCA buffern emitn VSS npn13G2 selft=0
+xr_shiftp   emitp gatep VSS     rppd w=0.5u l=2.6u
+xr_shiftn   emitn gaten VSS     rppd w=0.5u l=2.6u
+xm_sinkp    gatep NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=2
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm_sinkn    gaten NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=2
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* pmos tail, one unit mirrored twice, wide for a low Vds
+xm_biasref  pbias NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm_biasdiode pbias pbias VCCA VCCA sg13_hv_pmos w=20u l=0.5u ng=1
++ as=6.8p ad=6.8p ps=40.68u pd=40.68u
+xm_ptail    common pbias VCCA VCCA sg13_hv_pmos w=20u l=0.5u ng=1 m=2
++ as=6.8p ad=6.8p ps=40.68u pd=40.68u
+
+* steering pair, wide for a low Vgs, fully steered by 0.4 V
+xm_pairp    sinka gatep common VCCA sg13_hv_pmos w=16u l=0.45u ng=1
++ as=5.44p ad=5.44p ps=32.68u pd=32.68u
+xm_pairn    sinkb gaten common VCCA sg13_hv_pmos w=16u l=0.45u ng=1
++ as=5.44p ad=5.44p ps=32.68u pd=32.68u
+
+* ground-referenced mirrors, 1:2 into the VDDD level
+xm_diodea   sinka sinka VSS VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
++ as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xm_mirrora  holdy sinka VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
++ as=1.7p ad=1.7p ps=10.68u pd=10.68u
+xm_diodeb   sinkb sinkb VSS VSS sg13_hv_nmos w=2.5u l=0.45u ng=1
++ as=0.85p ad=0.85p ps=5.68u pd=5.68u
+xm_mirrorb  holdx sinkb VSS VSS sg13_hv_nmos w=5u l=0.45u ng=1
++ as=1.7p ad=1.7p ps=10.68u pd=10.68u
+
+* VDDD level, cross-coupled pull-ups weaker than the 200 uA mirror output
+xm_pullx    holdx holdy VDDD VDDD sg13_lv_pmos w=1.4u l=0.3u ng=1
++ as=0.48p ad=0.48p ps=3.48u pd=3.48u
+xm_pully    holdy holdx VDDD VDDD sg13_lv_pmos w=1.4u l=0.3u ng=1
++ as=0.48p ad=0.48p ps=3.48u pd=3.48u
+
+* power-down clamp, stronger than the pull-up it may meet
+xm_clamp    holdx PD VSS VSS    sg13_lv_nmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output NOR of holdx and PD
+xm_norp1    norx PD VDDD VDDD   sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_norp2    OUT holdx norx VDDD sg13_lv_pmos w=2u l=0.13u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_norn1    OUT holdx VSS VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xm_norn2    OUT PD VSS VSS      sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends fine_converter
+
+* ------------------------------------------------------------------------------
+* Comparator slice
+* ------------------------------------------------------------------------------
+* MASTERP/N leave the slice for the slaves on either side. LOWP/N and UPP/N
+* come from the masters below and above.
+.subckt fine_comparator VCCA VDDD VSS NBIAS PD CKP CKN INP INN
++ LOWP LOWN MASTERP MASTERN UPP UPN OUT
+xmaster     VCCA VSS NBIAS CKP CKN INP INN MASTERP MASTERN fine_master
+xslave      VCCA VSS NBIAS CKP CKN LOWP LOWN MASTERP MASTERN UPP UPN
++           slavep slaven fine_slave
+xconverter  VCCA VDDD VSS NBIAS PD slavep slaven OUT fine_converter
+
+* wire estimates, slave to converter
+c_slavep    slavep VSS 3f
+c_slaven    slaven VSS 3f
+.ends fine_comparator
+
+* ------------------------------------------------------------------------------
+* Register input, load of a dummy output
+* ------------------------------------------------------------------------------
+* Same load as the encoder input register sees on every real output.
+.subckt fine_output_load VDDD VSS IN
+xm_loadp    loadout IN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_loadn    loadout IN VSS VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* wire estimate, output to register
+c_wire      IN VSS 10f
+.ends fine_output_load
+
+* ------------------------------------------------------------------------------
+* Array
+* ------------------------------------------------------------------------------
+* Comparator p decides SP[p] - SN[p] > 0. The averaging wraps with a sign change,
+* so slave 0 takes master 15 inverted and slave 15 takes master 0 inverted.
+.subckt fine_array VCCA VDDD VSS NBIAS PD CKP CKN
++ SP0 SN0 SP1 SN1 SP2 SN2 SP3 SN3 SP4 SN4 SP5 SN5 SP6 SN6 SP7 SN7
++ SP8 SN8 SP9 SN9 SP10 SN10 SP11 SN11 SP12 SN12 SP13 SN13 SP14 SN14 SP15 SN15
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7
++ FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
+
+* comparators
+x0          VCCA VDDD VSS NBIAS PD CKP CKN SP0 SN0
++           MASTER15N MASTER15P MASTER0P MASTER0N MASTER1P MASTER1N FINE0 fine_comparator
+x1          VCCA VDDD VSS NBIAS PD CKP CKN SP1 SN1
++           MASTER0P MASTER0N MASTER1P MASTER1N MASTER2P MASTER2N FINE1 fine_comparator
+x2          VCCA VDDD VSS NBIAS PD CKP CKN SP2 SN2
++           MASTER1P MASTER1N MASTER2P MASTER2N MASTER3P MASTER3N FINE2 fine_comparator
+x3          VCCA VDDD VSS NBIAS PD CKP CKN SP3 SN3
++           MASTER2P MASTER2N MASTER3P MASTER3N MASTER4P MASTER4N FINE3 fine_comparator
+x4          VCCA VDDD VSS NBIAS PD CKP CKN SP4 SN4
++           MASTER3P MASTER3N MASTER4P MASTER4N MASTER5P MASTER5N FINE4 fine_comparator
+x5          VCCA VDDD VSS NBIAS PD CKP CKN SP5 SN5
++           MASTER4P MASTER4N MASTER5P MASTER5N MASTER6P MASTER6N FINE5 fine_comparator
+x6          VCCA VDDD VSS NBIAS PD CKP CKN SP6 SN6
++           MASTER5P MASTER5N MASTER6P MASTER6N MASTER7P MASTER7N FINE6 fine_comparator
+x7          VCCA VDDD VSS NBIAS PD CKP CKN SP7 SN7
++           MASTER6P MASTER6N MASTER7P MASTER7N MASTER8P MASTER8N FINE7 fine_comparator
+x8          VCCA VDDD VSS NBIAS PD CKP CKN SP8 SN8
++           MASTER7P MASTER7N MASTER8P MASTER8N MASTER9P MASTER9N FINE8 fine_comparator
+x9          VCCA VDDD VSS NBIAS PD CKP CKN SP9 SN9
++           MASTER8P MASTER8N MASTER9P MASTER9N MASTER10P MASTER10N FINE9 fine_comparator
+x10         VCCA VDDD VSS NBIAS PD CKP CKN SP10 SN10
++           MASTER9P MASTER9N MASTER10P MASTER10N MASTER11P MASTER11N FINE10 fine_comparator
+x11         VCCA VDDD VSS NBIAS PD CKP CKN SP11 SN11
++           MASTER10P MASTER10N MASTER11P MASTER11N MASTER12P MASTER12N FINE11 fine_comparator
+x12         VCCA VDDD VSS NBIAS PD CKP CKN SP12 SN12
++           MASTER11P MASTER11N MASTER12P MASTER12N MASTER13P MASTER13N FINE12 fine_comparator
+x13         VCCA VDDD VSS NBIAS PD CKP CKN SP13 SN13
++           MASTER12P MASTER12N MASTER13P MASTER13N MASTER14P MASTER14N FINE13 fine_comparator
+x14         VCCA VDDD VSS NBIAS PD CKP CKN SP14 SN14
++           MASTER13P MASTER13N MASTER14P MASTER14N MASTER15P MASTER15N FINE14 fine_comparator
+x15         VCCA VDDD VSS NBIAS PD CKP CKN SP15 SN15
++           MASTER14P MASTER14N MASTER15P MASTER15N MASTER0N MASTER0P FINE15 fine_comparator
+
+* dummies, inputs on the end taps, own master on all three votes
+xdummylow   VCCA VDDD VSS NBIAS PD CKP CKN SP0 SN0
++           dummylowp dummylown dummylowp dummylown dummylowp dummylown dummylowout fine_comparator
+xdummylowload VDDD VSS dummylowout fine_output_load
+xdummyhigh  VCCA VDDD VSS NBIAS PD CKP CKN SP15 SN15
++           dummyhighp dummyhighn dummyhighp dummyhighn dummyhighp dummyhighn dummyhighout fine_comparator
+xdummyhighload VDDD VSS dummyhighout fine_output_load
+
+* wire estimates, averaging nets
+c_master0p    MASTER0P VSS 10f
+c_master0n    MASTER0N VSS 10f
+c_master1p    MASTER1P VSS 10f
+c_master1n    MASTER1N VSS 10f
+c_master2p    MASTER2P VSS 10f
+c_master2n    MASTER2N VSS 10f
+c_master3p    MASTER3P VSS 10f
+c_master3n    MASTER3N VSS 10f
+c_master4p    MASTER4P VSS 10f
+c_master4n    MASTER4N VSS 10f
+c_master5p    MASTER5P VSS 10f
+c_master5n    MASTER5N VSS 10f
+c_master6p    MASTER6P VSS 10f
+c_master6n    MASTER6N VSS 10f
+c_master7p    MASTER7P VSS 10f
+c_master7n    MASTER7N VSS 10f
+c_master8p    MASTER8P VSS 10f
+c_master8n    MASTER8N VSS 10f
+c_master9p    MASTER9P VSS 10f
+c_master9n    MASTER9N VSS 10f
+c_master10p   MASTER10P VSS 10f
+c_master10n   MASTER10N VSS 10f
+c_master11p   MASTER11P VSS 10f
+c_master11n   MASTER11N VSS 10f
+c_master12p   MASTER12P VSS 10f
+c_master12n   MASTER12N VSS 10f
+c_master13p   MASTER13P VSS 10f
+c_master13n   MASTER13N VSS 10f
+c_master14p   MASTER14P VSS 10f
+c_master14n   MASTER14N VSS 10f
+c_master15p   MASTER15P VSS 10f
+c_master15n   MASTER15N VSS 10f
+c_dummylowp   dummylowp VSS 10f
+c_dummylown   dummylown VSS 10f
+c_dummyhighp   dummyhighp VSS 10f
+c_dummyhighn   dummyhighn VSS 10f
+.ends fine_array
