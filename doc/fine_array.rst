@@ -106,20 +106,21 @@ outputs and shows that the offset does produce a bubble. The delay is the
 later of a rising and a falling edge of FINE8 after the rising clock edge, on
 a 0.5 LSB input with a two-to-one vote.
 
-============================ ========= ========= ==========================
-Figure                       typical   slow_cold fast_hot
-============================ ========= ========= ==========================
-slave_transitions            1         1         not measured
-slave_transitions_clean      1         1         not measured
-master_transitions           3         3         not measured
-undecided_reads              0         0         not measured
-delay_ps                     766       848       not measured
-============================ ========= ========= ==========================
+============================ ========= ========= ============ =============
+Figure                       typical   slow_cold fast_hot     fast_hot,
+                                                              20 ps step
+============================ ========= ========= ============ =============
+slave_transitions            1         1         not measured 1
+slave_transitions_clean      1         1         not measured 1
+master_transitions           3         3         not measured 3
+undecided_reads              0         0         not measured 0
+delay_ps                     766       848       not measured 790
+============================ ========= ========= ============ =============
 
-At fast_hot the transient stops at about 0.7 ns with a timestep too small in
-the input device of master 0, which then holds a 12.5 mV input. The run was
-repeated once outside the bench with a 20 ps maximum step, and section 5
-gives its outcome.
+At fast_hot the bench stops at about 0.7 ns with a timestep too small in the
+input device of master 0, which then holds a 12.5 mV input. The same deck
+with a maximum step of 20 ps instead of 50 ps ran through at fast_hot and gave
+the last column. That copy is not the committed bench.
 
 With the planted fault, slave 0 takes master 15 without the inversion. It was
 applied to a copy and run at typical, where slave_transitions became 3 and
@@ -137,7 +138,8 @@ shift, each with a time constant near 70 ps, and in the 50 to 100 uA that
 charge the mirror and latch nodes. The outputs are still valid at the falling
 edge where the encoder reads them.
 
-The fast_hot run does not complete with the bench's 50 ps maximum step.
+The bench does not complete at fast_hot with its 50 ps maximum step. A 20 ps
+step completes it, but the run then takes about twice as long.
 
 The master input devices are single instances, and the array has not been run
 with mismatch.
