@@ -139,7 +139,8 @@ charge the mirror and latch nodes. The outputs are still valid at the falling
 edge where the encoder reads them.
 
 The bench does not complete at fast_hot with its 50 ps maximum step. A 20 ps
-step completes it, but the run then takes about twice as long.
+step completes it, but that run took between 16 and 23 minutes on the shared
+machine, against 7 minutes for the 50 ps bench at typical.
 
 The master input devices are single instances, and the array has not been run
 with mismatch.
