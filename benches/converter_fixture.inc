@@ -3,7 +3,8 @@
 * ==============================================================================
 * Each whole-converter deck sets tclk, clkstop (1 holds CLKP low), pd0 (the
 * power-down level before tpd), tpd (power-down release) and its input
-* sources vinp_s and vinn_s, then includes this file.
+* sources vinp_s and vinn_s (following v(vcca)), then includes this file.
+* Its transient runs with uic.
 
 .include $ROOT/circuits/nectar_encoder.spice
 
@@ -12,20 +13,24 @@
 + sim_args=["$ROOT/build/encoder/nectar_encoder.vvp"]
 .include $ROOT/circuits/nectar_adc.spice
 
-* supplies
-vcca  vcca  0 {vdd}
-vddd  vddd  0 {vddd}
+* supplies, ramped from zero
+* Every run starts from zero with uic and ramps the supplies in 5 ns. The
+* whole converter has no operating point that ngspice finds: its latches and
+* the reference's zero-current state defeat gmin and source stepping.
+vcca  vcca  0 pwl(0 0 5n {vdd})
+vddd  vddd  0 pwl(0 0 5n {vddd})
 
-* bench reference, 2 ohm output
-vrefp vrefp_s 0 {vdd-0.1}
-vrefn vrefn_s 0 {vdd-0.7}
+* bench reference, 2 ohm output, following VCCA
+brefp vrefp_s 0 v = v(vcca) - 0.1*v(vcca)/{vdd}
+brefn vrefn_s 0 v = v(vcca) - 0.7*v(vcca)/{vdd}
 rrefp vrefp_s vrefp 2
 rrefn vrefn_s vrefn 2
 
-* clock, 0.4 V differential, 50 ohm source, 60 ps edges
+* clock, 0.4 V differential, 50 ohm source, 60 ps edges, common mode VCCA - 0.4 V
 * Rising edges of CLKP - CLKN fall at tclk/2 + n tclk.
-vclkp clkp_s 0 pulse({vdd-0.5} {vdd-0.3-0.2*clkstop} {tclk/2-30p} 60p 60p {tclk/2-60p} {tclk})
-vclkn clkn_s 0 pulse({vdd-0.3} {vdd-0.5+0.2*clkstop} {tclk/2-30p} 60p 60p {tclk/2-60p} {tclk})
+vclock clock 0 pulse(-1 {1-2*clkstop} {tclk/2-30p} 60p 60p {tclk/2-60p} {tclk})
+bclkp clkp_s 0 v = (v(vcca) - 0.4 + 0.1*v(clock))*v(vcca)/{vdd}
+bclkn clkn_s 0 v = (v(vcca) - 0.4 - 0.1*v(clock))*v(vcca)/{vdd}
 rclkp clkp_s clkp 50
 rclkn clkn_s clkn 50
 

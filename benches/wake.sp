@@ -6,15 +6,15 @@
 .param clkstop=0 tclk=2n tpd=30n pd0={vddd}
 
 vsine vd 0 sin(0 0.36 20meg)
-bvinp vinp_s 0 v = {vdd-0.4} + v(vd)/2
-bvinn vinn_s 0 v = {vdd-0.4} - v(vd)/2
+bvinp vinp_s 0 v = (v(vcca) - 0.4 + v(vd)/2)*v(vcca)/{vdd}
+bvinn vinn_s 0 v = (v(vcca) - 0.4 - v(vd)/2)*v(vcca)/{vdd}
 
 .include $ROOT/benches/converter_fixture.inc
 
 .control
 set num_threads=1
 save v(clkp) v(clkn) v(vd) v(dclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr)
-tran 50p 160n
+tran 50p 160n uic
 wrdata converter_run.txt v(clkp)-v(clkn) v(vd) v(dclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr)
 .endc
 .end

@@ -4,6 +4,7 @@
 import argparse
 import math
 import os
+import subprocess
 import sys
 
 import numpy as np
@@ -12,14 +13,15 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import nectar_measure as measure  # noqa: E402
 
 COLUMNS = ["clock", "input", "dclk", "d0", "d1", "d2", "d3", "d4", "d5", "ovr"]
-SUPPLY_COLUMNS = ["icca", "iddd"]
+ENCODER_INPUTS = [f"fine{p}" for p in range(16)] + [f"coarse{n}" for n in range(6)]
+POWER_COLUMNS = ["icca", "iddd", "encclk"] + ENCODER_INPUTS
 
 
 # ------------------------------------------------------------------------------
 # Run file
 # ------------------------------------------------------------------------------
-def read_run(path, supplies):
-    names = COLUMNS + (SUPPLY_COLUMNS if supplies else [])
+def read_run(path, power):
+    names = COLUMNS + (POWER_COLUMNS if power else [])
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -99,14 +101,44 @@ def sine_figures(run, vddd, start, samples_in_record, cycles):
     if best is None:
         raise measure.MeasurementError("no latency reads a full record")
     latency, error, begin, end = best
-    figures = {"code_error_lsb": error, "latency_cycles": latency}
-    if "icca" in run:
-        window = (run["time"] >= begin) & (run["time"] <= end)
-        icca = -np.trapezoid(run["icca"][window], run["time"][window]) / (end - begin)
-        iddd = -np.trapezoid(run["iddd"][window], run["time"][window]) / (end - begin)
-        figures["icca_ma"] = icca * 1e3
-        figures["iddd_ma"] = iddd * 1e3
+    figures = {"code_error_lsb": error, "latency_cycles": latency, "record_ns": (begin * 1e9, end * 1e9)}
+    window = (run["time"] >= begin) & (run["time"] <= end)
+    figures["icca_ma"] = -1e3 * np.trapezoid(run["icca"][window], run["time"][window]) / (end - begin)
+    figures["iddd_ma"] = -1e3 * np.trapezoid(run["iddd"][window], run["time"][window]) / (end - begin)
     return figures
+
+
+def encoder_activity(run, vddd, begin, end):
+    """Toggles per cycle of each encoder input, read at its capture edges."""
+    falling = rising_edges(run["time"], -run["encclk"], -0.5 * vddd)
+    captures = falling[(falling >= begin) & (falling <= end)]
+    if captures.size < 16:
+        raise measure.MeasurementError("fewer than 16 encoder capture edges in the record")
+    activity = {}
+    for name in ENCODER_INPUTS:
+        bits = np.interp(captures, run["time"], run[name]) > 0.5 * vddd
+        activity[name] = float(np.mean(bits[1:] != bits[:-1]))
+    return activity
+
+
+def encoder_power(activity, period, folder):
+    """Encoder power in mW from OpenSTA on its synthesised netlist."""
+    path = os.path.join(folder, "encoder_activity.txt")
+    with open(path, "w") as handle:
+        handle.write("# toggles per cycle from this run, written by converter_post.py\n")
+        handle.write("pd 0\n")
+        for name, value in activity.items():
+            port = name.rstrip("0123456789")
+            handle.write(f"{port}[{name[len(port):]}] {value:.6f}\n")
+    script = os.path.join(os.path.dirname(os.path.abspath(__file__)), "encoder_power.sh")
+    environment = dict(os.environ, ENCODER_POWER_WORK=os.path.join(folder, "power"))
+    result = subprocess.run(["bash", script, path, f"{period * 1e9:.6f}"], capture_output=True, text=True,
+                            env=environment)
+    for line in result.stdout.splitlines():
+        if line.startswith("encoder_mw = "):
+            if result.returncode == 0:
+                return float(line.split("=")[1])
+    raise measure.MeasurementError(f"encoder power failed: {result.stderr.strip()}")
 
 
 def wake_figures(run, vddd, release, latency):
@@ -142,16 +174,19 @@ def main():
     if not math.isfinite(arguments.vddd):
         raise measure.MeasurementError("the logic supply is not known")
 
-    path = os.path.join(os.environ.get("SIGNOFF_DIR", "."), arguments.file)
-    run = read_run(path, supplies=arguments.mode == "sine")
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    run = read_run(os.path.join(folder, arguments.file), power=arguments.mode == "sine")
     if arguments.mode == "ramp":
         figures = ramp_figures(run, arguments.vddd, arguments.start, arguments.stop)
     elif arguments.mode == "sine":
+        if not math.isfinite(arguments.vdd):
+            raise measure.MeasurementError("the analog supply is not known")
         figures = sine_figures(run, arguments.vddd, arguments.start, arguments.samples, arguments.cycles)
-        if "icca_ma" in figures:
-            if not math.isfinite(arguments.vdd):
-                raise measure.MeasurementError("the analog supply is not known")
-            figures["power_mw"] = figures["icca_ma"] * arguments.vdd + figures["iddd_ma"] * arguments.vddd
+        begin, end = (1e-9 * value for value in figures.pop("record_ns"))
+        period = (end - begin) / (arguments.samples - 1)
+        figures["encoder_mw"] = encoder_power(encoder_activity(run, arguments.vddd, begin, end), period, folder)
+        figures["power_mw"] = (figures["icca_ma"] * arguments.vdd + figures["iddd_ma"] * arguments.vddd
+                               + figures["encoder_mw"])
     else:
         figures = wake_figures(run, arguments.vddd, arguments.start, arguments.latency)
     for name, value in figures.items():

@@ -22,7 +22,7 @@ design=nectar_encoder
 rtl=$root/rtl/nectar_encoder.sv
 liberty=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 flow_netlist=$root/build/flow/results/ihp-sg13g2/$design/base/1_2_yosys.v
-work=$root/build/power
+work=${ENCODER_POWER_WORK:-$root/build/power}
 mkdir -p "$work"
 [ -f "$liberty" ] || fail "no $liberty"
 

@@ -19,7 +19,7 @@ osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
 COMPARATORS = 16
 SWEEP_STEP_V = 0.0025
 RAMP_V = 0.02
-RAMP_CYCLES = 60
+RAMP_CYCLES = 30
 CLOCK_S = 2e-9
 SETTLE_CYCLES = 8
 
