@@ -1,8 +1,8 @@
 * ==============================================================================
 * converter_fixture.inc        Supplies, references, clock and loads
 * ==============================================================================
-* Each whole-converter deck sets tclk, clkstop (1 holds CLKP low), pd0 (the
-* power-down level before tpd), tpd (power-down release) and its input
+* Each whole-converter deck sets tclk, clkstop (1 holds CLKP low), pdstart (1
+* holds PD high until tpd), tpd (power-down release) and its input
 * sources vinp_s and vinn_s (following v(vcca)), then includes this file.
 * Its transient runs with uic.
 
@@ -41,7 +41,8 @@ rinn  vinn_s inn 25
 * power-down, VDDD driver with 200 ps edges
 * PD rises just after time 0 because ivlng hands over the first levels before
 * the logic waits on edges, and a PD already high would leave D unknown.
-vpd   pd_s 0 pwl(0 0 50p 0 100p {pd0} {tpd} {pd0} {tpd+200p} 0)
+vpd   pdwave 0 pwl(0 0 50p 0 100p {pdstart} {tpd} {pdstart} {tpd+200p} 0)
+bpd   pd_s 0 v = {vddd}*v(pdwave)
 rpd   pd_s pd 100
 
 * converter

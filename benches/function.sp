@@ -1,7 +1,7 @@
 * ==============================================================================
 * function.sp        Whole converter, ramp of 64 samples at 500 MS/s
 * ==============================================================================
-.param clkstop=0 tclk=2n tpd=1n pd0=0
+.param clkstop=0 tclk=2n tpd=1n pdstart=0
 .param tramp=40n span=128n
 
 * input ramp from -1.25 FS to +1.25 FS, common mode VCCA - 0.4 V

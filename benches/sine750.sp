@@ -2,7 +2,7 @@
 * sine750.sp        Whole converter, 31 cycles in 64 samples at 750 MS/s
 * ==============================================================================
 * 31 / 64 x 750 MHz = 363.28 MHz at 0.4 V differential amplitude (full scale)
-.param clkstop=0 tclk=1.3333333n tpd=1n pd0=0
+.param clkstop=0 tclk=1.3333333n tpd=1n pdstart=0
 .param fin={31/(64*tclk)} amp=0.4
 
 * input, common mode VCCA - 0.4 V

@@ -5,7 +5,7 @@
 * CLKP low. The bench reference feeds only the ladder and is not counted.
 * Every comparator output and the encoder clock must sit at a rail, or the
 * standard-cell inputs that they drive would draw current from VDDD.
-.param clkstop=1 tclk=2n tpd=1u pd0={vddd}
+.param clkstop=1 tclk=2n tpd=1u pdstart=1
 
 vsine vd 0 0
 bvinp vinp_s 0 v = {vdd-0.4} + v(vd)/2
@@ -28,74 +28,74 @@ let last = length(time) - 1
 let worst = 0
 let rail = v(vddd)[last]
 let level = v(xadc.fine0)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine1)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine2)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine3)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine4)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine5)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine6)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine7)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine8)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine9)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine10)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine11)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine12)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine13)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine14)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.fine15)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.coarse0)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.coarse1)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.coarse2)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.coarse3)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.coarse4)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.coarse5)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let level = v(xadc.encclk)[last]
-let distance = (level < rail/2)*abs(level) + (level >= rail/2)*abs(rail - level)
-let worst = (distance > worst)*distance + (distance <= worst)*worst
+let distance = (level lt rail/2)*abs(level) + (level ge rail/2)*abs(rail - level)
+let worst = (distance gt worst)*distance + (distance le worst)*worst
 let output_float_mv = worst*1e3
 echo "output_float_mv = $&output_float_mv"
 .endc

@@ -1,35 +1,43 @@
 * ==============================================================================
 * vce.sp        Collector-emitter voltage of every npn13G2
 * ==============================================================================
-* Each point is a short transient from the operating point, read at its end:
-* the input at -1.25 FS, 0 and +1.25 FS, with CLKP high (5.5 ns) and low
-* (6.5 ns), then the same in power-down.
-.param clkstop=0 tclk=2n tpd=1n pd0=0
+* One run stops at eight points and lists every bipolar device: the input at
+* -1.25 FS, 0 and +1.25 FS with CLKP high and low, then power-down with the
+* input at both extremes. The bias settles before the first point.
+.param clkstop=0 tclk=2n tpd=1u pdstart=0
 
-vsine vd 0 0
-bvinp vinp_s 0 v = {vdd-0.4} + v(vd)/2
-bvinn vinn_s 0 v = {vdd-0.4} - v(vd)/2
+vstep vd 0 pwl(0 -0.5 50n -0.5 50.2n 0 60n 0 60.2n 0.5 75n 0.5 75.2n -0.5)
+bvinp vinp_s 0 v = (v(vcca) - 0.4 + v(vd)/2)*v(vcca)/{vdd}
+bvinn vinn_s 0 v = (v(vcca) - 0.4 - v(vd)/2)*v(vcca)/{vdd}
 
 .include $ROOT/benches/converter_fixture.inc
 
 .control
 set num_threads=1
 save v(dclk)
-let point = 0
-foreach input -0.5 0 0.5
-  alter vsine dc = $input
-  foreach stop 5.5n 6.5n
-    tran 50p $stop
-    let point = point + 1
-    show q > vce_point_{$&point}.txt
-  end
-end
-alter @vpd[pwl] = [ 0 1.5 1 1.5 ]
-foreach input -0.5 0.5
-  alter vsine dc = $input
-  tran 50p 5.5n
-  let point = point + 1
-  show q > vce_point_{$&point}.txt
-end
+alter @vpd[pwl] = [ 0 0 68n 0 68.2n 1 ]
+stop when time = 45.5n
+stop when time = 46.5n
+stop when time = 55.5n
+stop when time = 56.5n
+stop when time = 65.5n
+stop when time = 66.5n
+stop when time = 73.5n
+tran 50p 83.5n uic
+show q > vce_point_1.txt
+resume
+show q > vce_point_2.txt
+resume
+show q > vce_point_3.txt
+resume
+show q > vce_point_4.txt
+resume
+show q > vce_point_5.txt
+resume
+show q > vce_point_6.txt
+resume
+show q > vce_point_7.txt
+resume
+show q > vce_point_8.txt
 .endc
 .end

@@ -3,7 +3,7 @@
 * ==============================================================================
 * PD is released at 30 ns with the clock running; the input is a 20 MHz sine
 * of 0.9 full scale, so every code moves between samples.
-.param clkstop=0 tclk=2n tpd=30n pd0={vddd}
+.param clkstop=0 tclk=2n tpd=30n pdstart=1
 
 vsine vd 0 sin(0 0.36 20meg)
 bvinp vinp_s 0 v = (v(vcca) - 0.4 + v(vd)/2)*v(vcca)/{vdd}

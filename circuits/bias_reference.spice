@@ -36,7 +36,13 @@ xr1d  ER3 VSS VSS rsil w=1u l=42.5u
 
 * Drop 0.4 V ahead of Q2, so its Vce stays under 1.4 V at 2.75 V and its
 * Vbc under 0.3 V at 2.25 V. rppd keeps the drop flat over temperature.
-xrd   PGATE QC VSS rppd w=0.5u l=15u                                               ; 8 kohm collector drop
+xrd   QS QC VSS rppd w=0.5u l=15u                                                  ; 8 kohm collector drop
+
+* Open the drop and ground Q2's collector in power-down. With PGATE at VCCA
+* and the bases at VSS, Q2 would otherwise hold all of VCCA across its
+* collector and emitter.
+xmq1  QS    PDH   PGATE VCCA sg13_hv_pmos w=10u l=0.5u as=3p ad=3p ps=20.6u pd=20.6u     ; series switch, under 2 kohm on
+xmq2  QC    PDH   VSS   VSS  sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u     ; collector to VSS
 
 * ---- mirror outputs ----------------------------------------------------------
 xm5   NBIAS PGATE VCCA VCCA sg13_hv_pmos w=10u l=0.5u m=12 as=3p ad=3p ps=20.6u pd=20.6u   ; 600 uA into the master

@@ -43,10 +43,11 @@ xint VSS
 .ends nectar_frontend
 
 * ------------------------------------------------------------------------------
-* Converter
+* Analog part: everything but the encoder
 * ------------------------------------------------------------------------------
-.subckt nectar_adc VCCA VDDD VSS INP INN VREFP VREFN VCMO CLKP CLKN PD
-+ D0 D1 D2 D3 D4 D5 OVR DCLK
+.subckt nectar_analog VCCA VDDD VSS INP INN VREFP VREFN VCMO CLKP CLKN PD
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
++ COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 ENCCLK
 
 * bias
 xbias  VCCA VDDD VSS PD NBIAS bias_reference
@@ -77,8 +78,22 @@ xc3    VCCA VDDD VSS NBIAS PD INP INN T56  T40  CKCP CKCN COARSE3 coarse_compara
 xc4    VCCA VDDD VSS NBIAS PD INP INN T72  T24  CKCP CKCN COARSE4 coarse_comparator
 xc5    VCCA VDDD VSS NBIAS PD INP INN T80  T16  CKCP CKCN COARSE5 coarse_comparator
 
+.ends nectar_analog
+
+* ------------------------------------------------------------------------------
+* Converter
+* ------------------------------------------------------------------------------
+.subckt nectar_adc VCCA VDDD VSS INP INN VREFP VREFN VCMO CLKP CLKN PD
++ D0 D1 D2 D3 D4 D5 OVR DCLK
+
+* analog part
+xanalog VCCA VDDD VSS INP INN VREFP VREFN VCMO CLKP CLKN PD
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
++ COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5 ENCCLK
++ nectar_analog
+
 * encoder
-xenc   VDDD VSS ENCCLK PD
+xenc    VDDD VSS ENCCLK PD
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
 + COARSE0 COARSE1 COARSE2 COARSE3 COARSE4 COARSE5
 + D0 D1 D2 D3 D4 D5 OVR DCLK nectar_encoder

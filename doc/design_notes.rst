@@ -51,3 +51,39 @@ ratioed by its count against short-channel output conductance, so at 2.25 V
 the boost ends about 5 percent low and the 12-unit bias master takes about
 15 ns to correct it. The limit is met, so the budget miss stays open until the
 boost mirror is given longer channels.
+
+5. Co-simulation time reversal
+------------------------------
+
+The first wake run was voided by the message "time reversal in Icarus Shim
+VPI". When ngspice rejects a time step it backs up, but the co-simulation shim
+cannot move Icarus back, and it reports an error once the step backs up by
+more than one Verilog time unit. The encoder's time unit was 1 ps. It is now
+100 ps, longer than the largest time step of any converter deck (50 ps). The
+encoder has no delays of its own, so its function is unchanged, and the
+encoder bench and the co-simulation bench were rerun and pass.
+
+6. Reference core in power-down
+-------------------------------
+
+The vce bench at 2.75 V found 1.345 V at most while the converter runs, but
+2.75 V across the eight npn13G2 of the reference core in power-down. The
+power-down switches held the mirror gate at VCCA and the core bases at VSS,
+so the collectors of the eight-fold device sat at VCCA through the 8 kohm
+drop. A PMOS switch now opens the drop in power-down and an NMOS holds the
+collectors at VSS, which leaves no DC path from VCCA. The start-up settles in
+33 ns at -40 C and 35 ns at 125 C at the typical corner after the change.
+
+7. Comparator hysteresis
+------------------------
+
+The offset bench of the static row found the same offset of +5.3 mV on every
+fine comparator with a rising ramp, read on the falling edge of the encoder
+clock where the encoder captures. With the ramp reversed the comparators
+switched at -6.7 mV, so the comparator chain has about 6 mV of hysteresis and
+no offset of that size. In a folding converter such a shift moves the
+transitions of even and odd folds in opposite directions, and the static bench
+reads a DNL of 1.1 LSB and an INL of 1.0 LSB at the typical corner. A master
+with twice the tail current and half the load resistance, run once by hand,
+still switched at +4.0 mV, so the master's track time constant explains only
+part of it. The cause is not yet found, and the dnl and inl rows stay open.

@@ -1,7 +1,10 @@
 // ==============================================================================
 // nectar_encoder.sv        Cyclic fine code and coarse bits to binary
 // ==============================================================================
-`timescale 1ps / 1ps
+// Keep the time unit above the largest ngspice time step. The co-simulation
+// shim cannot move Icarus back in time, and it reports an error whenever
+// ngspice rejects a step and backs up by more than one unit.
+`timescale 100ps / 100ps
 
 module nectar_encoder (
     input  logic        clk,

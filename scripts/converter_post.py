@@ -67,45 +67,60 @@ def align(samples, readouts, codes, latency):
 # ------------------------------------------------------------------------------
 # Figures
 # ------------------------------------------------------------------------------
-def ramp_figures(run, vddd, start, stop):
+def best_latency(samples, readouts, codes, score):
+    """Latency of 1 to 6 cycles that scores lowest, reported for information.
+
+    A coherent sine scores alike at every latency, so only a ramp reports it.
+    """
+    scores = {}
+    for latency in range(1, 7):
+        try:
+            scores[latency] = score(align(samples, readouts, codes, latency))
+        except measure.MeasurementError:
+            continue
+    if not scores:
+        raise measure.MeasurementError("no latency reads a code for every sample")
+    return min(scores, key=scores.get)
+
+
+def ramp_figures(run, vddd, start, stop, latency):
     samples, inputs, readouts, codes = sampled_codes(run, vddd)
     window = (samples > start) & (samples < stop)
-    best = None
-    for latency in range(1, 7):
-        aligned = align(samples, readouts, codes, latency)
-        chosen = window & (aligned >= 0)
-        if chosen.sum() < window.sum():
-            continue
-        error = measure.code_error(aligned[chosen], inputs[chosen])
-        if best is None or error < best[1]:
-            best = (latency, error)
-    if best is None:
-        raise measure.MeasurementError("no latency reads a code for every sample of the window")
-    return {"code_error_lsb": best[1], "latency_cycles": best[0], "samples": int(window.sum())}
+
+    def score(aligned):
+        if np.any(aligned[window] < 0):
+            raise measure.MeasurementError("a sample of the window has no code")
+        return measure.code_error(aligned[window], inputs[window])
+
+    error = score(align(samples, readouts, codes, latency))
+    found = best_latency(samples, readouts, codes, score)
+    return {"code_error_lsb": error, "latency_cycles": found, "samples": int(window.sum())}
 
 
-def sine_figures(run, vddd, start, samples_in_record, cycles):
+def sine_figures(run, vddd, start, samples_in_record, cycles, latency):
     samples, _, readouts, codes = sampled_codes(run, vddd)
     first = np.nonzero(samples > start)[0]
-    if first.size == 0:
-        raise measure.MeasurementError("no sampling edge after the start of the record")
-    best = None
-    for latency in range(1, 7):
-        aligned = align(samples, readouts, codes, latency)
-        record = aligned[first[0]:first[0] + samples_in_record]
-        if record.size < samples_in_record or np.any(record < 0):
-            continue
-        error = measure.sine_code_error(record, cycles)
-        if best is None or error < best[1]:
-            best = (latency, error, samples[first[0]], samples[first[0] + samples_in_record - 1])
-    if best is None:
-        raise measure.MeasurementError("no latency reads a full record")
-    latency, error, begin, end = best
-    figures = {"code_error_lsb": error, "latency_cycles": latency, "record_ns": (begin * 1e9, end * 1e9)}
-    window = (run["time"] >= begin) & (run["time"] <= end)
-    figures["icca_ma"] = -1e3 * np.trapezoid(run["icca"][window], run["time"][window]) / (end - begin)
-    figures["iddd_ma"] = -1e3 * np.trapezoid(run["iddd"][window], run["time"][window]) / (end - begin)
+    if first.size == 0 or first[0] + samples_in_record > samples.size:
+        raise measure.MeasurementError("the run holds no full record after its start")
+    record = slice(first[0], first[0] + samples_in_record)
+
+    def score(aligned):
+        if np.any(aligned[record] < 0):
+            raise measure.MeasurementError("a sample of the record has no code")
+        return measure.sine_code_error(aligned[record], cycles)
+
+    error = score(align(samples, readouts, codes, latency))
+    begin, end = samples[record][0], samples[record][-1]
+    figures = {"code_error_lsb": error, "record_ns": (begin * 1e9, end * 1e9)}
+    figures["icca_ma"] = -1e3 * average(run["time"], run["icca"], begin, end)
+    figures["iddd_ma"] = -1e3 * average(run["time"], run["iddd"], begin, end)
     return figures
+
+
+def average(time, values, begin, end):
+    inside = (time > begin) & (time < end)
+    grid = np.concatenate([[begin], time[inside], [end]])
+    return np.trapezoid(np.interp(grid, time, values), grid) / (end - begin)
 
 
 def encoder_activity(run, vddd, begin, end):
@@ -147,6 +162,10 @@ def wake_figures(run, vddd, release, latency):
     after = samples > release
     if after.sum() < 8:
         raise measure.MeasurementError("fewer than 8 samples after power-down release")
+    read = np.nonzero(aligned >= 0)[0]
+    if read.size == 0:
+        raise measure.MeasurementError("no code was read")
+    after &= np.arange(samples.size) <= read[-1]
     ideal = measure.ideal_code(inputs)
     bad = after & ((aligned < 0) | (np.abs(aligned - ideal) > 1))
     indices = np.nonzero(after)[0]
@@ -177,11 +196,12 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     run = read_run(os.path.join(folder, arguments.file), power=arguments.mode == "sine")
     if arguments.mode == "ramp":
-        figures = ramp_figures(run, arguments.vddd, arguments.start, arguments.stop)
+        figures = ramp_figures(run, arguments.vddd, arguments.start, arguments.stop, arguments.latency)
     elif arguments.mode == "sine":
         if not math.isfinite(arguments.vdd):
             raise measure.MeasurementError("the analog supply is not known")
-        figures = sine_figures(run, arguments.vddd, arguments.start, arguments.samples, arguments.cycles)
+        figures = sine_figures(run, arguments.vddd, arguments.start, arguments.samples, arguments.cycles,
+                               arguments.latency)
         begin, end = (1e-9 * value for value in figures.pop("record_ns"))
         period = (end - begin) / (arguments.samples - 1)
         figures["encoder_mw"] = encoder_power(encoder_activity(run, arguments.vddd, begin, end), period, folder)

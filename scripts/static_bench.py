@@ -13,6 +13,7 @@ import nectar_measure as measure  # noqa: E402
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
+set norefvalue
 osdi {pdk}/libs.tech/ngspice/osdi/psp103.osdi
 osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
 """
@@ -21,7 +22,7 @@ SWEEP_STEP_V = 0.0025
 RAMP_V = 0.02
 RAMP_CYCLES = 30
 CLOCK_S = 2e-9
-SETTLE_CYCLES = 8
+SETTLE_CYCLES = 25
 
 
 class BenchError(RuntimeError):
@@ -35,19 +36,21 @@ def signals(prefix=""):
     return " ".join(f"{prefix}sp{p} {prefix}sn{p}" for p in range(COMPARATORS))
 
 
-def common_lines(title):
+def common_lines(title, ramped):
+    # A clocked run starts from zero and ramps its supplies, as the converter
+    # decks do, because the latches leave no operating point to find.
+    supplies = ["vcca vcca 0 pwl(0 0 5n {vdd})", "vddd vddd 0 pwl(0 0 5n {vddd})"] if ramped else \
+               ["vcca vcca 0 {vdd}", "vddd vddd 0 {vddd}"]
     return [f"* {title}",
             f".include {os.environ['SIGNOFF_HEADER']}",
             f".include {os.environ['SIGNOFF_NETLIST']}",
-            f".include {ROOT}/circuits/nectar_adc.spice",
-            "vcca vcca 0 {vdd}",
-            "vddd vddd 0 {vddd}",
+            f".include {ROOT}/circuits/nectar_adc.spice"] + supplies + [
             "vpd pd 0 0",
             "xbias vcca vddd 0 pd nbias bias_reference"]
 
 
 def sweep_deck():
-    lines = common_lines("static: DC sweep of ladder, folders and interpolator")
+    lines = common_lines("static: DC sweep of ladder, folders and interpolator", ramped=False)
     lines += ["vrefp vrefp_s 0 {vdd-0.1}",
               "vrefn vrefn_s 0 {vdd-0.7}",
               "rrefp vrefp_s vrefp 2",
@@ -71,14 +74,15 @@ def offset_deck():
     # Every comparator sees one slow ramp through the ring's source resistance.
     start = SETTLE_CYCLES * CLOCK_S
     stop = start + RAMP_CYCLES * CLOCK_S
-    lines = common_lines("static: clocked offsets of the fine comparators")
+    lines = common_lines("static: clocked offsets of the fine comparators", ramped=True)
     lines += [f"vramp ramp 0 pwl(0 {-RAMP_V} {start} {-RAMP_V} {stop} {RAMP_V})",
-              "bsp sp_s 0 v = {vdd-0.3} + v(ramp)/2",
-              "bsn sn_s 0 v = {vdd-0.3} - v(ramp)/2"]
+              "bsp sp_s 0 v = (v(vcca) - 0.3 + v(ramp)/2)*v(vcca)/{vdd}",
+              "bsn sn_s 0 v = (v(vcca) - 0.3 - v(ramp)/2)*v(vcca)/{vdd}"]
     for p in range(COMPARATORS):
         lines += [f"rsp{p} sp_s sp{p} 270", f"rsn{p} sn_s sn{p} 270"]
-    lines += [f"vclkp clkp_s 0 pulse({{vdd-0.5}} {{vdd-0.3}} {CLOCK_S / 2 - 30e-12} 60p 60p {CLOCK_S / 2 - 60e-12} {CLOCK_S})",
-              f"vclkn clkn_s 0 pulse({{vdd-0.3}} {{vdd-0.5}} {CLOCK_S / 2 - 30e-12} 60p 60p {CLOCK_S / 2 - 60e-12} {CLOCK_S})",
+    lines += [f"vclock clock 0 pulse(-1 1 {CLOCK_S / 2 - 30e-12} 60p 60p {CLOCK_S / 2 - 60e-12} {CLOCK_S})",
+              "bclkp clkp_s 0 v = (v(vcca) - 0.4 + 0.1*v(clock))*v(vcca)/{vdd}",
+              "bclkn clkn_s 0 v = (v(vcca) - 0.4 - 0.1*v(clock))*v(vcca)/{vdd}",
               "rclkp clkp_s clkp 50",
               "rclkn clkn_s clkn 50",
               "xclk vcca vddd 0 nbias pd clkp clkn ckfp ckfn ckcp ckcn encclk clock_buffer",
@@ -90,9 +94,10 @@ def offset_deck():
         lines.append(f"cfine{p} fine{p} 0 5f")
     lines += [".control",
               "set num_threads=1",
-              "save v(ramp) v(clkp) v(clkn) " + " ".join(f"v(fine{p})" for p in range(COMPARATORS)),
-              f"tran 50p {stop + 2 * CLOCK_S}",
-              "wrdata static_offsets.txt v(clkp)-v(clkn) v(ramp) " + " ".join(f"v(fine{p})" for p in range(COMPARATORS)),
+              "save v(ramp) v(clkp) v(clkn) v(encclk) " + " ".join(f"v(fine{p})" for p in range(COMPARATORS)),
+              f"tran 50p {stop + 2 * CLOCK_S} uic",
+              "wrdata static_offsets.txt v(clkp)-v(clkn) v(ramp) v(encclk) "
+              + " ".join(f"v(fine{p})" for p in range(COMPARATORS)),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -113,22 +118,27 @@ def run(folder, name, text):
 # Measurements
 # ------------------------------------------------------------------------------
 def comparator_offsets(path, vddd):
+    """Ramp level at each comparator's first rise, read as the encoder reads."""
     data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * (COMPARATORS + 2):
-        raise BenchError(f"{path}: expected {COMPARATORS + 2} vectors")
-    time, clock, ramp = data[:, 0], data[:, 1], data[:, 3]
-    outputs = data[:, 5::2]
-    # read each decision half a period after its sampling edge
-    rising = np.nonzero((clock[:-1] <= 0) & (clock[1:] > 0))[0]
-    edges = time[rising]
-    edges = edges[edges > SETTLE_CYCLES * CLOCK_S - CLOCK_S / 2]
-    reads = edges + CLOCK_S / 2
-    reads = reads[reads < time[-1]]
-    edges = edges[:reads.size]
-    levels = np.interp(edges, time, ramp)
+    if data.shape[1] != 2 * (COMPARATORS + 3):
+        raise BenchError(f"{path}: expected {COMPARATORS + 3} vectors")
+    time, clock, ramp, encoder_clock = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
+    outputs = data[:, 7::2]
+
+    # sampling edges, and the encoder's capture edges on the falling encoder clock
+    edges = time[np.nonzero((clock[:-1] <= 0) & (clock[1:] > 0))[0] + 1]
+    half = 0.5 * vddd
+    reads = time[np.nonzero((encoder_clock[:-1] >= half) & (encoder_clock[1:] < half))[0] + 1]
+    reads = reads[reads > SETTLE_CYCLES * CLOCK_S]
+    if edges.size < RAMP_CYCLES or reads.size < RAMP_CYCLES:
+        raise BenchError(f"{path}: too few clock or encoder clock edges")
+
+    # each capture reads the sample taken at the last edge a quarter period before it
+    sampled = edges[np.searchsorted(edges, reads - CLOCK_S / 4, side="right") - 1]
+    levels = np.interp(sampled, time, ramp)
     offsets = []
     for p in range(COMPARATORS):
-        decisions = np.interp(reads, time, outputs[:, p]) > 0.5 * vddd
+        decisions = np.interp(reads, time, outputs[:, p]) > half
         if decisions[0] or not decisions[-1]:
             raise BenchError(f"comparator {p}: the ramp does not cover its offset")
         last_low = np.nonzero(~decisions)[0][-1]
@@ -137,15 +147,21 @@ def comparator_offsets(path, vddd):
 
 
 def transitions(path, offsets):
+    """Transition k from comparator k mod 16, at its crossing nearest k."""
     data = np.loadtxt(path, ndmin=2)
     if data.shape[1] != 2 * COMPARATORS:
         raise BenchError(f"{path}: expected {COMPARATORS} vectors")
     volts = data[:, 0]
-    crossings = []
-    for p in range(COMPARATORS):
-        crossings += list(measure.zero_crossings(volts, data[:, 2 * p + 1] - offsets[p]))
-    levels = np.array(crossings) / measure.LSB_V + 32
-    return measure.sort_crossings(levels)
+    crossings = [measure.zero_crossings(volts, data[:, 2 * p + 1] - offsets[p]) / measure.LSB_V + 32
+                 for p in range(COMPARATORS)]
+    levels = []
+    for k in range(1, measure.CODES):
+        near = crossings[k % COMPARATORS]
+        near = near[np.abs(near - k) < COMPARATORS / 2]
+        if near.size != 1:
+            raise BenchError(f"transition {k}: {near.size} crossings of comparator {k % COMPARATORS} near it")
+        levels.append(near[0])
+    return np.array(levels)
 
 
 def main():
