@@ -1,3 +1,7 @@
+.. ==============================================================================
+.. bias_reference.rst        Bias reference design and bench results
+.. ==============================================================================
+
 ==============
 Bias Reference
 ==============

@@ -1,3 +1,7 @@
+.. ==============================================================================
+.. fine_array.rst        Fine comparator array design and bench results
+.. ==============================================================================
+
 ==========
 Fine Array
 ==========
