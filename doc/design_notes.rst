@@ -87,3 +87,17 @@ reads a DNL of 1.1 LSB and an INL of 1.0 LSB at the typical corner. A master
 with twice the tail current and half the load resistance, run once by hand,
 still switched at +4.0 mV, so the master's track time constant explains only
 part of it. The cause is not yet found, and the dnl and inl rows stay open.
+
+8. Encoder clock at the slow corner
+-----------------------------------
+
+At slow_cold the function and wake benches read no DCLK edge, and the static
+offset bench found the encoder clock swinging to 0.74 V of the 1.08 V logic
+supply. The encoder clock is converted by the comparators' own CML-to-CMOS
+converter, so that it is delayed as much as the data it captures. That
+converter takes about 850 ps at slow_cold, and a clock must complete a swing
+every half period of 1 ns, where a comparator output changes only with its
+decision. The encoder then sees no clock, and the converter gives no code at
+slow_cold. The clock path needs a converter with a shorter chain and more
+current, and the comparators' converter is over its 400 ps budget too. The
+rows that run at slow_cold stay open until then.

@@ -70,7 +70,41 @@ The macro has the following ports. Analog levels are referred to VCCA.
 
 ## 3. Results
 
-RESULTS_TABLE
+The figures below come from the schematic, with every analog block as
+transistors and the encoder co-simulated in Icarus, in the `signoff run` of
+the continuous-integration script on a clean clone of this version. The fine
+array is not drawn yet, so no figure comes from an extracted layout, and the
+behavioural model is not built. A dash means that the run gave no figure, and
+signoff/pending says why.
+
+| Row | Limit | typical | slow_cold | fast_hot | State |
+|-----|-------|---------|-----------|----------|-------|
+| DNL, static | 0.5 LSB | 1.11 | - | 2.45 | open |
+| INL, static | 0.75 LSB | 1.01 | - | 2.29 | open |
+| DNL over 30 mismatch seeds | 0.7 LSB | 2.25 worst of 18 | | | open |
+| Code error, 64-sample ramp at 500 MS/s | 1 LSB | 1 | - | 2 | met at typical |
+| Code error, 242 MHz sine at 500 MS/s | 1.5 LSB | 2 | - | 18 | open |
+| Total power at 500 MS/s | 160 mW | 141.1 | | | met |
+| Wake-up after power-down | 100 ns | 117 | - | - | open |
+| VCCA current in power-down | 20 uA | | | 3.40 | met |
+| VDDD current in power-down | 20 uA | | | 2.14 | met |
+| Largest npn13G2 Vce at 2.75 V | 1.5 V | 1.345 | 1.437 | 1.262 | met |
+| Slave transitions with master 0 offset | 1 | 1 | 1 | - | open at fast_hot |
+| Reference start-up, -40 and 125 C | 50 ns | 35.0 | 45.2 | 30.9 | met |
+| Reference loop gain margin | 6 dB | 9.52 | - | 9.70 | open at slow_cold |
+| Encoder bench failures | 0 | 0 | | | met |
+| Encoder reset, unknown outputs | 0 | 0 | | | met |
+| Encoder setup slack, slow and fast corners | 0 ns | 0.202 | | | met |
+| Encoder hold slack, slow and fast corners | 0 ns | 0.117 | | | met |
+| Encoder routing violations | 0 | 0 | | | met |
+| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 11 | - | 9 | open |
+| Model ENOB, model agreement | 5.3 bit, 0.3 LSB | | | | not built |
+
+The total power of 141.1 mW is 138.7 mW from VCCA, 0.5 mW from VDDD and
+1.86 mW of encoder power from OpenSTA on its synthesised netlist with the
+activity of the same run. The reference start-up figure is the worse of its
+two temperatures at each corner. The continuous-integration run took 97
+minutes on 8 cores, 87 of them in the specification rows.
 
 ## 4. Build and test
 
