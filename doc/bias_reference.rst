@@ -85,10 +85,36 @@ fast_hot     125 C  26.0      9.7       60.8    66.9    0.077   1.35
 
 The loop bench ran at each corner's own temperature. The typical row at
 27 C comes from the start-up deck run at the corner's nominal temperature.
+The table above was run before the power-down switches of the core were
+added (section 4).
 
-Every run meets the specification's start-up limit of 50 ns and its loop
-margin of 6 dB. The start-up budget of 30 ns is missed at typical 125 C,
-slow_cold at both temperatures and fast_hot at -40 C, where the supply ramp
-is the slower event. The unit current follows the rsil sheet resistance
-across process corners (42 to 61 uA), because the reference has no trim.
-The vce bench of the whole converter has not been run on this block.
+4. Power-down switches of the core
+==================================
+
+The vce bench of the whole converter found 2.75 V across the eight-fold core
+device in power-down, because the mirror gate sat at VCCA and the bases at
+VSS. An HV PMOS in series with the 8 kohm collector drop now opens in
+power-down, and an HV NMOS holds the collectors at VSS. The table below comes
+from the schematic in the continuous-integration run of this version.
+
+============ ====== ========= =========
+Corner       Temp   settle_ns gain
+                              margin dB
+============ ====== ========= =========
+typical      -40 C  33.0
+typical      125 C  35.0
+typical      27 C             9.52
+slow_cold    -40 C  30.7
+slow_cold    125 C  45.2
+slow_cold    -40 C            no figure
+fast_hot     -40 C  30.9
+fast_hot     125 C  26.1
+fast_hot     125 C            9.70
+============ ====== ========= =========
+
+Every start-up run meets the specification's limit of 50 ns. The loop bench
+at slow_cold now finds its operating point in the zero-current state and
+gives no margin, so that row stays open. The start-up budget of 30 ns is
+missed in five of the six runs. The whole-converter vce bench reads 1.345 V
+at typical, 1.437 V at slow_cold and 1.262 V at fast_hot at 2.75 V, with
+power-down among its points.
