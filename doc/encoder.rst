@@ -72,8 +72,12 @@ corner as run by ``signoff sim``. Yosys 0.69 reads the RTL with both
 ``read_slang`` and ``read_verilog -sv``. Its generic synthesis gives 198 cells,
 and a trial mapping onto the slow library (1.08 V, 125 C) with OpenSTA and
 ideal clocks, no wires and no derate gave a worst register-to-register setup
-slack of 0.44 ns at 500 MHz. That trial is not the sign-off flow, which has
-not been run.
+slack of 0.44 ns at 500 MHz. That trial is not the sign-off flow, whose
+results are in the encoder flow notes. The RTL's time unit is 100 ps, which
+keeps the co-simulation shim from reporting time reversal when ngspice backs
+up a rejected step. With it, encoder_bench, encoder_reset and encoder_cosim
+were run again and gave the results below, except that encoder_cosim read a
+latency of 3.06 cycles.
 
 =================== ============================================================ ==========
 Test                What it applies                                              Result
