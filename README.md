@@ -72,7 +72,8 @@ The macro has the following ports. Analog levels are referred to VCCA.
 
 The figures below come from the schematic, with every analog block as
 transistors and the encoder co-simulated in Icarus, in the `signoff run` of
-the continuous-integration script on a clean clone of this version. The fine
+the continuous-integration script on a clean clone with the circuits, benches
+and logic of this version. The fine
 array is not drawn yet, so no figure comes from an extracted layout, and the
 behavioural model is not built. A dash means that the run gave no figure, and
 signoff/pending says why.
