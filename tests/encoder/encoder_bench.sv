@@ -102,6 +102,19 @@ module encoder_bench;
         apply(fine_bits(level), bits, ideal_code(level, bits), !bits[0] || bits[5], 0);
     endtask
 
+    // One fine bit flipped at code c. A bubble beside the transition moves
+    // it by one, so one LSB is allowed there.
+    task automatic apply_bubble(int c, int flipped);
+        logic [15:0] bits;
+        int          distance;
+        bits = fine_bits(c + 0.5);
+        bits[flipped] = ~bits[flipped];
+        distance = ((c % 16) - flipped + 16) % 16;
+        if (((flipped - (c % 16) - 1 + 16) % 16) < distance)
+            distance = (flipped - (c % 16) - 1 + 16) % 16;
+        apply(bits, coarse_bits(c + 0.5), c, 1'b0, distance <= 1);
+    endtask
+
     task automatic start_group();
         group_vectors = 0;
         group_fails   = 0;
@@ -157,8 +170,6 @@ module encoder_bench;
     // ------------------------------------------------------------------------
     int      seed = 20261220;
     int      latency_cycles;
-    int      bit_index;
-    int      ring_distance;
     logic [15:0] fine_in;
     logic [5:0]  coarse_in;
     real     level;
@@ -225,37 +236,19 @@ module encoder_bench;
         end
         end_group("over range, arbitrary bits");
 
-        // One bubble in the fine code, each bit of each code. A bubble beside
-        // the transition moves it by one, so one LSB is allowed there.
+        // One bubble in the fine code, each bit of each code
         start_group();
         for (int c = 0; c < 64; c++)
-            for (bit_index = 0; bit_index < 16; bit_index++) begin
-                level     = c + 0.5;
-                fine_in   = fine_bits(level);
-                coarse_in = coarse_bits(level);
-                fine_in[bit_index] = ~fine_in[bit_index];
-                ring_distance = ((c % 16) - bit_index + 16) % 16;
-                if (((bit_index - (c % 16) - 1 + 16) % 16) < ring_distance)
-                    ring_distance = (bit_index - (c % 16) - 1 + 16) % 16;
-                apply(fine_in, coarse_in, c, 1'b0, ring_distance <= 1);
-            end
+            for (int b = 0; b < 16; b++)
+                apply_bubble(c, b);
         end_group("single bubble");
 
         // Bubble at the wrap, exact positions 14, 15, 0 and 1
         start_group();
         foreach (centre_threshold[j])
             for (int c = 16 * (j - 1) + 13; c <= 16 * (j - 1) + 18 && c < 64; c++)
-                for (int b = 0; b < 4; b++) begin
-                    bit_index = (b + 14) % 16;
-                    level     = c + 0.5;
-                    fine_in   = fine_bits(level);
-                    coarse_in = coarse_bits(level);
-                    fine_in[bit_index] = ~fine_in[bit_index];
-                    ring_distance = ((c % 16) - bit_index + 16) % 16;
-                    if (((bit_index - (c % 16) - 1 + 16) % 16) < ring_distance)
-                        ring_distance = (bit_index - (c % 16) - 1 + 16) % 16;
-                    apply(fine_in, coarse_in, c, 1'b0, ring_distance <= 1);
-                end
+                for (int b = 0; b < 4; b++)
+                    apply_bubble(c, (b + 14) % 16);
         end_group("bubble at the wrap");
 
         // Each coarse threshold moved by +-4 LSB, then all centres together
