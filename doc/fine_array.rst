@@ -12,7 +12,9 @@ Fine Array
 The fine array latches the sixteen interpolated signals SP[p] - SN[p] into the
 cyclic thermometer code of the position inside a fold. Each comparator is a
 master latch, an averaging slave and a CML-to-CMOS converter, kept as the
-subcircuits ``fine_master``, ``fine_slave`` and ``fine_converter`` and joined
+subcircuits ``comparator_master`` (its own leaf cell, shared with the coarse
+comparators), ``fine_slave`` and ``cml_converter`` (its own leaf cell, shared
+with the coarse comparators and the encoder clock) and joined
 in ``fine_comparator``. The coarse comparators can reuse the same three
 subcircuits.
 
