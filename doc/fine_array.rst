@@ -15,8 +15,7 @@ master latch, an averaging slave and a CML-to-CMOS converter, kept as the
 subcircuits ``comparator_master`` (its own leaf cell, shared with the coarse
 comparators), ``fine_slave`` and ``cml_converter`` (its own leaf cell, shared
 with the coarse comparators and the encoder clock) and joined
-in ``fine_comparator``. The coarse comparators can reuse the same three
-subcircuits.
+in ``fine_comparator``.
 
 The master is a two-level CML latch with rppd loads of 3 kohm and a tail of
 two units (100 uA). The input pair sits at collector level and the clock pair
