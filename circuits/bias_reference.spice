@@ -41,7 +41,10 @@ xrd   QS QC VSS rppd w=0.5u l=15u                                               
 * Open the drop and ground Q2's collector in power-down. With PGATE at VCCA
 * and the bases at VSS, Q2 would otherwise hold all of VCCA across its
 * collector and emitter.
-xmq1  QS    PDH   PGATE VCCA sg13_hv_pmos w=10u l=0.5u as=3p ad=3p ps=20.6u pd=20.6u     ; series switch, under 2 kohm on
+* The series switch sits in its own n-well on PGATE. With its body on VCCA the
+* 0.94 V of reverse body bias left it 0.3 V of overdrive at ss, 2.25 V, -40 C,
+* and it dropped 1.1 V and starved the core to 18 uA.
+xmq1  QS    PDH   PGATE PGATE sg13_hv_pmos w=10u l=0.5u as=3p ad=3p ps=20.6u pd=20.6u    ; series switch, under 2 kohm on
 xmq2  QC    PDH   VSS   VSS  sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u     ; collector to VSS
 
 * ---- mirror outputs ----------------------------------------------------------

@@ -101,3 +101,19 @@ decision. The encoder then sees no clock, and the converter gives no code at
 slow_cold. The clock path needs a converter with a shorter chain and more
 current, and the comparators' converter is over its 400 ps budget too. The
 rows that run at slow_cold stay open until then.
+
+9. Reference core starved at the slow corner
+--------------------------------------------
+
+The reference loop bench found only the zero-current state at slow_cold, and
+the start-up bench at slow_cold read a unit current of 18.3 uA at -40 C and
+34.5 uA at 125 C, against 48.9 uA at typical, with the eight-fold core device
+saturated at 14 mV collector-emitter. The operating point showed the power-down
+series switch of the core dropping 1.13 V. Its body sat on VCCA while its source
+is the mirror gate line, 0.94 V below VCCA, and the reverse body bias left it
+about 0.3 V of overdrive at ss, 2.25 V and -40 C. The switch now sits in its
+own n-well on the mirror gate line. With the same size, the start-up bench
+(`signoff sim`, schematic) reads 42.0 uA at -40 C and 44.3 uA at 125 C at
+slow_cold, and the loop bench finds the running point at every corner with a
+gain margin of 9.33 dB at slow_cold, 9.52 dB at typical and 9.71 dB at
+fast_hot, with no nodeset.
