@@ -20,9 +20,13 @@ osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
 COMPARATORS = 16
 SWEEP_STEP_V = 0.0025
 RAMP_V = 0.02
-RAMP_CYCLES = 30
+RAMP_CYCLES = 20
 CLOCK_S = 2e-9
-SETTLE_CYCLES = 25
+
+# Start the ramp at 40 ns. The reference settles to 1% within 38.3 ns at
+# slow_cold and -40 C, and the ramp needs 6 more cycles to come within 8 mV of
+# zero, where the comparator offsets lie.
+SETTLE_CYCLES = 20
 
 
 class BenchError(RuntimeError):
