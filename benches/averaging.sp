@@ -160,6 +160,35 @@ xload14     VDDD 0 FINE14 fine_output_load
 xload15     VDDD 0 FINE15 fine_output_load
 
 * ------------------------------------------------------------------------------
+* Held slave states at the start
+* ------------------------------------------------------------------------------
+* Hold every slave in the state of the first position while the operating
+* point is found. A slave left to hold from a balanced operating point sits on
+* an unstable equilibrium, which KLU meets as a singular matrix and which the
+* 50 ps step at fast_hot turns into a growing alternation until the run stops
+* with a timestep too small.
+.param held_high = {vdd}
+.param held_low  = {vdd - 0.375}
+.ic v(xdut.x0.slavep)={held_low} v(xdut.x0.slaven)={held_high}
+.ic v(xdut.x1.slavep)={held_low} v(xdut.x1.slaven)={held_high}
+.ic v(xdut.x2.slavep)={held_low} v(xdut.x2.slaven)={held_high}
+.ic v(xdut.x3.slavep)={held_low} v(xdut.x3.slaven)={held_high}
+.ic v(xdut.x4.slavep)={held_low} v(xdut.x4.slaven)={held_high}
+.ic v(xdut.x5.slavep)={held_low} v(xdut.x5.slaven)={held_high}
+.ic v(xdut.x6.slavep)={held_low} v(xdut.x6.slaven)={held_high}
+.ic v(xdut.x7.slavep)={held_low} v(xdut.x7.slaven)={held_high}
+.ic v(xdut.x8.slavep)={held_low} v(xdut.x8.slaven)={held_high}
+.ic v(xdut.x9.slavep)={held_low} v(xdut.x9.slaven)={held_high}
+.ic v(xdut.x10.slavep)={held_low} v(xdut.x10.slaven)={held_high}
+.ic v(xdut.x11.slavep)={held_low} v(xdut.x11.slaven)={held_high}
+.ic v(xdut.x12.slavep)={held_high} v(xdut.x12.slaven)={held_low}
+.ic v(xdut.x13.slavep)={held_high} v(xdut.x13.slaven)={held_low}
+.ic v(xdut.x14.slavep)={held_high} v(xdut.x14.slaven)={held_low}
+.ic v(xdut.x15.slavep)={held_high} v(xdut.x15.slaven)={held_low}
+.ic v(xdut.xdummylow.slavep)={held_low} v(xdut.xdummylow.slaven)={held_high}
+.ic v(xdut.xdummyhigh.slavep)={held_high} v(xdut.xdummyhigh.slaven)={held_low}
+
+* ------------------------------------------------------------------------------
 * Run and count
 * ------------------------------------------------------------------------------
 * Position i ends at 4 ns (i + 1) and is read at 4 ns i + 3.9 ns, just before

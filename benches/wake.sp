@@ -1,9 +1,11 @@
 * ==============================================================================
 * wake.sp        Whole converter, power-down release with a moving input
 * ==============================================================================
-* PD is released at 30 ns with the clock running; the input is a 20 MHz sine
-* of 0.9 full scale, so every code moves between samples.
-.param clkstop=0 tclk=2n tpd=30n pdstart=1
+* PD is released at 10 ns with the clock running, 5 ns after the supplies
+* have ramped up. The input is a 20 MHz sine of 0.9 full scale, so every code
+* moves between samples. The run ends 120 ns after the release, so the codes
+* are read for 20 ns past the limit.
+.param clkstop=0 tclk=2n tpd=10n pdstart=1
 
 vsine vd 0 sin(0 0.36 20meg)
 bvinp vinp_s 0 v = (v(vcca) - 0.4 + v(vd)/2)*v(vcca)/{vdd}
@@ -14,7 +16,7 @@ bvinn vinn_s 0 v = (v(vcca) - 0.4 - v(vd)/2)*v(vcca)/{vdd}
 .control
 set num_threads=1
 save v(clkp) v(clkn) v(vd) v(dclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr)
-tran 50p 160n uic
+tran 50p 138n uic
 wrdata converter_run.txt v(clkp)-v(clkn) v(vd) v(dclk) v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(ovr)
 .endc
 .end

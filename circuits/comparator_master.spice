@@ -8,13 +8,21 @@
 
 .subckt comparator_master VCCA VSS NBIAS CKP CKN INP INN OUTP OUTN
 
-* loads, 100 uA x 3 kohm = 0.3 V swing
-xr_loadp    VCCA OUTP VSS       rppd w=1u l=11.3u
-xr_loadn    VCCA OUTN VSS       rppd w=1u l=11.3u
+* loads, 150 uA x 2 kohm = 0.3 V swing
+* Run at 2 kohm and three units, so the track time constant with the four-way
+* inputs and the slaves' neutralising devices stays at 103 ps at typical.
+xr_loadp    VCCA OUTP VSS       rppd w=1u l=7.45u
+xr_loadn    VCCA OUTN VSS       rppd w=1u l=7.45u
 
-* input pair, one instance per device (four planned for matching)
-xq_inp      OUTN INP  track VSS npn13G2 selft=0
-xq_inn      OUTP INN  track VSS npn13G2 selft=0
+* input pair, four separate instances per device for the matching budget
+xq_inp1     OUTN INP  track VSS npn13G2 selft=0
+xq_inp2     OUTN INP  track VSS npn13G2 selft=0
+xq_inp3     OUTN INP  track VSS npn13G2 selft=0
+xq_inp4     OUTN INP  track VSS npn13G2 selft=0
+xq_inn1     OUTP INN  track VSS npn13G2 selft=0
+xq_inn2     OUTP INN  track VSS npn13G2 selft=0
+xq_inn3     OUTP INN  track VSS npn13G2 selft=0
+xq_inn4     OUTP INN  track VSS npn13G2 selft=0
 
 * regeneration pair
 xq_latchp   OUTP OUTN latch VSS npn13G2 selft=0
@@ -24,7 +32,7 @@ xq_latchn   OUTN OUTP latch VSS npn13G2 selft=0
 xq_track    track CKN tail  VSS npn13G2 selft=0
 xq_hold     latch CKP tail  VSS npn13G2 selft=0
 
-* tail, two units
-xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=2
+* tail, three units
+xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=3
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
 .ends comparator_master

@@ -24,6 +24,18 @@ xq_midn     OUTP MIDN middle VSS npn13G2 selft=0
 xq_upp      OUTN UPP  upper VSS npn13G2 selft=0
 xq_upn      OUTP UPN  upper VSS npn13G2 selft=0
 
+* neutralising devices, off, same size as the voting devices
+* Each takes a voting device's master output on base and emitter and the
+* opposite slave output on its collector. Its collector-base capacitance
+* cancels the charge that the held outputs push back into the master when they
+* collapse on the rising edge, which moved each switching level 6 mV.
+xq_lowp_neutral  OUTP LOWP LOWP VSS npn13G2 selft=0
+xq_lown_neutral  OUTN LOWN LOWN VSS npn13G2 selft=0
+xq_midp_neutral  OUTP MIDP MIDP VSS npn13G2 selft=0
+xq_midn_neutral  OUTN MIDN MIDN VSS npn13G2 selft=0
+xq_upp_neutral   OUTP UPP  UPP  VSS npn13G2 selft=0
+xq_upn_neutral   OUTN UPN  UPN  VSS npn13G2 selft=0
+
 * hold pair
 xq_latchp   OUTP OUTN latch VSS npn13G2 selft=0
 xq_latchn   OUTN OUTP latch VSS npn13G2 selft=0

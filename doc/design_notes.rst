@@ -80,13 +80,32 @@ collectors at VSS, which leaves no DC path from VCCA. The start-up settles in
 The offset bench of the static row found the same offset of +5.3 mV on every
 fine comparator with a rising ramp, read on the falling edge of the encoder
 clock where the encoder captures. With the ramp reversed the comparators
-switched at -6.7 mV, so the comparator chain has about 6 mV of hysteresis and
+switched at -6.7 mV, so the comparator chain had about 6 mV of hysteresis and
 no offset of that size. In a folding converter such a shift moves the
 transitions of even and odd folds in opposite directions, and the static bench
-reads a DNL of 1.1 LSB and an INL of 1.0 LSB at the typical corner. A master
-with twice the tail current and half the load resistance, run once by hand,
-still switched at +4.0 mV, so the master's track time constant explains only
-part of it. The cause is not yet found, and the dnl and inl rows stay open.
+read a DNL of 1.1 LSB and an INL of 1.0 LSB at the typical corner.
+
+The master's differential output at the end of track followed the input
+linearly through zero, but within 75 ps of the rising clock edge it dropped by
+about 25 mV every cycle. The three slaves it drives turn transparent on that
+edge, their held outputs collapse from 0.36 V toward zero, and the
+collector-base capacitance of their voting devices couples that swing back
+into the master outputs with the sign of the old decision. The master then
+regenerated to its old state until its end-of-track output exceeded about
+30 mV. The hysteresis bench, which steps one input to all sixteen comparators
+up and then down in 0.5 mV steps, read 6 mV in each direction at typical on
+that circuit. An off npn13G2 now sits beside each voting device, with base
+and emitter on the same master output and collector on the opposite slave
+output, so its collector-base capacitance couples the swing back with the
+opposite sign. The hysteresis bench then reads 0 mV at typical, slow_cold and
+fast_hot (schematic, `signoff sim`, 0.5 mV resolution).
+
+The neutralising devices and the four-way master inputs raised the master's
+track time constant from 113 ps to 155 ps at typical (AC analysis of the array
+with the clock held in track). The master now runs 150 uA into 2 kohm instead
+of 100 uA into 3 kohm, which keeps the swing at 0.3 V and brings the time
+constant to 103 ps at typical, 121 ps at slow_cold and 88 ps at fast_hot, for
+about 3 mW more over the 24 masters.
 
 8. Encoder clock at the slow corner
 -----------------------------------
@@ -117,3 +136,19 @@ own n-well on the mirror gate line. With the same size, the start-up bench
 slow_cold, and the loop bench finds the running point at every corner with a
 gain margin of 9.33 dB at slow_cold, 9.52 dB at typical and 9.71 dB at
 fast_hot, with no nodeset.
+
+10. Averaging bench stopped at fast_hot
+---------------------------------------
+
+The averaging bench stopped at fast_hot with 'timestep too small' in the input
+device of master 0. At the operating point the clock holds the slaves with
+their voting pairs off, so every hold latch sits on its balanced, unstable
+point (66 uV between slave 0's outputs). With the sparse solver the transient
+grew an error that changed sign at each 50 ps step and doubled every step,
+from 0.1 nV at 64 ps to 0.3 mV on master 0's outputs at 0.71 ns, where the
+step collapsed. With KLU the operating point failed with a singular matrix.
+The bench now sets every slave output with `.ic` to the state of its first
+input while the operating point is found, and it runs through at all three
+corners with one slave transition (schematic, `signoff sim`). The hysteresis
+bench met the same balance at fast_hot while its input sat at exactly 0 mV,
+so its staircase sits 0.25 mV off zero.

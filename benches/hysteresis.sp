@@ -1,0 +1,228 @@
+Fine array hysteresis with a slow staircase
+* ==============================================================================
+* hysteresis.sp        Fine comparator switching levels, up and down
+* ==============================================================================
+* Every comparator takes the same input, which steps up through a window of
+* +-2.75 mV in 0.5 mV steps from 130 mV below and then down through it from
+* 130 mV above, one step per clock period. The steps sit 0.25 mV off zero,
+* because a master with no input at all regenerates from a balance that the
+* fast_hot step of 50 ps cannot follow. Each master thus drives three slaves
+* that change state together, so their kicks add and the bench bounds the
+* converter, where only one of the three changes.
+
+* ------------------------------------------------------------------------------
+* Bench parameters
+* ------------------------------------------------------------------------------
+.param source_ohm  = 270
+.param clock_ohm   = 50
+.param common_drop = 0.3
+
+* ------------------------------------------------------------------------------
+* Supplies and bias
+* ------------------------------------------------------------------------------
+vcca        VCCA 0 {vdd}
+vddd        VDDD 0 {vddd}
+vpd         PD   0 0
+vbench      bench 0 10
+
+* bias line from a diode-connected unit tail, about 50 uA through the resistor
+r_bias      bench NBIAS 183k
+xm_biasdiode NBIAS NBIAS 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* ------------------------------------------------------------------------------
+* Clock, 500 MHz, rising edge of CKP - CKN at 1 ns + k 2 ns
+* ------------------------------------------------------------------------------
+vckp        ckp_src 0 pulse({vdd-1.15} {vdd-0.85} 0.98n 40p 40p 0.96n 2n)
+vckn        ckn_src 0 pulse({vdd-0.85} {vdd-1.15} 0.98n 40p 40p 0.96n 2n)
+r_ckp       ckp_src CKP {clock_ohm}
+r_ckn       ckn_src CKN {clock_ohm}
+
+* ------------------------------------------------------------------------------
+* Input staircase, in volts at the comparator input
+* ------------------------------------------------------------------------------
+* Sample k at 1 ns + k 2 ns takes the level set 0.1 ns after the edge before.
+* Sample 0 at -130 mV, 1 to 12 from -2.75 to +2.75 mV, 13 at +130 mV and 14
+* to 25 from +2.75 to -2.75 mV.
+vlevel      level 0 pwl(0.00n -130m 1.10n -130m 1.15n -2.75m 3.10n -2.75m 3.15n -2.25m
++ 5.10n -2.25m 5.15n -1.75m 7.10n -1.75m 7.15n -1.25m 9.10n -1.25m
++ 9.15n -0.75m 11.10n -0.75m 11.15n -0.25m 13.10n -0.25m 13.15n 0.25m
++ 15.10n 0.25m 15.15n 0.75m 17.10n 0.75m 17.15n 1.25m 19.10n 1.25m
++ 19.15n 1.75m 21.10n 1.75m 21.15n 2.25m 23.10n 2.25m 23.15n 2.75m
++ 25.10n 2.75m 25.15n 130m 27.10n 130m 27.15n 2.75m 29.10n 2.75m
++ 29.15n 2.25m 31.10n 2.25m 31.15n 1.75m 33.10n 1.75m 33.15n 1.25m
++ 35.10n 1.25m 35.15n 0.75m 37.10n 0.75m 37.15n 0.25m 39.10n 0.25m
++ 39.15n -0.25m 41.10n -0.25m 41.15n -0.75m 43.10n -0.75m 43.15n -1.25m
++ 45.10n -1.25m 45.15n -1.75m 47.10n -1.75m 47.15n -2.25m 49.10n -2.25m
++ 49.15n -2.75m)
+
+* each side carries half of the level about VCCA - 0.3 V through the ring's
+* source resistance
+bsp         tp 0 v = {vdd - common_drop} + 0.5*v(level)
+bsn         tn 0 v = {vdd - common_drop} - 0.5*v(level)
+r_sp0       tp SP0 {source_ohm}
+r_sn0       tn SN0 {source_ohm}
+r_sp1       tp SP1 {source_ohm}
+r_sn1       tn SN1 {source_ohm}
+r_sp2       tp SP2 {source_ohm}
+r_sn2       tn SN2 {source_ohm}
+r_sp3       tp SP3 {source_ohm}
+r_sn3       tn SN3 {source_ohm}
+r_sp4       tp SP4 {source_ohm}
+r_sn4       tn SN4 {source_ohm}
+r_sp5       tp SP5 {source_ohm}
+r_sn5       tn SN5 {source_ohm}
+r_sp6       tp SP6 {source_ohm}
+r_sn6       tn SN6 {source_ohm}
+r_sp7       tp SP7 {source_ohm}
+r_sn7       tn SN7 {source_ohm}
+r_sp8       tp SP8 {source_ohm}
+r_sn8       tn SN8 {source_ohm}
+r_sp9       tp SP9 {source_ohm}
+r_sn9       tn SN9 {source_ohm}
+r_sp10      tp SP10 {source_ohm}
+r_sn10      tn SN10 {source_ohm}
+r_sp11      tp SP11 {source_ohm}
+r_sn11      tn SN11 {source_ohm}
+r_sp12      tp SP12 {source_ohm}
+r_sn12      tn SN12 {source_ohm}
+r_sp13      tp SP13 {source_ohm}
+r_sn13      tn SN13 {source_ohm}
+r_sp14      tp SP14 {source_ohm}
+r_sn14      tn SN14 {source_ohm}
+r_sp15      tp SP15 {source_ohm}
+r_sn15      tn SN15 {source_ohm}
+
+* ------------------------------------------------------------------------------
+* Array and register loads
+* ------------------------------------------------------------------------------
+xdut        VCCA VDDD 0 NBIAS PD CKP CKN
++ SP0 SN0 SP1 SN1 SP2 SN2 SP3 SN3 SP4 SN4 SP5 SN5 SP6 SN6 SP7 SN7
++ SP8 SN8 SP9 SN9 SP10 SN10 SP11 SN11 SP12 SN12 SP13 SN13 SP14 SN14 SP15 SN15
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
++ fine_array
+xload0     VDDD 0 FINE0 fine_output_load
+xload1     VDDD 0 FINE1 fine_output_load
+xload2     VDDD 0 FINE2 fine_output_load
+xload3     VDDD 0 FINE3 fine_output_load
+xload4     VDDD 0 FINE4 fine_output_load
+xload5     VDDD 0 FINE5 fine_output_load
+xload6     VDDD 0 FINE6 fine_output_load
+xload7     VDDD 0 FINE7 fine_output_load
+xload8     VDDD 0 FINE8 fine_output_load
+xload9     VDDD 0 FINE9 fine_output_load
+xload10    VDDD 0 FINE10 fine_output_load
+xload11    VDDD 0 FINE11 fine_output_load
+xload12    VDDD 0 FINE12 fine_output_load
+xload13    VDDD 0 FINE13 fine_output_load
+xload14    VDDD 0 FINE14 fine_output_load
+xload15    VDDD 0 FINE15 fine_output_load
+
+* ------------------------------------------------------------------------------
+* Held slave states at the start
+* ------------------------------------------------------------------------------
+* Hold every slave low, as the first samples decide, while the operating point
+* is found. A slave left to hold from a balanced operating point sits on an
+* unstable equilibrium.
+.param held_high = {vdd}
+.param held_low  = {vdd - 0.375}
+.ic v(xdut.x0.slavep)={held_low} v(xdut.x0.slaven)={held_high}
+.ic v(xdut.x1.slavep)={held_low} v(xdut.x1.slaven)={held_high}
+.ic v(xdut.x2.slavep)={held_low} v(xdut.x2.slaven)={held_high}
+.ic v(xdut.x3.slavep)={held_low} v(xdut.x3.slaven)={held_high}
+.ic v(xdut.x4.slavep)={held_low} v(xdut.x4.slaven)={held_high}
+.ic v(xdut.x5.slavep)={held_low} v(xdut.x5.slaven)={held_high}
+.ic v(xdut.x6.slavep)={held_low} v(xdut.x6.slaven)={held_high}
+.ic v(xdut.x7.slavep)={held_low} v(xdut.x7.slaven)={held_high}
+.ic v(xdut.x8.slavep)={held_low} v(xdut.x8.slaven)={held_high}
+.ic v(xdut.x9.slavep)={held_low} v(xdut.x9.slaven)={held_high}
+.ic v(xdut.x10.slavep)={held_low} v(xdut.x10.slaven)={held_high}
+.ic v(xdut.x11.slavep)={held_low} v(xdut.x11.slaven)={held_high}
+.ic v(xdut.x12.slavep)={held_low} v(xdut.x12.slaven)={held_high}
+.ic v(xdut.x13.slavep)={held_low} v(xdut.x13.slaven)={held_high}
+.ic v(xdut.x14.slavep)={held_low} v(xdut.x14.slaven)={held_high}
+.ic v(xdut.x15.slavep)={held_low} v(xdut.x15.slaven)={held_high}
+.ic v(xdut.xdummylow.slavep)={held_low} v(xdut.xdummylow.slaven)={held_high}
+.ic v(xdut.xdummyhigh.slavep)={held_low} v(xdut.xdummyhigh.slaven)={held_high}
+
+* ------------------------------------------------------------------------------
+* Run and read
+* ------------------------------------------------------------------------------
+* Sample k is read at 2 ns + k 2 ns, on the falling clock edge where the
+* encoder reads. A switching level lies halfway between the last level before
+* the output changes and the first level after it. A comparator that does not
+* switch inside a window, or switches on its first step, gives no figure.
+.control
+set num_threads=1
+save v(VDDD) v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6) v(FINE7) v(FINE8) v(FINE9) v(FINE10) v(FINE11) v(FINE12) v(FINE13) v(FINE14) v(FINE15)
+tran 50p 52.2n
+
+let stop = time[length(time) - 1]
+if stop lt 52.1n
+  echo hysteresis: transient stopped early, no figures
+  quit 1
+end
+
+* outputs on a uniform grid
+linearize v(VDDD) v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6) v(FINE7) v(FINE8) v(FINE9) v(FINE10) v(FINE11) v(FINE12) v(FINE13) v(FINE14) v(FINE15)
+let step = time[1] - time[0]
+let half = v(VDDD)[0]/2
+
+let worst = 0
+let failed = 0
+foreach out FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
+  let w = v($out)
+
+  * presets, low at sample 0 and high at sample 13
+  let i = floor((2n - time[0])/step + 0.5)
+  let failed = failed + (w[i] gt half)
+  let i = floor((28n - time[0])/step + 0.5)
+  let failed = failed + (w[i] lt half)
+
+  * rising window, samples 1 to 12
+  let level_up = 0
+  let found = 0
+  let k = 1
+  while k le 12
+    let i = floor((2n + 2n*k - time[0])/step + 0.5)
+    if (found eq 0) and (w[i] gt half)
+      let found = k
+      let level_up = -3 + 0.5*(k - 1)
+    end
+    let k = k + 1
+  end
+  let found_up = found
+
+  * falling window, samples 14 to 25
+  let level_down = 0
+  let found = 0
+  let k = 14
+  while k le 25
+    let i = floor((2n + 2n*k - time[0])/step + 0.5)
+    if (found eq 0) and (w[i] lt half)
+      let found = k
+      let level_down = 3 - 0.5*(k - 14)
+    end
+    let k = k + 1
+  end
+  let found_down = found
+
+  if (found_up ge 2) and (found_down ge 15)
+    let width = abs(level_up - level_down)
+    if width gt worst
+      let worst = width
+    end
+    echo $out switches at $&level_up mV going up and $&level_down mV going down
+  else
+    let failed = failed + 1
+    echo $out does not switch inside a window
+  end
+end
+
+if failed gt 0
+  echo hysteresis: a comparator did not switch inside a window, no figure
+  quit 1
+end
+echo hysteresis_mv = $&worst
+.endc
+.end
