@@ -6,9 +6,9 @@ PYTHON  := /usr/bin/python3
 SIGNOFF := signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test unit signoff clean encoder flow crossings
+.PHONY: all test unit signoff clean encoder flow crossings layout plots
 
-all: encoder
+all: encoder layout
 
 # ------------------------------------------------------------------------------
 # Encoder logic for d_cosim
@@ -18,6 +18,22 @@ encoder: $(BUILD)/encoder/nectar_encoder.vvp
 $(BUILD)/encoder/nectar_encoder.vvp: rtl/nectar_encoder.sv
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Fine array layout
+# ------------------------------------------------------------------------------
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+
+layout: $(BUILD)/layout/fine_array.gds
+
+$(BUILD)/layout/fine_array.gds: layout/fine_array.py
+	mkdir -p $(dir $@)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=$@ -r layout/fine_array.py
+
+# The picture in doc/ is committed, and made again here from the GDS.
+plots: $(BUILD)/layout/fine_array.gds
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$< -rd output=doc/fine_array_layout.png \
+		-r layout/fine_array_png.py
 
 # ------------------------------------------------------------------------------
 # Encoder place and route
@@ -33,11 +49,21 @@ test: all unit signoff
 unit:
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
 
+# Run the configurations side by side, each into its own log, and print the
+# logs whole once both have ended.
 signoff: all
-	@for config in $(CONFIGS); do \
+	@mkdir -p $(BUILD)
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & \
+		pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \
-		$(SIGNOFF) run $$config || exit 1; \
-	done
+		cat $(BUILD)/$$(basename $$config .toml).signoff.log; \
+	done; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Crossed corners, outside CI
@@ -56,7 +82,7 @@ crossing-%:
 	@: > $(BUILD)/crossings/$*.log
 	@for corner in $(CROSSING_CORNERS); do \
 		echo "== $* $$corner" >> $(BUILD)/crossings/$*.log; \
-		$(SIGNOFF) sim $(CROSSING_CONFIG) $* --corner $$corner >> $(BUILD)/crossings/$*.log 2>&1 \
+		$(SIGNOFF) sim $(CROSSING_CONFIG) $* --corner $$corner --samples 0 >> $(BUILD)/crossings/$*.log 2>&1 \
 			|| echo "== $* $$corner failed" >> $(BUILD)/crossings/$*.log; \
 	done
 

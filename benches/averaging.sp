@@ -3,9 +3,9 @@ Fine array averaging with one offset master
 * averaging.sp        Fine array with one master offset at the wrap
 * ==============================================================================
 * The fold position x steps up through the fold with master 0 offset by
-* offset_lsb, then steps down again with no offset. Each step lasts two clock
-* periods, and the outputs are read 0.1 ns before the falling edge of the
-* second period, where the encoder reads them.
+* offset_lsb, then steps down again with no offset. Each step lasts one clock
+* period, and the outputs are read 1.3 ns after its sampling edge, while the
+* slaves hold, where the encoder captures them.
 
 * ------------------------------------------------------------------------------
 * Bench parameters
@@ -41,18 +41,18 @@ r_ckn       ckn_src CKN {clock_ohm}
 * Fold position x, in LSB
 * ------------------------------------------------------------------------------
 * up with offset, then down without
-vfold       fold 0 pwl(0 -4.5 4.00n -4.5 4.05n -3.5 8.00n -3.5 8.05n -2.5 12.00n -2.5 12.05n -1.5
-+ 16.00n -1.5 16.05n -0.5 20.00n -0.5 20.05n 0.5 24.00n 0.5 24.05n 1.5 28.00n 1.5 28.05n 2.5
-+ 32.00n 2.5 32.05n 3.5 36.00n 3.5 36.05n 4.5 40.00n 4.5 40.05n 5.5 44.00n 5.5 44.05n 6.5
-+ 48.00n 6.5 48.05n 7.5 52.00n 7.5 52.05n 8.5 56.00n 8.5 56.05n 9.5 60.00n 9.5 60.05n 10.5
-+ 64.00n 10.5 64.05n 11.5 68.00n 11.5 68.05n 12.5 72.00n 12.5 72.05n 13.5 76.00n 13.5 76.05n 14.5
-+ 80.00n 14.5 80.05n 15.5 84.00n 15.5 84.05n 16.5 88.00n 16.5 88.05n 17.5 92.00n 17.5 92.05n 17.5
-+ 96.00n 17.5 96.05n 16.5 100.00n 16.5 100.05n 15.5 104.00n 15.5 104.05n 14.5 108.00n 14.5 108.05n 13.5
-+ 112.00n 13.5 112.05n 12.5 116.00n 12.5 116.05n 11.5 120.00n 11.5 120.05n 10.5 124.00n 10.5 124.05n 9.5
-+ 128.00n 9.5 128.05n 8.5 132.00n 8.5 132.05n 7.5 136.00n 7.5 136.05n 6.5 140.00n 6.5 140.05n 5.5
-+ 144.00n 5.5 144.05n 4.5 148.00n 4.5 148.05n 3.5 152.00n 3.5 152.05n 2.5 156.00n 2.5 156.05n 1.5
-+ 160.00n 1.5 160.05n 0.5 164.00n 0.5 164.05n -0.5 168.00n -0.5 168.05n -1.5 172.00n -1.5 172.05n -2.5
-+ 176.00n -2.5 176.05n -3.5 180.00n -3.5 180.05n -4.5
+vfold       fold 0 pwl(0 -4.5 2.000n -4.5 2.025n -3.5 4.000n -3.5 4.025n -2.5 6.000n -2.5 6.025n -1.5
++ 8.000n -1.5 8.025n -0.5 10.000n -0.5 10.025n 0.5 12.000n 0.5 12.025n 1.5 14.000n 1.5 14.025n 2.5
++ 16.000n 2.5 16.025n 3.5 18.000n 3.5 18.025n 4.5 20.000n 4.5 20.025n 5.5 22.000n 5.5 22.025n 6.5
++ 24.000n 6.5 24.025n 7.5 26.000n 7.5 26.025n 8.5 28.000n 8.5 28.025n 9.5 30.000n 9.5 30.025n 10.5
++ 32.000n 10.5 32.025n 11.5 34.000n 11.5 34.025n 12.5 36.000n 12.5 36.025n 13.5 38.000n 13.5 38.025n 14.5
++ 40.000n 14.5 40.025n 15.5 42.000n 15.5 42.025n 16.5 44.000n 16.5 44.025n 17.5 46.000n 17.5 46.025n 17.5
++ 48.000n 17.5 48.025n 16.5 50.000n 16.5 50.025n 15.5 52.000n 15.5 52.025n 14.5 54.000n 14.5 54.025n 13.5
++ 56.000n 13.5 56.025n 12.5 58.000n 12.5 58.025n 11.5 60.000n 11.5 60.025n 10.5 62.000n 10.5 62.025n 9.5
++ 64.000n 9.5 64.025n 8.5 66.000n 8.5 66.025n 7.5 68.000n 7.5 68.025n 6.5 70.000n 6.5 70.025n 5.5
++ 72.000n 5.5 72.025n 4.5 74.000n 4.5 74.025n 3.5 76.000n 3.5 76.025n 2.5 78.000n 2.5 78.025n 1.5
++ 80.000n 1.5 80.025n 0.5 82.000n 0.5 82.025n -0.5 84.000n -0.5 84.025n -1.5 86.000n -1.5 86.025n -2.5
++ 88.000n -2.5 88.025n -3.5 90.000n -3.5 90.025n -4.5
 + )
 
 * ------------------------------------------------------------------------------
@@ -68,8 +68,8 @@ bsp0        tp0 0 v = {vdd - common_drop} + 0.5*tap(v(fold), 0)
 bsn0        tn0 0 v = {vdd - common_drop} - 0.5*tap(v(fold), 0)
 
 * master 0 offset in series with its input, on for the first sweep only
-voffsetp    tp0 op0 pwl(0 {-offset_lsb*lsb_gain/2} 91.95n {-offset_lsb*lsb_gain/2} 92n 0)
-voffsetn    tn0 on0 pwl(0 {offset_lsb*lsb_gain/2}  91.95n {offset_lsb*lsb_gain/2}  92n 0)
+voffsetp    tp0 op0 pwl(0 {-offset_lsb*lsb_gain/2} 45.95n {-offset_lsb*lsb_gain/2} 46n 0)
+voffsetn    tn0 on0 pwl(0 {offset_lsb*lsb_gain/2}  45.95n {offset_lsb*lsb_gain/2}  46n 0)
 r_sp0       op0 SP0 {source_ohm}
 r_sn0       on0 SN0 {source_ohm}
 
@@ -191,20 +191,20 @@ xload15     VDDD 0 FINE15 fine_output_load
 * ------------------------------------------------------------------------------
 * Run and count
 * ------------------------------------------------------------------------------
-* Position i ends at 4 ns (i + 1) and is read at 4 ns i + 3.9 ns, just before
-* the falling edge where the encoder reads. Masters are read from their
-* latched CML outputs at the same instant. A FINE level between 30 % and 70 %
-* of VDDD counts as undecided.
+* Position i is sampled at 2 ns i + 1 ns and read at 2 ns i + 2.3 ns, while
+* the slaves hold it. Masters are read from their latched CML outputs 0.9 ns
+* after the sampling edge. A FINE level between 30 % and 70 % of VDDD counts
+* as undecided.
 .control
 set num_threads=1
 save v(VDDD) v(CKP) v(CKN)
 save v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6) v(FINE7) v(FINE8) v(FINE9) v(FINE10) v(FINE11) v(FINE12) v(FINE13) v(FINE14) v(FINE15)
 save v(xdut.MASTER0P) v(xdut.MASTER0N) v(xdut.MASTER1P) v(xdut.MASTER1N) v(xdut.MASTER2P) v(xdut.MASTER2N) v(xdut.MASTER3P) v(xdut.MASTER3N) v(xdut.MASTER4P) v(xdut.MASTER4N) v(xdut.MASTER5P) v(xdut.MASTER5N) v(xdut.MASTER6P) v(xdut.MASTER6N) v(xdut.MASTER7P) v(xdut.MASTER7N)
 save v(xdut.MASTER8P) v(xdut.MASTER8N) v(xdut.MASTER9P) v(xdut.MASTER9N) v(xdut.MASTER10P) v(xdut.MASTER10N) v(xdut.MASTER11P) v(xdut.MASTER11N) v(xdut.MASTER12P) v(xdut.MASTER12N) v(xdut.MASTER13P) v(xdut.MASTER13N) v(xdut.MASTER14P) v(xdut.MASTER14N) v(xdut.MASTER15P) v(xdut.MASTER15N)
-tran 50p 184n
+tran 50p 93n
 
 let stop = time[length(time) - 1]
-if stop lt 183.9n
+if stop lt 92.9n
   echo averaging: transient stopped early, no figures
   quit 1
 end
@@ -214,8 +214,8 @@ let half = v(VDDD)[0]/2
 let clock = v(CKP) - v(CKN)
 let delay_rise = -1
 let delay_fall = -1
-meas tran delay_rise trig clock val=0 rise=1 td=52.5n  targ v(FINE8) val=$&half rise=1 td=52.5n
-meas tran delay_fall trig clock val=0 rise=1 td=132.5n targ v(FINE8) val=$&half fall=1 td=132.5n
+meas tran delay_rise trig clock val=0 rise=1 td=26.5n  targ v(FINE8) val=$&half rise=1 td=26.5n
+meas tran delay_fall trig clock val=0 rise=1 td=66.5n targ v(FINE8) val=$&half fall=1 td=66.5n
 if (delay_rise le 0) or (delay_fall le 0)
   echo averaging: a delay measure failed, no figures
   quit 1
@@ -232,7 +232,7 @@ linearize v(VDDD) v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6)
 + v(xdut.MASTER0P) v(xdut.MASTER0N) v(xdut.MASTER1P) v(xdut.MASTER1N) v(xdut.MASTER2P) v(xdut.MASTER2N) v(xdut.MASTER3P) v(xdut.MASTER3N) v(xdut.MASTER4P) v(xdut.MASTER4N) v(xdut.MASTER5P) v(xdut.MASTER5N) v(xdut.MASTER6P) v(xdut.MASTER6N) v(xdut.MASTER7P) v(xdut.MASTER7N)
 + v(xdut.MASTER8P) v(xdut.MASTER8N) v(xdut.MASTER9P) v(xdut.MASTER9N) v(xdut.MASTER10P) v(xdut.MASTER10N) v(xdut.MASTER11P) v(xdut.MASTER11N) v(xdut.MASTER12P) v(xdut.MASTER12N) v(xdut.MASTER13P) v(xdut.MASTER13N) v(xdut.MASTER14P) v(xdut.MASTER14N) v(xdut.MASTER15P) v(xdut.MASTER15N)
 let step = time[1] - time[0]
-if time[length(time) - 1] lt 183.9n
+if time[length(time) - 1] lt 92.9n
   echo averaging: grid too short, no figures
   quit 1
 end
@@ -244,7 +244,8 @@ let worst_master = 1
 let undecided    = 0
 let i = 0
 while i lt 46
-  let k = floor((4n*i + 3.9n - time[0])/step + 0.5)
+  let k = floor((2n*i + 2.3n - time[0])/step + 0.5)
+  let j = floor((2n*i + 1.9n - time[0])/step + 0.5)
 
   let s0 = v(FINE0)[k] gt half
   let s1 = v(FINE1)[k] gt half
@@ -262,22 +263,22 @@ while i lt 46
   let s13 = v(FINE13)[k] gt half
   let s14 = v(FINE14)[k] gt half
   let s15 = v(FINE15)[k] gt half
-  let m0 = v(xdut.MASTER0P)[k] gt v(xdut.MASTER0N)[k]
-  let m1 = v(xdut.MASTER1P)[k] gt v(xdut.MASTER1N)[k]
-  let m2 = v(xdut.MASTER2P)[k] gt v(xdut.MASTER2N)[k]
-  let m3 = v(xdut.MASTER3P)[k] gt v(xdut.MASTER3N)[k]
-  let m4 = v(xdut.MASTER4P)[k] gt v(xdut.MASTER4N)[k]
-  let m5 = v(xdut.MASTER5P)[k] gt v(xdut.MASTER5N)[k]
-  let m6 = v(xdut.MASTER6P)[k] gt v(xdut.MASTER6N)[k]
-  let m7 = v(xdut.MASTER7P)[k] gt v(xdut.MASTER7N)[k]
-  let m8 = v(xdut.MASTER8P)[k] gt v(xdut.MASTER8N)[k]
-  let m9 = v(xdut.MASTER9P)[k] gt v(xdut.MASTER9N)[k]
-  let m10 = v(xdut.MASTER10P)[k] gt v(xdut.MASTER10N)[k]
-  let m11 = v(xdut.MASTER11P)[k] gt v(xdut.MASTER11N)[k]
-  let m12 = v(xdut.MASTER12P)[k] gt v(xdut.MASTER12N)[k]
-  let m13 = v(xdut.MASTER13P)[k] gt v(xdut.MASTER13N)[k]
-  let m14 = v(xdut.MASTER14P)[k] gt v(xdut.MASTER14N)[k]
-  let m15 = v(xdut.MASTER15P)[k] gt v(xdut.MASTER15N)[k]
+  let m0 = v(xdut.MASTER0P)[j] gt v(xdut.MASTER0N)[j]
+  let m1 = v(xdut.MASTER1P)[j] gt v(xdut.MASTER1N)[j]
+  let m2 = v(xdut.MASTER2P)[j] gt v(xdut.MASTER2N)[j]
+  let m3 = v(xdut.MASTER3P)[j] gt v(xdut.MASTER3N)[j]
+  let m4 = v(xdut.MASTER4P)[j] gt v(xdut.MASTER4N)[j]
+  let m5 = v(xdut.MASTER5P)[j] gt v(xdut.MASTER5N)[j]
+  let m6 = v(xdut.MASTER6P)[j] gt v(xdut.MASTER6N)[j]
+  let m7 = v(xdut.MASTER7P)[j] gt v(xdut.MASTER7N)[j]
+  let m8 = v(xdut.MASTER8P)[j] gt v(xdut.MASTER8N)[j]
+  let m9 = v(xdut.MASTER9P)[j] gt v(xdut.MASTER9N)[j]
+  let m10 = v(xdut.MASTER10P)[j] gt v(xdut.MASTER10N)[j]
+  let m11 = v(xdut.MASTER11P)[j] gt v(xdut.MASTER11N)[j]
+  let m12 = v(xdut.MASTER12P)[j] gt v(xdut.MASTER12N)[j]
+  let m13 = v(xdut.MASTER13P)[j] gt v(xdut.MASTER13N)[j]
+  let m14 = v(xdut.MASTER14P)[j] gt v(xdut.MASTER14N)[j]
+  let m15 = v(xdut.MASTER15P)[j] gt v(xdut.MASTER15N)[j]
   let undecided = undecided + ((v(FINE0)[k] gt 0.6*half) and (v(FINE0)[k] lt 1.4*half))
   let undecided = undecided + ((v(FINE1)[k] gt 0.6*half) and (v(FINE1)[k] lt 1.4*half))
   let undecided = undecided + ((v(FINE2)[k] gt 0.6*half) and (v(FINE2)[k] lt 1.4*half))

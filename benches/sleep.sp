@@ -7,9 +7,13 @@
 * standard-cell inputs that they drive would draw current from VDDD.
 .param clkstop=1 tclk=2n tpd=1u pdstart=1
 
+* The input follows VCCA up the supply ramp as in the other converter decks.
+* Held at its final level from time zero, it drove the input devices' base
+* collector junctions into the unpowered folders, and the run stopped at the
+* end of the ramp.
 vsine vd 0 0
-bvinp vinp_s 0 v = {vdd-0.4} + v(vd)/2
-bvinn vinn_s 0 v = {vdd-0.4} - v(vd)/2
+bvinp vinp_s 0 v = (v(vcca) - 0.4 + v(vd)/2)*v(vcca)/{vdd}
+bvinn vinn_s 0 v = (v(vcca) - 0.4 - v(vd)/2)*v(vcca)/{vdd}
 
 .include $ROOT/benches/converter_fixture.inc
 

@@ -7,8 +7,9 @@
 * CML buffer with emitter-follower outputs
 * ------------------------------------------------------------------------------
 * Outputs sit at VCCA - 0.85 V (high) and VCCA - 1.15 V (low), the clock level
-* of the comparators' lower pairs.
-.subckt clock_cml VCCA VSS NBIAS INP INN OUTP OUTN
+* of the comparators' lower pairs. SINK is the count of unit tails under each
+* follower, scaled with the spine it drives.
+.subckt clock_cml VCCA VSS NBIAS INP INN OUTP OUTN sink=30
 
 * pair
 xq1  CN INP E VSS npn13G2 Nx=1 selft=0   ; 1 mA, near the fT peak of Nx=1
@@ -22,8 +23,8 @@ xrn  VCCA CN VSS rsil w=2u l=80u   ; matched to xrp
 * emitter followers
 xqfp VCCA CP OUTP VSS npn13G2 Nx=2 selft=0                                           ; 2 mA peak into the spine
 xqfn VCCA CN OUTN VSS npn13G2 Nx=2 selft=0                                           ; matched to xqfp
-xmfp OUTP NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=30 as=3p ad=3p ps=20.6u pd=20.6u   ; 30 units, 1.5 mA sets the falling slew
-xmfn OUTN NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=30 as=3p ad=3p ps=20.6u pd=20.6u   ; 30 units, 1.5 mA
+xmfp OUTP NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m={sink} as=3p ad=3p ps=20.6u pd=20.6u   ; 50 uA a unit sets the falling slew
+xmfn OUTN NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m={sink} as=3p ad=3p ps=20.6u pd=20.6u   ; matched to xmfp
 
 .ends clock_cml
 
@@ -50,8 +51,10 @@ cwr1 RP VSS 30f   ; wire estimate, three buffers
 cwr2 RN VSS 30f   ; wire estimate, three buffers
 
 * fine, coarse and encoder buffers
-xbf  VCCA VSS NBIAS RP RN CKFP CKFN clock_cml
-xbc  VCCA VSS NBIAS RP RN CKCP CKCN clock_cml
+* The coarse spine carries six comparators and 60 fF, a third of the fine
+* spine's load, so a third of the follower current gives the same falling slew.
+xbf  VCCA VSS NBIAS RP RN CKFP CKFN clock_cml sink=30
+xbc  VCCA VSS NBIAS RP RN CKCP CKCN clock_cml sink=10
 xbe  VCCA VSS NBIAS RP RN CKEP CKEN clock_stage
 
 * spine wire estimates

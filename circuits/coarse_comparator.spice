@@ -11,11 +11,23 @@
 * OUTP - OUTN rises through zero where INP - INN equals REFP - REFN.
 .subckt coarse_preamp VCCA VSS NBIAS INP INN REFP REFN OUTP OUTN
 
-* input and reference pairs
-xq1  OUTN INP  EA VSS npn13G2 Nx=1 selft=0   ; 0.2 mA per pair
-xq2  OUTP REFP EA VSS npn13G2 Nx=1 selft=0   ; matched to xq1
-xq3  OUTP INN  EB VSS npn13G2 Nx=1 selft=0   ; matched to xq1
-xq4  OUTN REFN EB VSS npn13G2 Nx=1 selft=0   ; matched to xq1
+* input and reference pairs, four separate instances per device for matching
+xq1a  OUTN INP  EA VSS npn13G2 Nx=1 selft=0   ; 0.2 mA per pair, 50 uA per instance
+xq1b  OUTN INP  EA VSS npn13G2 Nx=1 selft=0
+xq1c  OUTN INP  EA VSS npn13G2 Nx=1 selft=0
+xq1d  OUTN INP  EA VSS npn13G2 Nx=1 selft=0
+xq2a  OUTP REFP EA VSS npn13G2 Nx=1 selft=0   ; matched to xq1
+xq2b  OUTP REFP EA VSS npn13G2 Nx=1 selft=0
+xq2c  OUTP REFP EA VSS npn13G2 Nx=1 selft=0
+xq2d  OUTP REFP EA VSS npn13G2 Nx=1 selft=0
+xq3a  OUTP INN  EB VSS npn13G2 Nx=1 selft=0   ; matched to xq1
+xq3b  OUTP INN  EB VSS npn13G2 Nx=1 selft=0
+xq3c  OUTP INN  EB VSS npn13G2 Nx=1 selft=0
+xq3d  OUTP INN  EB VSS npn13G2 Nx=1 selft=0
+xq4a  OUTN REFN EB VSS npn13G2 Nx=1 selft=0   ; matched to xq1
+xq4b  OUTN REFN EB VSS npn13G2 Nx=1 selft=0
+xq4c  OUTN REFN EB VSS npn13G2 Nx=1 selft=0
+xq4d  OUTN REFN EB VSS npn13G2 Nx=1 selft=0
 
 * tails
 xma  EA NBIAS VSS VSS sg13_hv_nmos w=20u l=1u m=4 as=6p ad=6p ps=40.6u pd=40.6u   ; 4 long units, 0.2 mA
@@ -34,7 +46,7 @@ xrln VCCA OUTN VSS rsil w=1u l=210u   ; matched to xrlp
 * with one vote.
 .subckt coarse_slave VCCA VSS NBIAS CKP CKN INP INN OUTP OUTN
 
-* loads, 150 uA x 2.5 kohm = 0.375 V swing
+* loads, 150 uA x 2.5 kohm = 0.375 V swing, as the fine slave for the shared converter
 xr_loadp    VCCA OUTP VSS       rppd w=1u l=9.4u
 xr_loadn    VCCA OUTN VSS       rppd w=1u l=9.4u
 
@@ -50,7 +62,7 @@ xq_latchn   OUTN OUTP latch VSS npn13G2 selft=0
 xq_track    track CKP tail  VSS npn13G2 selft=0
 xq_hold     latch CKN tail  VSS npn13G2 selft=0
 
-* tail, three units
+* tail, three units, as the fine slave
 xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=3
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
 .ends coarse_slave

@@ -62,10 +62,6 @@ xmaster     VCCA VSS NBIAS CKP CKN INP INN MASTERP MASTERN comparator_master
 xslave      VCCA VSS NBIAS CKP CKN LOWP LOWN MASTERP MASTERN UPP UPN
 +           slavep slaven fine_slave
 xconverter  VCCA VDDD VSS NBIAS PD slavep slaven OUT cml_converter
-
-* wire estimates, slave to converter
-c_slavep    slavep VSS 3f
-c_slaven    slaven VSS 3f
 .ends fine_comparator
 
 * ------------------------------------------------------------------------------
@@ -77,9 +73,6 @@ xm_loadp    loadout IN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
 + as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xm_loadn    loadout IN VSS VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
-
-* wire estimate, output to register
-c_wire      IN VSS 10f
 .ends fine_output_load
 
 * ------------------------------------------------------------------------------
@@ -134,42 +127,4 @@ xdummylowload VDDD VSS dummylowout fine_output_load
 xdummyhigh  VCCA VDDD VSS NBIAS PD CKP CKN SP15 SN15
 +           dummyhighp dummyhighn dummyhighp dummyhighn dummyhighp dummyhighn dummyhighout fine_comparator
 xdummyhighload VDDD VSS dummyhighout fine_output_load
-
-* wire estimates, averaging nets
-c_master0p    MASTER0P VSS 10f
-c_master0n    MASTER0N VSS 10f
-c_master1p    MASTER1P VSS 10f
-c_master1n    MASTER1N VSS 10f
-c_master2p    MASTER2P VSS 10f
-c_master2n    MASTER2N VSS 10f
-c_master3p    MASTER3P VSS 10f
-c_master3n    MASTER3N VSS 10f
-c_master4p    MASTER4P VSS 10f
-c_master4n    MASTER4N VSS 10f
-c_master5p    MASTER5P VSS 10f
-c_master5n    MASTER5N VSS 10f
-c_master6p    MASTER6P VSS 10f
-c_master6n    MASTER6N VSS 10f
-c_master7p    MASTER7P VSS 10f
-c_master7n    MASTER7N VSS 10f
-c_master8p    MASTER8P VSS 10f
-c_master8n    MASTER8N VSS 10f
-c_master9p    MASTER9P VSS 10f
-c_master9n    MASTER9N VSS 10f
-c_master10p   MASTER10P VSS 10f
-c_master10n   MASTER10N VSS 10f
-c_master11p   MASTER11P VSS 10f
-c_master11n   MASTER11N VSS 10f
-c_master12p   MASTER12P VSS 10f
-c_master12n   MASTER12N VSS 10f
-c_master13p   MASTER13P VSS 10f
-c_master13n   MASTER13N VSS 10f
-c_master14p   MASTER14P VSS 10f
-c_master14n   MASTER14N VSS 10f
-c_master15p   MASTER15P VSS 10f
-c_master15n   MASTER15N VSS 10f
-c_dummylowp   dummylowp VSS 10f
-c_dummylown   dummylown VSS 10f
-c_dummyhighp   dummyhighp VSS 10f
-c_dummyhighn   dummyhighn VSS 10f
 .ends fine_array

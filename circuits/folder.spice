@@ -1,9 +1,10 @@
 * ==============================================================================
 * folder.spice        Folding block with dummy CDPs and post-amplifier
 * ==============================================================================
-* Every npn13G2 carries selft=0, which removes its thermal node. The first cut
-* has one instance per matched device; the parallel instances that the DNL
-* budget asks for come with the mismatch work.
+* Every npn13G2 carries selft=0, which removes its thermal node. Each matched
+* npn13G2 is built from separate parallel instances, four per CDP device and
+* eight per emitter-follower and post-amplifier input device, because the kit
+* draws one area mismatch per instance and copies made with m share it.
 
 * ------------------------------------------------------------------------------
 * Coupled differential pair
@@ -11,11 +12,23 @@
 * OUTA takes current as INP - INN rises past REFP - REFN.
 .subckt folder_cdp OUTA OUTB INP INN REFP REFN NBIAS VSS
 
-* input and reference pairs
-xq1  OUTA INP  EA VSS npn13G2 Nx=1 selft=0   ; 0.3 mA, near the fT peak of Nx=1
-xq2  OUTB REFP EA VSS npn13G2 Nx=1 selft=0   ; matched to xq1
-xq3  OUTB INN  EB VSS npn13G2 Nx=1 selft=0   ; matched to xq1
-xq4  OUTA REFN EB VSS npn13G2 Nx=1 selft=0   ; matched to xq1
+* input and reference pairs, four instances per device
+xq1a   OUTA INP  EA  VSS npn13G2 Nx=1 selft=0   ; 0.3 mA per pair, 75 uA per instance
+xq1b   OUTA INP  EA  VSS npn13G2 Nx=1 selft=0
+xq1c   OUTA INP  EA  VSS npn13G2 Nx=1 selft=0
+xq1d   OUTA INP  EA  VSS npn13G2 Nx=1 selft=0
+xq2a   OUTB REFP EA  VSS npn13G2 Nx=1 selft=0   ; matched to xq1
+xq2b   OUTB REFP EA  VSS npn13G2 Nx=1 selft=0
+xq2c   OUTB REFP EA  VSS npn13G2 Nx=1 selft=0
+xq2d   OUTB REFP EA  VSS npn13G2 Nx=1 selft=0
+xq3a   OUTB INN  EB  VSS npn13G2 Nx=1 selft=0   ; matched to xq1
+xq3b   OUTB INN  EB  VSS npn13G2 Nx=1 selft=0
+xq3c   OUTB INN  EB  VSS npn13G2 Nx=1 selft=0
+xq3d   OUTB INN  EB  VSS npn13G2 Nx=1 selft=0
+xq4a   OUTA REFN EB  VSS npn13G2 Nx=1 selft=0   ; matched to xq1
+xq4b   OUTA REFN EB  VSS npn13G2 Nx=1 selft=0
+xq4c   OUTA REFN EB  VSS npn13G2 Nx=1 selft=0
+xq4d   OUTA REFN EB  VSS npn13G2 Nx=1 selft=0
 
 * tails
 * The tail node follows the higher base by 0.4 V across the input range. A unit
@@ -48,9 +61,16 @@ xc5  FN FP INP INN R5P R5N NBIAS VSS folder_cdp
 * Six alternating CDPs leave FN one saturated CDP light on every other fold.
 * Two always-on npn with CDP tails from CAS supply it, so the tail level and the
 * collector current match a saturated CDP. A plain HV NMOS on FN gave 15 percent
-* more from its high Vds and moved every crossing by 2 LSB.
-xqca FN CAS ECA VSS npn13G2 Nx=1 selft=0                                                  ; as a CDP half
-xqcb FN CAS ECB VSS npn13G2 Nx=1 selft=0                                                  ; as a CDP half
+* more from its high Vds and moved every crossing by 2 LSB. Each is four
+* instances as a CDP half, so that its Vbe and tail level match.
+xqcaa  FN   CAS  ECA VSS npn13G2 Nx=1 selft=0   ; as a CDP half
+xqcab  FN   CAS  ECA VSS npn13G2 Nx=1 selft=0
+xqcac  FN   CAS  ECA VSS npn13G2 Nx=1 selft=0
+xqcad  FN   CAS  ECA VSS npn13G2 Nx=1 selft=0
+xqcba  FN   CAS  ECB VSS npn13G2 Nx=1 selft=0   ; as a CDP half
+xqcbb  FN   CAS  ECB VSS npn13G2 Nx=1 selft=0
+xqcbc  FN   CAS  ECB VSS npn13G2 Nx=1 selft=0
+xqcbd  FN   CAS  ECB VSS npn13G2 Nx=1 selft=0
 xmca ECA NBIAS VSS VSS sg13_hv_nmos w=20u l=1u m=6 as=6p ad=6p ps=40.6u pd=40.6u     ; as the CDP tails
 xmcb ECB NBIAS VSS VSS sg13_hv_nmos w=20u l=1u m=6 as=6p ad=6p ps=40.6u pd=40.6u     ; as the CDP tails
 
@@ -60,32 +80,69 @@ xrln VCCA FN VSS rsil w=2u l=24u    ; matched to xrlp
 cwfp FP VSS 40f                     ; wire estimate, six collectors
 cwfn FN VSS 40f                     ; wire estimate, six collectors
 
-* emitter followers
-xqfp VCCA FP EP VSS npn13G2 Nx=1 selft=0                                                  ; 0.6 mA
-xqfn VCCA FN EN VSS npn13G2 Nx=1 selft=0                                                  ; matched to xqfp
+* emitter followers, eight instances per device
+xqfpa  VCCA FP   EP  VSS npn13G2 Nx=1 selft=0   ; 0.6 mA, 75 uA per instance
+xqfpb  VCCA FP   EP  VSS npn13G2 Nx=1 selft=0
+xqfpc  VCCA FP   EP  VSS npn13G2 Nx=1 selft=0
+xqfpd  VCCA FP   EP  VSS npn13G2 Nx=1 selft=0
+xqfpe  VCCA FP   EP  VSS npn13G2 Nx=1 selft=0
+xqfpf  VCCA FP   EP  VSS npn13G2 Nx=1 selft=0
+xqfpg  VCCA FP   EP  VSS npn13G2 Nx=1 selft=0
+xqfph  VCCA FP   EP  VSS npn13G2 Nx=1 selft=0
+xqfna  VCCA FN   EN  VSS npn13G2 Nx=1 selft=0   ; matched to xqfp
+xqfnb  VCCA FN   EN  VSS npn13G2 Nx=1 selft=0
+xqfnc  VCCA FN   EN  VSS npn13G2 Nx=1 selft=0
+xqfnd  VCCA FN   EN  VSS npn13G2 Nx=1 selft=0
+xqfne  VCCA FN   EN  VSS npn13G2 Nx=1 selft=0
+xqfnf  VCCA FN   EN  VSS npn13G2 Nx=1 selft=0
+xqfng  VCCA FN   EN  VSS npn13G2 Nx=1 selft=0
+xqfnh  VCCA FN   EN  VSS npn13G2 Nx=1 selft=0
 xmfp EP NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=12 as=3p ad=3p ps=20.6u pd=20.6u   ; 12 units, 0.6 mA
 xmfn EN NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=12 as=3p ad=3p ps=20.6u pd=20.6u   ; 12 units, 0.6 mA
 
-* post-amplifier input pair
-xqap CA EP SA VSS npn13G2 Nx=1 selft=0   ; 0.3 mA per side
-xqan CB EN SB VSS npn13G2 Nx=1 selft=0   ; matched to xqap
-xrdg SA SB VSS rsil w=1u l=11u           ; 80 ohm, gain near 6 into the interpolator ring
-xmsa SA NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=6 as=3p ad=3p ps=20.6u pd=20.6u    ; 6 units, 0.3 mA
-xmsb SB NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=6 as=3p ad=3p ps=20.6u pd=20.6u    ; 6 units, 0.3 mA
+* post-amplifier input pair, eight instances per device
+* Current, degeneration and load are scaled by three against the first cut,
+* for the same gain and level at a third of the output impedance, because the
+* ring with the masters' track inputs sets the largest time constant of the
+* front end.
+xqapa  CA   EP   SA  VSS npn13G2 Nx=1 selft=0   ; 0.9 mA per side, 112 uA per instance
+xqapb  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
+xqapc  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
+xqapd  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
+xqape  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
+xqapf  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
+xqapg  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
+xqaph  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
+xqana  CB   EN   SB  VSS npn13G2 Nx=1 selft=0   ; matched to xqap
+xqanb  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
+xqanc  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
+xqand  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
+xqane  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
+xqanf  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
+xqang  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
+xqanh  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
+xrdg SA SB VSS rsil w=3u l=11u           ; 27 ohm, gain near 6 into the interpolator ring
+xmsa SA NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=18 as=3p ad=3p ps=20.6u pd=20.6u   ; 18 units, 0.9 mA
+xmsb SB NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=18 as=3p ad=3p ps=20.6u pd=20.6u   ; 18 units, 0.9 mA
 
 * cascodes
 * The input pair's emitter sits two Vbe below VCCA, so without the cascode its
 * Vce would reach 1.9 V at 2.75 V and -40 C.
-xqcp OUTN CAS CA VSS npn13G2 Nx=1 selft=0   ; cascode of xqap
-xqcn OUTP CAS CB VSS npn13G2 Nx=1 selft=0   ; cascode of xqan
+* Three instances share the 0.9 mA, 0.3 mA each as in the first cut.
+xqcpa OUTN CAS CA VSS npn13G2 Nx=1 selft=0   ; cascode of xqap
+xqcpb OUTN CAS CA VSS npn13G2 Nx=1 selft=0
+xqcpc OUTN CAS CA VSS npn13G2 Nx=1 selft=0
+xqcna OUTP CAS CB VSS npn13G2 Nx=1 selft=0   ; cascode of xqan
+xqcnb OUTP CAS CB VSS npn13G2 Nx=1 selft=0
+xqcnc OUTP CAS CB VSS npn13G2 Nx=1 selft=0
 
 * cascode bias
 xrcs VCCA CAS VSS rppd w=1u l=30u                                                      ; 8 kohm, CAS at VCCA - 0.4 V
 xmcs CAS NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=1 as=3p ad=3p ps=20.6u pd=20.6u    ; 1 unit, 50 uA
 
 * post-amplifier loads
-xrop VCCA OUTP VSS rsil w=1u l=140u   ; 1 kohm, 0.3 V drop sets the interpolator at VCCA - 0.3 V
-xron VCCA OUTN VSS rsil w=1u l=140u   ; matched to xrop
+xrop VCCA OUTP VSS rsil w=1.5u l=70u    ; 333 ohm, 0.3 V drop sets the interpolator at VCCA - 0.3 V
+xron VCCA OUTN VSS rsil w=1.5u l=70u    ; matched to xrop
 cwop OUTP VSS 30f                     ; wire estimate, run to the interpolator
 cwon OUTN VSS 30f                     ; wire estimate, run to the interpolator
 

@@ -98,7 +98,7 @@ that circuit. An off npn13G2 now sits beside each voting device, with base
 and emitter on the same master output and collector on the opposite slave
 output, so its collector-base capacitance couples the swing back with the
 opposite sign. The hysteresis bench then reads 0 mV at typical, slow_cold and
-fast_hot (schematic, `signoff sim`, 0.5 mV resolution).
+fast_hot (schematic, ``signoff sim``, 0.5 mV resolution).
 
 The neutralising devices and the four-way master inputs raised the master's
 track time constant from 113 ps to 155 ps at typical (AC analysis of the array
@@ -113,13 +113,22 @@ about 3 mW more over the 24 masters.
 At slow_cold the function and wake benches read no DCLK edge, and the static
 offset bench found the encoder clock swinging to 0.74 V of the 1.08 V logic
 supply. The encoder clock is converted by the comparators' own CML-to-CMOS
-converter, so that it is delayed as much as the data it captures. That
-converter takes about 850 ps at slow_cold, and a clock must complete a swing
-every half period of 1 ns, where a comparator output changes only with its
-decision. The encoder then sees no clock, and the converter gives no code at
-slow_cold. The clock path needs a converter with a shorter chain and more
-current, and the comparators' converter is over its 400 ps budget too. The
-rows that run at slow_cold stay open until then.
+converter, so that it is delayed as much as the data it captures, and that
+converter took 766 to 850 ps at slow_cold against its 400 ps budget. Two
+causes were found. The reference core was starved at slow_cold (note 9), so
+every tail ran at about a third of its current, and the converter's mirror
+and cross-coupled latch after the HV PMOS pair took most of the delay. With
+the reference mended alone, a function run at slow_cold read a code error of
+1 LSB (schematic, ``signoff sim``, 19.3 CPU-minutes). The converter was then
+rebuilt with 12 MOS instead of 19. The pair's drain now feeds a 9.6 kohm
+rppd to VSS, that level drives one HV NMOS against a weak LV PMOS pull-up on
+VDDD, and an LV inverter drives the output. A cross-coupled last stage was
+tried and was two to three times slower, and a 1.5 kohm level shift on each
+follower cost 40 ps, so the PMOS tail was widened instead. In a one-converter
+bench at slow_cold the converter takes 340 to 379 ps, and the capture bench
+reads setup and hold margins of at least 684 ps and 1072 ps at every corner.
+From the clock edge to a fine output the delay is about 500 ps at slow_cold,
+which the capture margins cover.
 
 9. Reference core starved at the slow corner
 --------------------------------------------
@@ -132,7 +141,7 @@ series switch of the core dropping 1.13 V. Its body sat on VCCA while its source
 is the mirror gate line, 0.94 V below VCCA, and the reverse body bias left it
 about 0.3 V of overdrive at ss, 2.25 V and -40 C. The switch now sits in its
 own n-well on the mirror gate line. With the same size, the start-up bench
-(`signoff sim`, schematic) reads 42.0 uA at -40 C and 44.3 uA at 125 C at
+(``signoff sim``, schematic) reads 42.0 uA at -40 C and 44.3 uA at 125 C at
 slow_cold, and the loop bench finds the running point at every corner with a
 gain margin of 9.33 dB at slow_cold, 9.52 dB at typical and 9.71 dB at
 fast_hot, with no nodeset.
@@ -149,6 +158,96 @@ from 0.1 nV at 64 ps to 0.3 mV on master 0's outputs at 0.71 ns, where the
 step collapsed. With KLU the operating point failed with a singular matrix.
 The bench now sets every slave output with `.ic` to the state of its first
 input while the operating point is found, and it runs through at all three
-corners with one slave transition (schematic, `signoff sim`). The hysteresis
+corners with one slave transition (schematic, ``signoff sim``). The hysteresis
 bench met the same balance at fast_hot while its input sat at exactly 0 mV,
 so its staircase sits 0.25 mV off zero.
+
+11. Aperture spread of the front end
+------------------------------------
+
+The aperture bench drives one period of a 242.2 MHz sine 5 percent over full
+scale through the front end, the fine masters held in track and the coarse
+comparators, and times each master's zero crossing against the input's
+crossing of that transition's DC level. A ramp from beyond full scale was
+tried first and measured the front end's recovery from overload instead: the
+taps carry about 160 mV beyond full scale against 20 to 30 mV inside it. On
+the first landed front end the delays ran from 158 to 290 ps at typical, the
+largest code error they cause on the sine read 2.73 LSB, and the coarse path
+ran 92 to 101 ps ahead of the median fine delay. A hand copy timed the stages
+at typical: 42 to 47 ps at the folder node, 6 ps in the follower, 55 to 68 ps
+in the post-amplifier and ring, 7 to 15 ps more on interpolated taps, and
+80 ps in the master. The spread forms where the ring meets the masters' track
+inputs, and the taps on folder nodes run 10 to 15 ps early.
+
+Three sizings were run (schematic, ``signoff sim``, typical, fast_hot and
+slow_cold). Post-amplifier current, degeneration and load scaled by two gave
+1.37, 1.20 and 1.36 LSB. Scaled by three with the ring's segments cut from
+270 to 90 ohm it gives 0.91, 0.84 and 0.93 LSB, with a coarse skew of 34, 44
+and 29 ps. Scaled by four, with the followers at 0.3 mA, it gave 0.76, 0.72
+and 0.77 LSB, but the static bench's DC sweep then found no operating point
+at its first input, so that sizing was dropped. Equalising capacitors of
+75 fF on the folder-node taps slowed every tap and left the pattern in place.
+The design keeps the scale of three, and the aperture_error row stays open at
+0.93 LSB. In every run the worst transition is k = 34 on the falling half of
+the sine.
+
+12. Coarse path ahead of the fine path
+--------------------------------------
+
+The coarse comparators' preamplifier ran 122 ps against a median fine delay
+of 214 ps, 101 ps apart at slow_cold. Splitting the preamplifier's devices
+into four instances each slowed the coarse path to about 150 ps, and the
+faster fine path brought the skew to 29 to 44 ps at the three corners.
+
+13. Sleep bench stopped at the end of the supply ramp
+-----------------------------------------------------
+
+The sleep bench at fast_hot stopped at 5.05 ns with 'timestep too small' on
+the input node, with the first converter and with the rebuilt one alike. Its
+input sources held the input common mode at its final level from time zero,
+while VCCA ramped from zero in 5 ns, so the input devices' base-collector
+junctions conducted into the unpowered folders, whose npn count the matching
+work had multiplied by four. The input now follows VCCA up the ramp as in the
+other converter decks. A hand copy of the fast_hot deck then ran through in
+2.1 CPU-minutes and read 3.51 uA from VCCA, 0.72 uA from VDDD and 0.02 mV at
+the converter outputs (schematic).
+
+14. Wire estimates against the drawn array
+------------------------------------------
+
+LVS refused the fine array's schematic for its ideal wire-load capacitors,
+and the first extraction of the drawn array read 136 fF on the master outputs
+and 3.3 pF on CKP, where the schematic carried 10 fF and 150 fF. Clock and
+bias tracks ran the full 577 um of every slice, and the slave clock devices
+sat between the Metal4 band and the voting devices. The tracks now reach only
+their own rails and the voting devices sit next to the band. The extraction
+then reads 69 to 82 fF on each averaging net, 118 to 150 fF on MASTER0 and
+MASTER15, 46 to 49 fF on the slave outputs, 1.18 pF on CKP and 0.88 pF on
+CKN. The wire-load capacitors are gone from the schematic, as the drawn array
+carries its wiring in its extraction.
+
+15. Master outputs coupled into slave outputs
+---------------------------------------------
+
+The first track order of the slice put MASTERN beside slavep, with 5.1 fF
+between master 7's and slave 7's nets, and on that extraction no comparator
+switched inside the hysteresis bench's window of 2.75 mV at typical. The
+tracks are now ordered so that a quiet track or an empty slot sits beside
+every master and slave output, and each neutralising device's emitter joins
+its base inside the device.
+
+16. Hysteresis of the extracted array
+-------------------------------------
+
+On the extracted array the hysteresis bench reads 4.5 mV at typical, 5 mV at
+slow_cold and 3.5 mV at fast_hot, against under 0.5 mV on the schematic
+(``signoff run`` of the array's configuration). Every comparator switches 1 to
+2.5 mV late in each direction. Three causes take part and none explains it
+alone. The extracted netlist gives each npn13G2 its Nx alone, without the
+selft=0 of the schematic, so the devices heat themselves with a thermal time
+constant of about 4.9 ns, longer than the clock period. In a copy of the
+typical deck, moving every coupling capacitor to ground gave 2.5 mV, and
+moving only the master-to-slave couplings left 4.5 mV. The rest is the load
+that the wiring adds to the master and slave outputs. The row stays open. A
+slice of two device columns, with shorter master tracks, and neutralisation
+sized against the extracted wiring are the next steps.

@@ -13,7 +13,9 @@ specification and the plan. They worked concrete cases by hand and with
 one-device ngspice checks of the kit, and no circuit was simulated. A second
 set of cases was found later by reading the plan and the specification. The
 plan was fixed after the first review, and the second set was taken with the
-first landing of transistors.
+first landing of transistors. A third set, findings 12 to 16, comes from
+reruns of four benches of the first landed converter and three diagnostic
+decks of its blocks, and was taken with the corner and mismatch work.
 
 2. Findings
 -----------
@@ -112,3 +114,46 @@ list says otherwise.
        to be added to the extracted array in the sine benches, with the skew
        between the first and last comparator reported against 3 ps.
      - not built yet, listed in signoff/pending
+   * - 12
+     - The slaves turn transparent on the rising clock edge, and their
+       collapsing outputs couple back through the voting devices into the
+       masters with the sign of the old decision, so every comparator
+       switches about 6 mV late in both directions and DNL reads 1.1 LSB.
+     - serious
+     - An off npn13G2 beside each voting device cancels the coupling, and the
+       master runs at 2 kohm and 150 uA to keep its track time constant.
+     - hysteresis (hysteresis), static (dnl, inl)
+   * - 13
+     - The sine misses at fast_hot by 4 LSB of aperture spread and one
+       18 LSB merge error, with interpolator delays of 73 to 152 ps against
+       50 to 63 ps in the coarse preamplifiers.
+     - serious
+     - Post-amplifier current, degeneration and load scaled by three, ring
+       segments cut to 90 ohm, coarse preamplifier devices split into four
+       instances, which brings the coarse path within 44 ps of the fine.
+     - aperture (aperture_error, coarse_skew), sine
+   * - 14
+     - No code at slow_cold, because the encoder clock's converter does not
+       complete its swing in half a period.
+     - serious
+     - The reference core was starved at slow_cold by its power-down switch,
+       which now sits in its own well, and the converter was rebuilt with a
+       shorter chain after its HV PMOS pair.
+     - function, capture (capture_setup, capture_hold), ref_start
+   * - 15
+     - CI took 97 of its 120 minutes, with 27 CPU-minutes a whole-converter
+       run and 5 a static run.
+     - serious
+     - KLU, a converter of 12 MOS instead of 19, a bench bias and a shorter
+       ramp in the offset bench, one clock period a step in the averaging
+       bench and a shorter wake run.
+     - CI time in the verification notes
+   * - 16
+     - The converter and master are copied into three blocks, 12 of 30
+       mismatch runs stop, the averaging bench stops at fast_hot, and the
+       reference loop bench finds the zero-current state at slow_cold.
+     - moderate
+     - The master and converter are leaf cells of their own, the averaging
+       and hysteresis benches set the held slave states, and the reference
+       core runs at slow_cold with no nodeset.
+     - static at 30 seeds (dnl_mismatch), averaging, ref_loop

@@ -25,6 +25,15 @@ compare the input with the ladder directly. The encoder detects the transition
 of the cyclic code, merges the fold number by parity and gives range
 priority. A delta-Vbe reference biases every tail and powers the macro down.
 
+Every matched npn13G2 is built from separate parallel instances, because the
+kit draws one area mismatch per instance: four per CDP device and master input
+device, eight per folder follower and post-amplifier input device. The master
+latch and the CML-to-CMOS converter are leaf cells of their own, used by the
+fine comparators, the coarse comparators and the encoder clock, so the coarse
+and fine decisions and the encoder clock leave with the same delay. An off
+npn13G2 beside each voting device of a slave cancels the charge that the
+slave's collapsing outputs would push back into the masters.
+
 ```
  INP, INN ──┬─────────────────────────────────────────────┐
             │                                             │
