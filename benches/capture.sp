@@ -35,10 +35,12 @@ xm_biasdiode NBIAS NBIAS 0 0 sg13_hv_nmos w=10u l=0.5u ng=1 m=40
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * ------------------------------------------------------------------------------
-* Clock, 0.4 V differential, 60 ps edges, 50 ohm, common mode VCCA - 0.4 V
+* Clock, 0.4 V differential, 100 ps edges, 50 ohm, common mode VCCA - 0.4 V
 * ------------------------------------------------------------------------------
-* Rising edges of CLKP - CLKN fall at tclk/2 + n tclk.
-vclock      clock 0 pulse(-1 1 {tclk/2-30p} 60p 60p {tclk/2-60p} {tclk})
+* Rising edges of CLKP - CLKN fall at tclk/2 + n tclk. With 60 ps edges the
+* fast_hot run stopped on a timestep too small in the clock receiver 50 ps
+* after the second edge, as the static bench's offset runs did.
+vclock      clock 0 pulse(-1 1 {tclk/2-50p} 100p 100p {tclk/2-100p} {tclk})
 bclkp       clkp_s 0 v = v(VCCA) - 0.4 + 0.1*v(clock)
 bclkn       clkn_s 0 v = v(VCCA) - 0.4 - 0.1*v(clock)
 r_clkp      clkp_s CLKP {clock_ohm}

@@ -251,3 +251,46 @@ moving only the master-to-slave couplings left 4.5 mV. The rest is the load
 that the wiring adds to the master and slave outputs. The row stays open. A
 slice of two device columns, with shorter master tracks, and neutralisation
 sized against the extracted wiring are the next steps.
+
+17. Converter dead where slow transistors meet fast passives
+------------------------------------------------------------
+
+The capture bench at the crossing of ss MOS, wcs npn13G2 and bcs resistors
+at 2.5 V and 27 C (``make crossings``, schematic) found no edge on the encoder
+clock and none on FINE8. In the encoder clock's converter the level node
+swung from 0 to 0.97 V only, and the level NMOS pulled its drain down to
+0.86 V against the pull-up, where the inverter needs under 0.6 V. The PMOS
+tail kept 73 mV across it, deep in triode. The pair's gates sit one Vbe under
+the buffer, and slow PMOS need more source-gate voltage, so the pair's common
+node rose to within 73 mV of VCCA and the tail current fell, while the bcs
+level resistor lowered the level further. The converter is not mended in
+this version and the case is listed. A level shift on the followers, which
+the rebuilt converter dropped to save 40 ps, or a wider level NMOS with a
+longer level resistor are the candidates.
+
+18. Offset runs stopped on mismatch draws
+-----------------------------------------
+
+With the bench bias and the shorter ramp, 3 of the first 16 mismatch draws of
+the static bench's offset run stopped with 'timestep too small' at a clock
+edge, at 5.05 ns, 7.06 ns or 35.1 ns, each time in another device (the clock
+receiver, a buffer or a converter) and with the same stop under the sparse
+solver, a shunt on every node, a 20 ps largest step or gmin of 1e-11. With
+100 ps clock edges at the bench's source instead of 60 ps, the first failing
+draw ran through. The DC sweep of the same bench failed its operating point
+in 27 of 30 draws with the reference cell as its bias, and at its first input
+even without mismatch once a bench bias replaced it, on singular internal
+nodes of the ladder's resistors. Both decks now take a bench bias, and the
+sweep shunts every node with 1 Tohm, which draws 2.5 pA at 2.5 V.
+
+19. Capture bench stopped at fast_hot
+-------------------------------------
+
+In the CI run of this version the capture bench at fast_hot stopped with
+'timestep too small' in the clock receiver's input device at 3.05 ns, 50 ps
+after the second rising clock edge, where the same bench had run through
+before the coarse clock buffer and the wire estimates changed. It is the stop
+that the offset runs met (note 18). With 100 ps edges at the bench's clock
+source the bench runs through at all three corners (``signoff sim``,
+schematic) and reads setup margins of 685, 778 and 819 ps and hold margins of
+1072 to 1079 ps at fast_hot, typical and slow_cold.
