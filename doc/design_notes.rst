@@ -294,3 +294,28 @@ that the offset runs met (note 18). With 100 ps edges at the bench's clock
 source the bench runs through at all three corners (``signoff sim``,
 schematic) and reads setup margins of 685, 778 and 819 ps and hold margins of
 1072 to 1079 ps at fast_hot, typical and slow_cold.
+
+20. Power over its limit after the front-end and comparator changes
+-------------------------------------------------------------------
+
+The first sine run of this version at typical read 162.1 mW against the
+160 mW limit, 63.8 mA from VCCA, after the post-amplifiers had tripled their
+current, the masters had gained a third tail unit and the converters about
+100 uA each. The coarse clock buffer drove its six comparators with the same
+1.5 mA followers as the fine buffer drives eighteen. Its follower sinks now
+have 10 units instead of 30, scaled with its load of a third, and the CI run
+reads 156.7 mW at typical, 61.6 mA from VCCA.
+
+21. Sine errors at typical
+--------------------------
+
+The CI run reads the 242 MHz sine within 1 LSB at slow_cold and fast_hot,
+but 10 LSB at typical, against 2 LSB on the first converter. After the sine
+fit the residuals are zero but in two groups of samples, 24 to 29 and 54 to
+60 of the record, where the input crosses mid-scale between samples 2 ns
+apart that alternate between about k = 15 and k = 50. A run before the coarse
+clock buffer's change read 6 LSB with the same pattern, so the coarse path's
+clock takes part. A clocked copy of the aperture deck at typical showed the
+masters lagging their interpolator signals by 100 to 120 ps and entering each
+track period from a full-swing latched state. The cause is not found in this
+version and the sine row stays open.

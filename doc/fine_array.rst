@@ -125,9 +125,9 @@ Every slave starts latched in the state of the first position. The bench
 sets its outputs by ``.ic``, so the operating point is found with them held,
 and releases them when the transient starts.
 
-The table below lists what was run on the schematic with ``signoff sim`` at
-each corner, with the converter of this version. The slave figures count the
-transitions of the cyclic code with the inverted wrap and give the count
+The table below lists the CI run of this version on the schematic, with the
+one-period bench and the rebuilt converter. The slave figure counts the
+transitions of the cyclic code with the inverted wrap and gives the count
 furthest from 1. The master figure counts the same on the latched master
 outputs and shows that the offset does produce a bubble. The delay is the
 later of a rising and a falling edge of FINE8 after the rising clock edge, on
@@ -137,11 +137,9 @@ a 0.5 LSB input with a two-to-one vote.
 Figure                       typical   slow_cold fast_hot
 ============================ ========= ========= =========
 slave_transitions            1         1         1
-slave_transitions_clean      1         1         1
 master_transitions           3         3         3
-undecided_reads              0         0         0
-delay_ps                     558       591       564
-CPU time of the run (s)      430       402       333
+delay_ps                     450       479       498
+Minutes of the run in CI     6.1       4.0       3.9
 ============================ ========= ========= =========
 
 The two-to-one vote switched FINE8 at every corner, with the delays above. A
@@ -159,9 +157,9 @@ the operating point itself failed on a singular matrix. The held start
 removes the balanced latches, and the bench now runs through at fast_hot with
 its 50 ps step.
 
-With the planted fault, slave 0 takes master 15 without the inversion. It was
-applied to a copy of this version and run at typical, where slave_transitions
-became 3.
+With the planted fault, slave 0 takes master 15 without the inversion. In the
+CI run the patched bench failed the averaging row at every corner, and by
+``signoff sim`` at typical it read 3 slave transitions.
 
 5. Hysteresis bench
 ===================

@@ -1,0 +1,96 @@
+.. ==============================================================================
+.. verification.rst        Sign-off runs and their time in CI
+.. ==============================================================================
+
+NECTAR verification
+===================
+
+1. Flow
+-------
+
+The continuous-integration script installs what it uses, checks that the
+machine's tools are there, runs ``make`` (the encoder for co-simulation and
+the fine array's GDS) and ``make test``. That target runs the unit tests of
+the project's measurements and then ``signoff run`` on signoff/nectar.toml and
+signoff/fine_array.toml side by side, each into its own log, and prints both
+logs and the pending list. The converter's configuration simulates every
+analog block as a schematic at the three corners of the limits, with the
+encoder in Icarus, and the array's configuration checks the drawn array by
+DRC and LVS and simulates its extraction.
+
+2. Time of each bench
+---------------------
+
+The table below gives the minutes of each run in the CI run of this version
+on a clean clone with 8 cores. They are read from the run folders that the
+run left, as the time from the deck's writing to the last write of its log,
+so they are wall minutes on a machine with every core busy, which is close to
+the CPU minutes of each run. The ``minutes`` key of each bench in
+signoff/nectar.toml is set from these times with room for a slower machine.
+
+============== ==== ======================== =============== ==========
+Bench          Runs Minutes a run            Total minutes   ``minutes``
+============== ==== ======================== =============== ==========
+sine           3    24.4 to 27.5             76.9            60
+sine750        3    23.6 to 25.0             73.6            60
+function       3    21.1 to 22.4             65.0            60
+wake           3    15.7 to 16.8             48.4            60
+vce            3    9.4 to 9.9               28.8            30
+sleep          1    2.2                      2.2             10
+static         33   1.8 to 4.4               91.5            10
+averaging      3    3.9 to 6.1               14.0            12
+aperture       3    3.7 to 3.9               11.4            10
+hysteresis     3    1.6 to 2.2               5.5             6
+capture        3    0.4 to 1.4               2.9             5
+encoder_flow   1    3.1                      3.1             20
+ref_start      6    0.3                      1.7             default
+ref_loop       3    under 0.1                0.2             default
+encoder_bench  1    under 0.1                0.1             default
+encoder_reset  1    under 0.1                under 0.1       default
+============== ==== ======================== =============== ==========
+
+The capture run at fast_hot stopped early in this run (design note 19), so
+its time is short. The planted faults rerun the averaging bench at three
+corners and the encoder bench once, 4.9 minutes in all.
+
+The whole run took 70 minutes of wall time and 429 CPU-minutes, over the
+60-minute target and inside the 120-minute limit. The sixteen whole-converter
+runs (function, sine, sine750, wake, vce and
+sleep) take 295 of the 425 minutes of the specification rows, and the 33 static
+runs 92. The array's configuration took 68 s for DRC, LVS and the
+extraction, 450 s for the hysteresis bench at its three corners on the
+extracted array and 46 s for its planted fault, side by side with the
+converter's configuration.
+
+3. Where the time went
+----------------------
+
+The first landing took 97 minutes in CI. The changes below were measured
+while they were made, outside CI and on a loaded machine unless a line says
+otherwise.
+
+- KLU as the linear solver cut a 20 ns whole-converter run from 120 s to
+  80 s. Device evaluation is 76 percent of a whole-converter run, and the
+  25 CML-to-CMOS converters were more than half of it: stubbed out, a 12 ns
+  run took 12.4 s instead of 26.9 s.
+- The rebuilt converter has 12 MOS instead of 19, which took 15 to 25
+  percent off a run of the 25 converters alone.
+- The offset run of the static bench takes its bias from a bench bias
+  instead of the reference's start-up and ramps over 20 clock periods from
+  10 ns instead of 30 from 50 ns. A run went from 4.0 to 3.0 minutes.
+- The averaging bench steps once a clock period instead of twice, so its
+  transient is 93 ns instead of 184 ns.
+- The wake bench releases power-down at 10 ns instead of 30 ns and ends at
+  138 ns instead of 160 ns.
+
+The matched devices, now separate parallel instances, raised the npn13G2
+count of the whole converter from 669 to 1,433, which took back much of what
+the changes above gave. A function run at typical took 18.8 CPU-minutes
+outside CI, against 27 on the first landing.
+
+4. Not run in CI
+----------------
+
+``make crossings`` runs outside CI (doc/crossings.rst). The mismatch of the
+static bench runs only at the typical corner, as the limits ask. The model
+and its rows are not built.

@@ -80,47 +80,75 @@ The macro has the following ports. Analog levels are referred to VCCA.
 ## 3. Results
 
 The figures below come from the schematic, with every analog block as
-transistors and the encoder co-simulated in Icarus, in the `signoff run` of
-the continuous-integration script on a clean clone with the circuits, benches
-and logic of this version. The fine
-array is not drawn yet, so no figure comes from an extracted layout, and the
-behavioural model is not built. A dash means that the run gave no figure, and
-signoff/pending says why.
+transistors and the encoder co-simulated in Icarus, in the `signoff run` of the
+continuous-integration script on a clean clone of this version, except the
+capture margins, which come from `signoff sim` of the capture bench after its
+clock edges were slowed (the CI run stopped at fast_hot, see the design notes).
+The fine array is drawn and matched, and its own configuration simulates the
+extracted array, but the converter benches still simulate the array's
+schematic, which no longer carries wire-load estimates. The behavioural model
+is not built. A dash means that the run gave no figure, and signoff/pending
+says why.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |-----|-------|---------|-----------|----------|-------|
-| DNL, static | 0.5 LSB | 1.11 | - | 2.45 | open |
-| INL, static | 0.75 LSB | 1.01 | - | 2.29 | open |
-| DNL over 30 mismatch seeds | 0.7 LSB | 2.25 worst of 18 | | | open |
-| Code error, 64-sample ramp at 500 MS/s | 1 LSB | 1 | - | 2 | met at typical |
-| Code error, 242 MHz sine at 500 MS/s | 1.5 LSB | 2 | - | 18 | open |
-| Total power at 500 MS/s | 160 mW | 141.1 | | | met |
-| Wake-up after power-down | 100 ns | 117 | - | - | open |
-| VCCA current in power-down | 20 uA | | | 3.40 | met |
-| VDDD current in power-down | 20 uA | | | 2.14 | met |
-| Largest npn13G2 Vce at 2.75 V | 1.5 V | 1.345 | 1.437 | 1.262 | met |
-| Slave transitions with master 0 offset | 1 | 1 | 1 | - | open at fast_hot |
-| Reference start-up, -40 and 125 C | 50 ns | 35.0 | 45.2 | 30.9 | met |
-| Reference loop gain margin | 6 dB | 9.52 | - | 9.70 | open at slow_cold |
+| DNL, static | 0.5 LSB | 0.120 | 0.117 | 0.213 | met |
+| INL, static | 0.75 LSB | 0.323 | 0.281 | 0.479 | met |
+| DNL over 30 mismatch seeds | 0.7 LSB | 0.869 worst of 30 | | | open |
+| Code error, 64-sample ramp at 500 MS/s | 1 LSB | 1 | 1 | 1 | met |
+| Code error, 242 MHz sine at 500 MS/s | 1.5 LSB | 10 | 1 | 1 | open |
+| Total power at 500 MS/s | 160 mW | 156.7 | | | met |
+| Wake-up after power-down | 100 ns | 11 | 17 | 11 | met |
+| VCCA current in power-down | 20 uA | | | 3.45 | met |
+| VDDD current in power-down | 20 uA | | | 0.72 | met |
+| Largest npn13G2 Vce at 2.75 V | 1.5 V | 1.308 | 1.410 | 1.292 | met |
+| Slave transitions with master 0 offset | 1 | 1 | 1 | 1 | met |
+| Reference start-up, -40 and 125 C | 50 ns | 34.2 | 44.3 | 30.7 | met |
+| Reference loop gain margin | 6 dB | 9.52 | 9.33 | 9.71 | met |
 | Encoder bench failures | 0 | 0 | | | met |
 | Encoder reset, unknown outputs | 0 | 0 | | | met |
 | Encoder setup slack, slow and fast corners | 0 ns | 0.202 | | | met |
 | Encoder hold slack, slow and fast corners | 0 ns | 0.117 | | | met |
 | Encoder routing violations | 0 | 0 | | | met |
-| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 11 | - | 9 | open |
+| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 2 | 2 | 2 | open, stretch |
 | Model ENOB, model agreement | 5.3 bit, 0.3 LSB | | | | not built |
 
-The total power of 141.1 mW is 138.7 mW from VCCA, 0.5 mW from VDDD and
-1.86 mW of encoder power from OpenSTA on its synthesised netlist with the
+The project adds rows of its own for the causes of earlier misses. They are
+listed in the table below from the same runs.
+
+| Project row | Limit | typical | slow_cold | fast_hot | State |
+|-------------|-------|---------|-----------|----------|-------|
+| Fine comparator hysteresis | 1 mV | 0 | 0 | 0 | met |
+| Aperture error on the 242 MHz sine | 0.75 LSB | 0.914 | 0.932 | 0.844 | open |
+| Coarse to median fine delay | 100 ps | 33.6 | 28.9 | 43.7 | met |
+| Capture setup margin | 200 ps | 778 | 819 | 685 | met |
+| Capture hold margin | 200 ps | 1074 | 1078 | 1072 | met |
+| Logic-supply current in power-down | 20 uA | | | 0.72 | met |
+| Converter outputs from their rail in power-down | 50 mV | | | 0.02 | met |
+| Hysteresis, extracted fine array | 1 mV | 4.5 | 5 | 3.5 | open |
+
+The total power of 156.7 mW is 154.0 mW from VCCA, 0.77 mW from VDDD and
+1.95 mW of encoder power from OpenSTA on its synthesised netlist with the
 activity of the same run. The reference start-up figure is the worse of its
-two temperatures at each corner. The continuous-integration run took 97
-minutes on 8 cores, 87 of them in the specification rows.
+two temperatures at each corner. The fine array's layout passes the kit's DRC
+with no error and matches its schematic by LVS, with 994 devices and 55 ports.
+The array measures 487.1 by 577.0 um, 0.282 mm2 (fine_array.area_um2 from the
+LVS item), and the planted missing via is caught. The rest of the macro is
+estimated at about 0.38 mm2 by scaling the array's area per npn13G2 (461 um2,
+with its MOS, resistors and wiring) to the 821 npn13G2 outside the array,
+where the whole converter holds 1,433 and the array 612. That estimate is not
+drawn, so it carries the array's density and no more. The
+continuous-integration run took 70 minutes on 8 cores (429 CPU-minutes),
+over its 60-minute target, and doc/verification.rst gives the time of each
+bench.
 
 ## 4. Build and test
 
-`make` builds everything from source (the encoder for co-simulation). `make
-test` runs the unit tests of the project's measurements and then
-`signoff run` on each configuration in signoff/.
+`make` builds everything from source (the encoder for co-simulation and the
+fine array's GDS). `make test` runs the unit tests of the project's
+measurements and then `signoff run` on each configuration in signoff/, side by
+side. `make crossings` runs each block's shortest bench at the crossed corners
+outside CI, and `make plots` draws the array's picture again.
 
 ```
 make
@@ -129,7 +157,8 @@ make test
 
 The project needs `signoff`, the sign-off command installed on the design
 machine, together with ngspice, Icarus Verilog, Yosys, OpenROAD with
-OpenROAD-flow-scripts and the IHP SG13G2 kit under `$PDK_ROOT`. Only a
+OpenROAD-flow-scripts, KLayout, Magic, Netgen and the IHP SG13G2 kit under
+`$PDK_ROOT`. Only a
 verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, which CI prints.
 
@@ -139,11 +168,13 @@ The table below gives the place of each part of the design.
 
 | Path | Contents |
 |------|----------|
-| circuits/ | One SPICE subcircuit file per block, and the top level nectar_adc.spice |
+| circuits/ | One SPICE subcircuit file per block, the master latch and converter leaf cells, and the top level nectar_adc.spice |
 | rtl/ | The encoder in SystemVerilog |
-| benches/ | ngspice decks, one per figure of the specification |
+| benches/ | ngspice decks, one per figure of the specification or project row |
+| layout/ | The klayout.db script that draws the fine array, and the one that pictures it |
+| crossings/ | The configuration of the crossed corners that `make crossings` runs |
 | scripts/ | Measurements (sine fit, linearity, code error), the static bench, the encoder flow and power |
 | flow/encoder/ | OpenROAD-flow-scripts configuration of the encoder |
-| signoff/ | Sign-off configuration, the locked limits and the pending list |
+| signoff/ | Sign-off configurations of the converter and the drawn array, the locked limits and the pending list |
 | tests/ | Unit tests of the measurements, the encoder benches and the planted faults |
-| doc/ | Block notes, the review table and the design notes |
+| doc/ | Block notes, the review table, the design notes, the crossed corners, the verification time and the array's picture (doc/fine_array_layout.png, made by `make plots` from the GDS) |
