@@ -81,9 +81,10 @@ The macro has the following ports. Analog levels are referred to VCCA.
 
 The figures below come from the schematic, with every analog block as
 transistors and the encoder co-simulated in Icarus, in the `signoff run` of the
-continuous-integration script on a clean clone of this version, except the
-capture margins, which come from `signoff sim` of the capture bench after its
-clock edges were slowed (the CI run stopped at fast_hot, see the design notes).
+continuous-integration script on a clean clone of this version before its
+capture bench changed. The capture margins come from `signoff sim` of the
+capture bench after its clock edges were slowed, because that CI run stopped
+at fast_hot (design note 19).
 The fine array is drawn and matched, and its own configuration simulates the
 extracted array, but the converter benches still simulate the array's
 schematic, which no longer carries wire-load estimates. The behavioural model
