@@ -26,6 +26,8 @@ KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 
 layout: $(BUILD)/layout/fine_array.gds
 
+# The script also writes circuits/fine_array.spice, the drawn columns joined
+# through the spine's resistance.
 $(BUILD)/layout/fine_array.gds: layout/fine_array.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=$@ -r layout/fine_array.py

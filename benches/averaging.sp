@@ -15,6 +15,9 @@ Fine array averaging with one offset master
 .param source_ohm  = 300
 .param clock_ohm   = 50
 .param common_drop = 0.3
+* A 1 Tohm shunt on every node lets gmin stepping find the operating point at
+* fast_passive_slow, where it otherwise falls back to a transient one.
+.option rshunt=1e12
 
 * ------------------------------------------------------------------------------
 * Supplies and bias
@@ -137,11 +140,14 @@ r_sn15      tn15 SN15 {source_ohm}
 * ------------------------------------------------------------------------------
 * Array and register loads
 * ------------------------------------------------------------------------------
-xdut        VCCA VDDD 0 NBIAS PD CKP CKN
+* every column on the bench clock, without the spine
+xdut        VCCA VDDD 0 NBIAS PD
++ CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP
++ CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN
 + SP0 SN0 SP1 SN1 SP2 SN2 SP3 SN3 SP4 SN4 SP5 SN5 SP6 SN6 SP7 SN7
 + SP8 SN8 SP9 SN9 SP10 SN10 SP11 SN11 SP12 SN12 SP13 SN13 SP14 SN14 SP15 SN15
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
-+ fine_array
++ fine_columns
 xload0      VDDD 0 FINE0 fine_output_load
 xload1      VDDD 0 FINE1 fine_output_load
 xload2      VDDD 0 FINE2 fine_output_load
@@ -162,31 +168,34 @@ xload15     VDDD 0 FINE15 fine_output_load
 * ------------------------------------------------------------------------------
 * Held slave states at the start
 * ------------------------------------------------------------------------------
-* Hold every slave in the state of the first position while the operating
+* Start every slave from the state of the first position while the operating
 * point is found. A slave left to hold from a balanced operating point sits on
 * an unstable equilibrium, which KLU meets as a singular matrix and which the
 * 50 ps step at fast_hot turns into a growing alternation until the run stops
-* with a timestep too small.
+* with a timestep too small. Guess the held states with nodesets rather than
+* clamp them with .ic, so that each slave settles at its own held levels.
+* Clamped at these levels, the operating point failed at fast_passive_slow in
+* gmin and source stepping alike, while the unclamped one converges.
 .param held_high = {vdd}
 .param held_low  = {vdd - 0.375}
-.ic v(xdut.x0.slavep)={held_low} v(xdut.x0.slaven)={held_high}
-.ic v(xdut.x1.slavep)={held_low} v(xdut.x1.slaven)={held_high}
-.ic v(xdut.x2.slavep)={held_low} v(xdut.x2.slaven)={held_high}
-.ic v(xdut.x3.slavep)={held_low} v(xdut.x3.slaven)={held_high}
-.ic v(xdut.x4.slavep)={held_low} v(xdut.x4.slaven)={held_high}
-.ic v(xdut.x5.slavep)={held_low} v(xdut.x5.slaven)={held_high}
-.ic v(xdut.x6.slavep)={held_low} v(xdut.x6.slaven)={held_high}
-.ic v(xdut.x7.slavep)={held_low} v(xdut.x7.slaven)={held_high}
-.ic v(xdut.x8.slavep)={held_low} v(xdut.x8.slaven)={held_high}
-.ic v(xdut.x9.slavep)={held_low} v(xdut.x9.slaven)={held_high}
-.ic v(xdut.x10.slavep)={held_low} v(xdut.x10.slaven)={held_high}
-.ic v(xdut.x11.slavep)={held_low} v(xdut.x11.slaven)={held_high}
-.ic v(xdut.x12.slavep)={held_high} v(xdut.x12.slaven)={held_low}
-.ic v(xdut.x13.slavep)={held_high} v(xdut.x13.slaven)={held_low}
-.ic v(xdut.x14.slavep)={held_high} v(xdut.x14.slaven)={held_low}
-.ic v(xdut.x15.slavep)={held_high} v(xdut.x15.slaven)={held_low}
-.ic v(xdut.xdummylow.slavep)={held_low} v(xdut.xdummylow.slaven)={held_high}
-.ic v(xdut.xdummyhigh.slavep)={held_high} v(xdut.xdummyhigh.slaven)={held_low}
+.nodeset v(xdut.x0.slavep)={held_low} v(xdut.x0.slaven)={held_high}
+.nodeset v(xdut.x1.slavep)={held_low} v(xdut.x1.slaven)={held_high}
+.nodeset v(xdut.x2.slavep)={held_low} v(xdut.x2.slaven)={held_high}
+.nodeset v(xdut.x3.slavep)={held_low} v(xdut.x3.slaven)={held_high}
+.nodeset v(xdut.x4.slavep)={held_low} v(xdut.x4.slaven)={held_high}
+.nodeset v(xdut.x5.slavep)={held_low} v(xdut.x5.slaven)={held_high}
+.nodeset v(xdut.x6.slavep)={held_low} v(xdut.x6.slaven)={held_high}
+.nodeset v(xdut.x7.slavep)={held_low} v(xdut.x7.slaven)={held_high}
+.nodeset v(xdut.x8.slavep)={held_low} v(xdut.x8.slaven)={held_high}
+.nodeset v(xdut.x9.slavep)={held_low} v(xdut.x9.slaven)={held_high}
+.nodeset v(xdut.x10.slavep)={held_low} v(xdut.x10.slaven)={held_high}
+.nodeset v(xdut.x11.slavep)={held_low} v(xdut.x11.slaven)={held_high}
+.nodeset v(xdut.x12.slavep)={held_high} v(xdut.x12.slaven)={held_low}
+.nodeset v(xdut.x13.slavep)={held_high} v(xdut.x13.slaven)={held_low}
+.nodeset v(xdut.x14.slavep)={held_high} v(xdut.x14.slaven)={held_low}
+.nodeset v(xdut.x15.slavep)={held_high} v(xdut.x15.slaven)={held_low}
+.nodeset v(xdut.xdummylow.slavep)={held_low} v(xdut.xdummylow.slaven)={held_high}
+.nodeset v(xdut.xdummyhigh.slavep)={held_low} v(xdut.xdummyhigh.slaven)={held_high}
 
 * ------------------------------------------------------------------------------
 * Run and count

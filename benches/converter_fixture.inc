@@ -9,9 +9,13 @@
 .include $ROOT/circuits/nectar_encoder.spice
 
 * encoder logic, compiled by make encoder
-.model nectar_encoder_logic d_cosim simulation="ivlng" delay=10p
+* Keep the output delay above the 100 ps time unit plus the largest step.
+* With 10 ps, an output due before the present time made the shim shorten the
+* step and drop comparator changes that came in the clock edge's time unit.
+.model nectar_encoder_logic d_cosim simulation="ivlng" delay=200p
 + sim_args=["$ROOT/build/encoder/nectar_encoder.vvp"]
 .include $ROOT/circuits/nectar_adc.spice
+.include $ROOT/circuits/fine_array.spice
 
 * supplies, ramped from zero
 * Every run starts from zero with uic and ramps the supplies in 5 ns. The
@@ -26,9 +30,11 @@ brefn vrefn_s 0 v = v(vcca) - 0.7*v(vcca)/{vdd}
 rrefp vrefp_s vrefp 2
 rrefn vrefn_s vrefn 2
 
-* clock, 0.4 V differential, 50 ohm source, 60 ps edges, common mode VCCA - 0.4 V
-* Rising edges of CLKP - CLKN fall at tclk/2 + n tclk.
-vclock clock 0 pulse(-1 {1-2*clkstop} {tclk/2-30p} 60p 60p {tclk/2-60p} {tclk})
+* clock, 0.4 V differential, 50 ohm source, 100 ps edges, common mode VCCA - 0.4 V
+* Rising edges of CLKP - CLKN fall at tclk/2 + n tclk. The edges are those of
+* the static and capture benches, where 60 ps edges stopped runs with a
+* timestep too small in the clock receiver.
+vclock clock 0 pulse(-1 {1-2*clkstop} {tclk/2-50p} 100p 100p {tclk/2-100p} {tclk})
 bclkp clkp_s 0 v = (v(vcca) - 0.4 + 0.1*v(clock))*v(vcca)/{vdd}
 bclkn clkn_s 0 v = (v(vcca) - 0.4 - 0.1*v(clock))*v(vcca)/{vdd}
 rclkp clkp_s clkp 50

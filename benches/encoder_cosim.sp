@@ -9,7 +9,7 @@ NECTAR encoder co-simulation through d_cosim and Icarus
 * Encoder
 * ------------------------------------------------------------------------------
 .model nectar_encoder_logic d_cosim simulation="ivlng"
-+ delay=10p sim_args=["$ROOT/build/encoder/nectar_encoder.vvp"]
++ delay=200p sim_args=["$ROOT/build/encoder/nectar_encoder.vvp"]
 
 .include $ROOT/circuits/nectar_encoder.spice
 

@@ -96,11 +96,14 @@ r_sn15      tn SN15 {source_ohm}
 * ------------------------------------------------------------------------------
 * Array and register loads
 * ------------------------------------------------------------------------------
-xdut        VCCA VDDD 0 NBIAS PD CKP CKN
+* every column on the bench clock, without the spine
+xdut        VCCA VDDD 0 NBIAS PD
++ CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP CKP
++ CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN CKN
 + SP0 SN0 SP1 SN1 SP2 SN2 SP3 SN3 SP4 SN4 SP5 SN5 SP6 SN6 SP7 SN7
 + SP8 SN8 SP9 SN9 SP10 SN10 SP11 SN11 SP12 SN12 SP13 SN13 SP14 SN14 SP15 SN15
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
-+ fine_array
++ fine_columns
 xload0     VDDD 0 FINE0 fine_output_load
 xload1     VDDD 0 FINE1 fine_output_load
 xload2     VDDD 0 FINE2 fine_output_load

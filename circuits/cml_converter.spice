@@ -6,10 +6,11 @@
 * fine and coarse comparators and the encoder clock use this one cell, so the
 * encoder clock is delayed as much as the data it captures.
 *
-* PD is not used inside. NBIAS is 0 V in power-down, so every tail stops,
-* LEVEL falls to VSS through its resistor, the pull-up holds HOLD at VDDD and
-* OUT sits low with no path from either supply. While OUT is high the pull-up
-* is ratioed against the level nmos and draws 40 to 75 uA from VDDD.
+* PD is not used inside. NBIAS is 0 V in power-down, so every tail and the
+* bleed stop, LEVEL decays to a few hundred mV on its diode, the level nmos
+* carries only the diode's leakage, the pull-up holds HOLD at VDDD and OUT sits
+* low. While OUT is high the pull-up is ratioed against the level nmos and draws
+* 40 to 75 uA from VDDD.
 
 .subckt cml_converter VCCA VDDD VSS NBIAS PD INP INN OUT
 
@@ -32,7 +33,9 @@ xm_sinkn    gaten NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=2
 * pmos tail, one unit mirrored three times
 * Make it wide rather than shift the gates further down, because a shift
 * resistor on the follower slowed the pair gates by 40 ps. The tail keeps
-* 0.11 V at slow_cold, near the edge of saturation.
+* 0.10 V at slow_cold and 74 mV with ss MOS, wcs npn13G2 and bcs resistors,
+* where it falls into triode and delivers about 100 uA. The level mirror
+* still sinks more than the pull-up with that current.
 xm_biasref  pbias NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
 xm_biasdiode pbias pbias VCCA VCCA sg13_hv_pmos w=40u l=0.5u ng=1
@@ -47,14 +50,24 @@ xm_pairp    VSS gatep common VCCA sg13_hv_pmos w=16u l=0.45u ng=2
 xm_pairn    level gaten common VCCA sg13_hv_pmos w=16u l=0.45u ng=2
 + as=5.44p ad=2.72p ps=32.68u pd=16.68u
 
-* level, about 130 uA x 9.6 kohm, 1.1 to 1.25 V above VSS where the pair nears
-* triode, narrow for low capacitance
-xr_level    level VSS VSS       rppd w=0.5u l=18.5u
+* level diode, mirrored one to one by the level nmos
+* Mirror the pair current rather than drop it across a resistor. A 9.6 kohm
+* level resistor reached only 0.89 V with ss MOS and bcs resistors, below the
+* level nmos threshold, while a diode follows that threshold at every corner.
+xm_leveldiode level level VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* VDDD level, hv nmos because LEVEL hangs from VCCA, pull-up at most 75 uA
-* (fast_hot) so the level nmos wins with LEVEL at 1.1 V
-xm_down     hold level VSS VSS  sg13_hv_nmos w=3u l=0.45u ng=1
-+ as=1.02p ad=1.02p ps=6.68u pd=6.68u
+* bleed, 10 uA, above the 1 to 8 uA that the off pair device leaks
+* Pull LEVEL to VSS while the pair is steered away. Without it LEVEL rests on
+* the diode at 0.6 to 0.75 V, the level nmos passes that leakage from VDDD,
+* and the diode's slow decay delays the falling output by 30 to 55 ps.
+xm_bleed    level NBIAS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* VDDD level, hv nmos because LEVEL hangs from VCCA, 90 to 145 uA against a
+* pull-up of at most 75 uA (fast_hot)
+xm_down     hold level VSS VSS  sg13_hv_nmos w=2u l=0.45u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm_up       hold VSS VDDD VDDD  sg13_lv_pmos w=0.5u l=0.25u ng=1
 + as=0.17p ad=0.17p ps=1.68u pd=1.68u
 

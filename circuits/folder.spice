@@ -121,7 +121,7 @@ xqane  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
 xqanf  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
 xqang  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
 xqanh  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
-xrdg SA SB VSS rsil w=3u l=11u           ; 27 ohm, gain near 6 into the interpolator ring
+xrdg SA SB VSS rsil w=3u l=11u           ; 27 ohm, gain near 3 to the folder taps of the ring
 xmsa SA NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=18 as=3p ad=3p ps=20.6u pd=20.6u   ; 18 units, 0.9 mA
 xmsb SB NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=18 as=3p ad=3p ps=20.6u pd=20.6u   ; 18 units, 0.9 mA
 

@@ -13,41 +13,42 @@
 + SP8 SN8 SP9 SN9 SP10 SN10 SP11 SN11 SP12 SN12 SP13 SN13 SP14 SN14 SP15 SN15
 
 * ring segments
-* 90 ohm each, so 360 ohm between neighbouring folders, about the
-* post-amplifier load. Every tap carries a master's track input, so the ring
-* resistance sets the largest time constant of the front end.
-xr0   SP2   SP3   VSS rppd w=6u l=1.8u
-xr1   SP3   SP4   VSS rppd w=6u l=1.8u
-xr2   SP4   SP5   VSS rppd w=6u l=1.8u
-xr3   SP5   SP6   VSS rppd w=6u l=1.8u
-xr4   SP6   SP7   VSS rppd w=6u l=1.8u
-xr5   SP7   SP8   VSS rppd w=6u l=1.8u
-xr6   SP8   SP9   VSS rppd w=6u l=1.8u
-xr7   SP9   SP10  VSS rppd w=6u l=1.8u
-xr8   SP10  SP11  VSS rppd w=6u l=1.8u
-xr9   SP11  SP12  VSS rppd w=6u l=1.8u
-xr10  SP12  SP13  VSS rppd w=6u l=1.8u
-xr11  SP13  SP14  VSS rppd w=6u l=1.8u
-xr12  SP14  SP15  VSS rppd w=6u l=1.8u
-xr13  SP15  SN0   VSS rppd w=6u l=1.8u
-xr14  SN0   SN1   VSS rppd w=6u l=1.8u
-xr15  SN1   SN2   VSS rppd w=6u l=1.8u
-xr16  SN2   SN3   VSS rppd w=6u l=1.8u
-xr17  SN3   SN4   VSS rppd w=6u l=1.8u
-xr18  SN4   SN5   VSS rppd w=6u l=1.8u
-xr19  SN5   SN6   VSS rppd w=6u l=1.8u
-xr20  SN6   SN7   VSS rppd w=6u l=1.8u
-xr21  SN7   SN8   VSS rppd w=6u l=1.8u
-xr22  SN8   SN9   VSS rppd w=6u l=1.8u
-xr23  SN9   SN10  VSS rppd w=6u l=1.8u
-xr24  SN10  SN11  VSS rppd w=6u l=1.8u
-xr25  SN11  SN12  VSS rppd w=6u l=1.8u
-xr26  SN12  SN13  VSS rppd w=6u l=1.8u
-xr27  SN13  SN14  VSS rppd w=6u l=1.8u
-xr28  SN14  SN15  VSS rppd w=6u l=1.8u
-xr29  SN15  SP0   VSS rppd w=6u l=1.8u
-xr30  SP0   SP1   VSS rppd w=6u l=1.8u
-xr31  SP1   SP2   VSS rppd w=6u l=1.8u
+* 45 ohm each, so 180 ohm between neighbouring folders. Every tap carries a
+* master's track input of about 50 fF, and the ring's RC to the interpolated
+* taps made them 8 to 14 ps later than the folder taps at 90 ohm. Halving the
+* segments halves that and costs a quarter of the tap swing.
+xr0   SP2   SP3   VSS rppd w=12u l=1.8u
+xr1   SP3   SP4   VSS rppd w=12u l=1.8u
+xr2   SP4   SP5   VSS rppd w=12u l=1.8u
+xr3   SP5   SP6   VSS rppd w=12u l=1.8u
+xr4   SP6   SP7   VSS rppd w=12u l=1.8u
+xr5   SP7   SP8   VSS rppd w=12u l=1.8u
+xr6   SP8   SP9   VSS rppd w=12u l=1.8u
+xr7   SP9   SP10  VSS rppd w=12u l=1.8u
+xr8   SP10  SP11  VSS rppd w=12u l=1.8u
+xr9   SP11  SP12  VSS rppd w=12u l=1.8u
+xr10  SP12  SP13  VSS rppd w=12u l=1.8u
+xr11  SP13  SP14  VSS rppd w=12u l=1.8u
+xr12  SP14  SP15  VSS rppd w=12u l=1.8u
+xr13  SP15  SN0   VSS rppd w=12u l=1.8u
+xr14  SN0   SN1   VSS rppd w=12u l=1.8u
+xr15  SN1   SN2   VSS rppd w=12u l=1.8u
+xr16  SN2   SN3   VSS rppd w=12u l=1.8u
+xr17  SN3   SN4   VSS rppd w=12u l=1.8u
+xr18  SN4   SN5   VSS rppd w=12u l=1.8u
+xr19  SN5   SN6   VSS rppd w=12u l=1.8u
+xr20  SN6   SN7   VSS rppd w=12u l=1.8u
+xr21  SN7   SN8   VSS rppd w=12u l=1.8u
+xr22  SN8   SN9   VSS rppd w=12u l=1.8u
+xr23  SN9   SN10  VSS rppd w=12u l=1.8u
+xr24  SN10  SN11  VSS rppd w=12u l=1.8u
+xr25  SN11  SN12  VSS rppd w=12u l=1.8u
+xr26  SN12  SN13  VSS rppd w=12u l=1.8u
+xr27  SN13  SN14  VSS rppd w=12u l=1.8u
+xr28  SN14  SN15  VSS rppd w=12u l=1.8u
+xr29  SN15  SP0   VSS rppd w=12u l=1.8u
+xr30  SP0   SP1   VSS rppd w=12u l=1.8u
+xr31  SP1   SP2   VSS rppd w=12u l=1.8u
 
 * wire estimates
 cwp0   SP0   VSS 15f

@@ -4,7 +4,7 @@
 * Put the d_cosim model in the deck. signoff replaces $ROOT in the deck and in
 * files the deck includes, but not in a cell file that it supplies itself:
 *
-*   .model nectar_encoder_logic d_cosim simulation="ivlng" delay=10p
+*   .model nectar_encoder_logic d_cosim simulation="ivlng" delay=200p
 *   + sim_args=["$ROOT/build/encoder/nectar_encoder.vvp"]
 *
 * ivlng takes each vector port most significant bit first. The logic draws no

@@ -33,45 +33,46 @@ the comparator offsets.
 2. Results
 ----------
 
-The table below gives what one ``make crossings`` run gave. A dash means that
-the bench did not run at that corner in this version, and the reason follows
-the table.
+The table below gives what one ``make crossings`` run gave on the first
+converter, with the cells that the converter's fix changed (design note 22)
+run again by ``signoff sim`` at their corner: capture at all four corners,
+averaging at slow_cold and the two passive crossings, hysteresis and static at
+slow_passive_fast.
 
 ======================= ============== ============== ================= =================
 Bench and figure        slow_cold      fast_hot_low   fast_passive_slow slow_passive_fast
 ======================= ============== ============== ================= =================
 ref_start, ns           44.3           34.6           35.1              35.2
 ref_loop, dB            9.33           9.62           9.66              9.34
-hysteresis, mV          0              0              0                 no figure
-averaging, transitions  1              1              no figure         no figure
-capture setup, ps       818            702            873               no figure
-capture hold, ps        1079           1075           1067              no figure
+hysteresis, mV          0              0              0                 0
+averaging, transitions  1              1              1                 1
+capture setup, ps       803            855            817               704
+capture hold, ps        1085           1077           1070              1083
 aperture error, LSB     0.932          0.820          0.902             0.884
 coarse skew, ps         28.9           42.1           42.8              29.8
-static DNL, LSB         0.117          0.215          0.138             no figure
-static INL, LSB         0.281          0.470          0.389             no figure
+static DNL, LSB         0.117          0.215          0.138             0.105
+static INL, LSB         0.281          0.470          0.389             0.262
 ======================= ============== ============== ================= =================
 
 The ref_start figure is the worse of -40 C and 125 C. The slow_cold column of
-the static bench comes from the CI run of this version, and the capture runs
-were made with 60 ps clock edges, before the capture bench took 100 ps edges
-(design note 19).
+the static bench comes from the CI run of the previous version. The capture
+runs take 100 ps clock edges (design note 19).
 
 3. Findings
 -----------
 
-The converter does not switch where slow transistors meet fast passives
-(slow_passive_fast). Its PMOS tail sits 73 mV from VCCA, deep in triode, and
-its level node reaches 0.97 V, where the level NMOS needs more to beat the
-pull-up. The encoder clock then never toggles, so the capture, hysteresis,
-averaging and static benches give no figure there. This is design note 17,
-and the case is listed in signoff/pending as converter_crossing.
+On the first converter the encoder clock never toggled at slow_passive_fast,
+because the converter's level reached only 0.97 V against the level NMOS's
+pull-up (design note 17). The converter now mirrors its pair current into the
+level NMOS (design note 22), and every bench runs at that corner. Its rising
+edge there is the slowest of all corners at 422 ps, and the capture bench still
+holds 704 ps of setup margin.
 
-The averaging bench finds no operating point at fast_passive_slow, where its
-transient operating point stopped on a timestep too small. The other benches
-run there and meet their rows, so this is taken as a convergence failure of
-the bench's held slave states and is listed with the converter case.
+The averaging bench found no operating point at fast_passive_slow while its
+slave outputs were clamped with .ic. It now guesses them with nodesets and
+shunts every node with 1 Tohm (design note 23), and reads one transition at
+both passive crossings.
 
 The aperture error misses its 0.75 LSB at every crossing, as it does at the
 three corners of the limits. The reference, the coarse skew and the static
-linearity meet their rows at every corner where they ran.
+linearity meet their rows at every corner.

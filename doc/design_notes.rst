@@ -39,7 +39,8 @@ source stepping and the transient operating point all failed, with every node
 at NaN. Every whole-converter deck now starts from zero with uic and ramps the
 supplies, the reference, the clock and the input together in 5 ns, which is
 also how the macro powers up. The bias reference starts from its own start-up
-circuit, and each record begins 40 ns or more after the ramp.
+circuit. The codes are right from about 20 ns at typical (sine run of this
+version), so the sine records begin at 36 ns and the ramp at 30 ns.
 
 4. Bias reference settling
 --------------------------
@@ -187,9 +188,9 @@ and 29 ps. Scaled by four, with the followers at 0.3 mA, it gave 0.76, 0.72
 and 0.77 LSB, but the static bench's DC sweep then found no operating point
 at its first input, so that sizing was dropped. Equalising capacitors of
 75 fF on the folder-node taps slowed every tap and left the pattern in place.
-The design keeps the scale of three, and the aperture_error row stays open at
-0.93 LSB. In every run the worst transition is k = 34 on the falling half of
-the sine.
+The design keeps the scale of three. In every run the worst transition is
+k = 34 on the falling half of the sine. Note 26 gives the fourth attempt,
+which meets the row.
 
 12. Coarse path ahead of the fine path
 --------------------------------------
@@ -263,10 +264,7 @@ swung from 0 to 0.97 V only, and the level NMOS pulled its drain down to
 tail kept 73 mV across it, deep in triode. The pair's gates sit one Vbe under
 the buffer, and slow PMOS need more source-gate voltage, so the pair's common
 node rose to within 73 mV of VCCA and the tail current fell, while the bcs
-level resistor lowered the level further. The converter is not mended in
-this version and the case is listed. A level shift on the followers, which
-the rebuilt converter dropped to save 40 ps, or a wider level NMOS with a
-longer level resistor are the candidates.
+level resistor lowered the level further. Note 22 gives the fix.
 
 18. Offset runs stopped on mismatch draws
 -----------------------------------------
@@ -309,13 +307,149 @@ reads 156.7 mW at typical, 61.6 mA from VCCA.
 21. Sine errors at typical
 --------------------------
 
-The CI run reads the 242 MHz sine within 1 LSB at slow_cold and fast_hot,
-but 10 LSB at typical, against 2 LSB on the first converter. After the sine
-fit the residuals are zero but in two groups of samples, 24 to 29 and 54 to
-60 of the record, where the input crosses mid-scale between samples 2 ns
-apart that alternate between about k = 15 and k = 50. A run before the coarse
-clock buffer's change read 6 LSB with the same pattern, so the coarse path's
-clock takes part. A clocked copy of the aperture deck at typical showed the
-masters lagging their interpolator signals by 100 to 120 ps and entering each
-track period from a full-swing latched state. The cause is not found in this
-version and the sine row stays open.
+The CI run of the previous version read the 242 MHz sine at 10 LSB at
+typical, in samples 24 to 29 and 54 of the record. The fine and coarse words
+at every capture edge of that run decode within one code of the input, so the
+converter was not at fault. The encoder's co-simulation lost some rising
+comparator outputs. A debug copy of the encoder showed FINE0 to FINE2 staying
+low in Icarus after they rose at 159.48 ns, 66 ps after the ENCCLK rising
+edge, and FINE8 to FINE15 and FINE0 to FINE5 likewise at 99.48 and 101.48 ns.
+Each such change reached d_cosim in the same 100 ps Icarus time unit as the
+clock edge. The encoder answers that edge at once on DCLK, and with an output
+delay of 10 ps the shim then shortens the ngspice step and discards the input
+changes still queued, without sending them again. The comparator outputs
+switch within 200 ps of the ENCCLK rising edge at every corner, as they come
+through the same converter cell as ENCCLK, so the loss depended only on where
+the steps fell, and the coarse buffer's change moved the figure from 6 to
+10 LSB. With the d_cosim delay at 200 ps, above the time unit plus the 50 ps
+largest step, hand copies of the sine deck read 1 LSB at typical, slow_cold
+and fast_hot with no lost input. D and DCLK now move 190 ps later together,
+and the co-simulation bench still reads no failure.
+
+22. Converter mended where slow transistors meet fast passives
+--------------------------------------------------------------
+
+A one-converter deck at slow_passive_fast, driven with the held slave swing,
+showed the cause of note 17. The PMOS tail kept 74 mV and gave about 103 uA,
+so the level resistor, 8.7 kohm with bcs resistors, raised LEVEL to 0.89 V. A
+DC sweep of the level NMOS against its pull-up at that corner needs 0.98 V on
+LEVEL for HOLD to fall to 0.6 V, and HOLD stayed at 0.99 V. A pair of twice
+the width raised LEVEL to 1.19 V but slowed both edges by 30 to 60 ps at
+every corner. A shift of 0.75 to 1.5 kohm on the followers reached at most
+1.13 V with a rise of 517 to 717 ps. LEVEL is now the drain of a
+diode-connected HV NMOS that the level NMOS mirrors one to one, so it follows
+the NMOS threshold at every corner, and a 10 uA bleed from NBIAS pulls it to
+VSS while the pair is steered away. Without the bleed LEVEL rested at 0.6 to
+0.75 V on the diode, the off pair device's leakage was mirrored into a current
+from VDDD, and falling edges came 30 to 55 ps later. LEVEL now reaches 1.19 to
+1.23 V at all six corners, and the level NMOS sinks 90 to 145 uA against a
+pull-up of at most 75 uA. The capture bench (``signoff sim``, schematic) reads
+converter delays of 322 and 248 ps at typical, against 340 and 228 ps before,
+and setup margins of 704 to 855 ps and hold margins of 1070 to 1085 ps at all
+six corners. The sleep bench at fast_hot reads 1.17 uA from VDDD.
+
+23. Averaging bench at fast_passive_slow
+----------------------------------------
+
+The averaging bench's operating point at fast_passive_slow failed gmin and
+source stepping with a singular matrix on an internal node of a master's load
+resistor, and its transient operating point then stopped at the first step.
+In hand copies it failed under KLU whenever the slave outputs were clamped
+with .ic, at the typical held level and at the 0.42 V of the wcs loads alike.
+Given as nodesets, the same levels let dynamic gmin stepping find the held
+states. The bench now guesses the held states with nodesets and shunts every
+node with 1 Tohm, as the aperture bench does. It reads one slave transition
+at typical, slow_cold, fast_hot, fast_passive_slow and slow_passive_fast
+(``signoff sim``, schematic).
+
+24. Master recovery on the extracted array
+------------------------------------------
+
+Note 16 left the extracted array at 4.5 mV of hysteresis. Copies of the
+typical hysteresis deck separated the causes. The schematic without selft=0
+on the array's devices read 0 mV, while warming master 7's latch devices by
+0.15 to 0.42 K, and the extraction with selft=0 added to all 612 npn13G2
+still read 4.5 mV, so self-heating is not the cause. At +0.25 mV input,
+master 7's differential output at the latch edge read -11.3 mV when the
+staircase came from below and +11.7 mV from above. Over the last 100 ps of
+track the output was still recovering from the previous latched state, with
+a time constant of about 300 ps against 103 ps on the schematic, and no kick
+showed at the edge. The cause is the wiring on the master outputs, about
+95 fF on master 7 and 161 to 197 fF on the wrap masters 0 and 15, counting
+the coupling to the opposite output twice.
+
+Shielded and spaced averaging rows, the clock spine moved above the voting
+devices, neighbour tracks cut at their own rows and an empty slot beside
+every master track brought master 7 to 60 to 66 fF and the wrap masters to
+100 to 104 fF, and the typical run read 2 mV on comparators 0 to 14 while
+comparator 15 no longer switched inside the window. The row is now folded
+(0 15 1 14 ... 7 8), which puts every averaging neighbour within two columns
+and brings every master output to 62 to 72 fF. The hysteresis bench on that
+extraction reads 3 mV at typical (``signoff sim`` of the array's
+configuration). The time-constant estimate asks for about 45 fF, which needs
+master tracks of about half their length, and the row stays open.
+
+The clock spine of 1 um of Metal4 fed from one end read 44.8 ohm end to end,
+which with the 1.34 pF of CKP gives about 27 ps of skew. It is now 8 um wide,
+cut into one segment per column and joined in ``fine_array`` through the
+computed resistance of the same width, fed in the middle, for an Elmore
+estimate of 0.9 ps.
+
+25. Offset run stopped with the spine's resistance
+--------------------------------------------------
+
+With the spine's ladder between the clock buffer and the columns, the static
+bench's offset run at typical stopped at 2.12 ns with a timestep too small in
+the encoder clock's converter, during the supply ramp. The same deck with
+every column on the clock buffer's outputs directly ran through. The static
+bench and the block benches now drive the columns directly, and only the
+converter's decks take the spine.
+
+26. Aperture spread, fourth attempt
+-----------------------------------
+
+The worst transition of note 11, k = 34 on the falling half, is a folder tap
+at mid-scale, where the sine's slope is 48.6 LSB/ns. A copy of the aperture
+deck timed the folder node, follower, cascode, ring tap and master of every
+transition at typical. For k = 34 the folder node crossed at 40 ps, the
+cascode at 48 ps and the ring tap at 93 ps rising and 89 ps falling, while
+the median transition k = 32, an interpolated tap, crossed at 106 and 105 ps.
+The master added a near-uniform 68 to 70 ps. A sum of the folder taps' own
+waveforms, weighted as the ring weights them, crossed at 90 to 93 ps for
+k = 30 to 34, where the real interpolated taps crossed at 96 to 106 ps, so the
+extra delay forms in the RC of the ring's segments. An AC run of one master in
+track read about 50 fF per input node, mostly the input devices'
+collector-base capacitance multiplied by the track gain of about 6, which with
+the wire fits the 80 fF per tap that the ring's delay implies. MIM capacitors
+of 75 and 150 fF across every segment gave 0.902 and 0.888 LSB, and 60 ohm
+segments 0.760 LSB, in the hand copy.
+
+The ring's segments are now 45 ohm (rppd w = 12 um), with no change in
+current, and the taps carry a quarter less swing: the tap slope at the
+crossing falls from 19.6 to 14.5 mV per LSB, so the masters' offsets weigh
+1.35 times more in LSB. The bench reads 0.637, 0.680 and 0.580 LSB at
+typical, slow_cold and fast_hot, with coarse skews of 43, 36 and 55 ps, and
+the static bench DNL 0.12, 0.11 and 0.20 LSB and INL 0.33, 0.28 and 0.49 LSB
+(``signoff sim``, schematic). The same cells with the 90 ohm ring read
+0.875 LSB at typical in the hand copy. The difference of about 4 ps between
+the rising and falling halves at the folder taps was not traced.
+
+27. DNL over the mismatch seeds
+-------------------------------
+
+The dnl_mismatch row asks every one of 30 mismatch seeds at typical for a
+DNL within 0.7 LSB. Three designs have been run against it, all on the
+schematic. The first converter, with one npn13G2 instance per matched device
+and the 6 mV comparator hysteresis of note 7, read 2.254 LSB over the 18
+seeds whose offset runs went through. With the matched devices split into
+separate instances (four per CDP and master input device, eight per folder
+follower and post-amplifier input device) and the hysteresis removed, the CI
+run of the previous version read 0.869 LSB at seed 22 and at most 0.7 LSB at
+the other 29. With the ring's segments at 45 ohm (note 26) a ``signoff sim``
+of the static bench over the 30 seeds reads 0.726 LSB at seed 22 and 0.226 to
+0.7 LSB at the others. Seed 22 also carries the largest comparator offset of
+all seeds, 6.0 mV, which the smaller tap slope of 14.5 mV per LSB makes
+0.41 LSB, and the offset run reads offsets in 2 mV steps. More master input
+instances would cut the offsets but add to the tap load that sets the
+aperture spread, so the row stays open with this record.
+

@@ -130,7 +130,11 @@ list says otherwise.
      - serious
      - Post-amplifier current, degeneration and load scaled by three, ring
        segments cut to 90 ohm, coarse preamplifier devices split into four
-       instances, which brings the coarse path within 44 ps of the fine.
+       instances, which brings the coarse path within 44 ps of the fine. Later
+       sine errors at typical were comparator changes that the encoder's
+       co-simulation dropped at the clock edge (design note 21), and its
+       output delay is now 200 ps. The reviewed version's 18 LSB error was not
+       run again to see whether it had the same cause.
      - aperture (aperture_error, coarse_skew), sine
    * - 14
      - No code at slow_cold, because the encoder clock's converter does not
@@ -146,7 +150,8 @@ list says otherwise.
      - serious
      - KLU, a converter of 12 MOS instead of 19, a bench bias and a shorter
        ramp in the offset bench, one clock period a step in the averaging
-       bench and a shorter wake run.
+       bench, shorter wake runs and earlier records in the sine and function
+       benches.
      - CI time in the verification notes
    * - 16
      - The converter and master are copied into three blocks, 12 of 30

@@ -50,22 +50,34 @@ opposite sign.
 The converter restores full swing with an npn buffer of 0.4 V, because the
 HV PMOS pair cannot steer its current fully on 0.125 V. Emitter followers take
 the buffer output to the gates of the HV PMOS pair. One drain of the pair feeds
-a 9.6 kohm rppd to VSS, and that level, 1.1 to 1.25 V high, drives an HV NMOS
-against a weak LV PMOS pull-up on VDDD. An LV inverter drives FINE[p], so no
-thin-oxide device sees VCCA. PD is a port of the cell but is not used inside.
-In power-down NBIAS is at 0 V, every tail stops, the level falls to VSS, the
-pull-up holds the inverter input at VDDD and FINE[p] sits low.
+a diode-connected HV NMOS, and a second HV NMOS mirrors that current one to
+one against a weak LV PMOS pull-up on VDDD, so the level follows the NMOS
+threshold at every corner. A 10 uA bleed from NBIAS empties the diode while
+the pair is steered away. An LV inverter drives FINE[p], so no thin-oxide
+device sees VCCA. PD is a port of the cell but is not used inside. In
+power-down NBIAS is at 0 V, every tail and the bleed stop, the mirror carries
+only the diode's leakage, the pull-up holds the inverter input at VDDD and
+FINE[p] sits low.
 
-One dummy comparator sits at each end of the array. Its inputs are tied to
-SP0, SN0 or SP15, SN15, its slave takes its own master on all three votes, and
-its output drives the same register load as a real output. The wire loads
-come from the extracted layout of section 6, so the schematic carries no wire
-estimates.
+The drawn row is folded, so comparators 0 and 8 stand at its ends and every
+averaging neighbour, the wrap from 15 to 0 included, lies at most two columns
+away. One dummy comparator sits at each end of the row. Its inputs are tied to
+those of its neighbour (SP0, SN0 or SP8, SN8), its slave takes its own master
+on all three votes, and its output drives the same register load as a real
+output. The wire loads come from the extracted layout of section 6, so the
+schematic carries no wire estimates.
+
+The drawn leaf is ``fine_columns`` in circuits/fine_columns.spice, with one
+clock port per column (CKP0 to CKP17, CKN0 to CKN17, columns 0 and 17 being
+the dummies). ``fine_array``, which the converter instantiates, joins those
+ports through the resistance of the drawn clock spine. The layout script
+writes it into circuits/fine_array.spice, so it follows the drawing. The
+block benches drive every column from the bench clock directly.
 
 2. Ports
 ========
 
-The cell has the following ports, in this order.
+The cell ``fine_array`` has the following ports, in this order.
 
 =============== ========= =======================================================
 Port            Direction Description
@@ -82,7 +94,8 @@ FINE0 to FINE15 output    VDDD CMOS, high when SP[p] - SN[p] > 0
 =============== ========= =======================================================
 
 SP and SN alternate in the port list (SP0 SN0 SP1 SN1 and so on), followed by
-FINE0 to FINE15.
+FINE0 to FINE15. ``fine_columns`` has the same ports with the eighteen CKP
+and the eighteen CKN segments in place of CKP and CKN.
 
 3. Levels and current
 =====================
@@ -205,31 +218,23 @@ PCells, wired by hand-placed shapes. Figure 1 shows metals, active and wells.
 
 .. figure:: fine_array_layout.png
 
-   Figure 1. Fine array, slice 0 at the left after the low dummy
+   Figure 1. Fine columns, comparator 0 at the left after the low dummy
 
 6.1 Floor plan
 --------------
 
-Eighteen slices stand side by side at a pitch of 27.06 um, the low dummy,
-comparators 0 to 15 and the high dummy. Every other slice is mirrored about
-its vertical axis, so neighbours face each other with their track fields or
-with their device columns. The array is 487.1 um wide and 577.0 um tall, and
-LVS gives an area of 281,932 um2.
+Eighteen slices stand side by side at a pitch of 30.56 um, the low dummy, the
+sixteen comparators and the high dummy. The row is folded, so column 1 + 2k
+holds comparator k and column 2 + 2k comparator 15 - k, and comparators 0 and
+8 stand at the ends. Every other slice is mirrored about its vertical axis,
+so neighbours face each other with their track fields or with their device
+columns. The drawn cell ``fine_columns`` is 551.4 um wide and 609.9 um tall,
+and LVS gives an area of 336,298 um2.
 
-The table below lists the bands of every slice from the bottom up.
-
-=============== ============ ==================================================
-Band            Height (um)  Content
-=============== ============ ==================================================
-Input ties      0 to 2.2     Metal4 ties of the dummy inputs to SP0, SN0, SP15, SN15
-Bottom rails    2.8 to 7.4   VSS and VCCA
-Master          8.4 to 137   tail group, bipolar group with the loads
-Averaging band  137 to 148   ten Metal4 rows
-Clock spine     148 to 156   VSS, CKP, CKN and VSS
-Slave           157 to 336   bipolar group with the loads, tail group
-Converter       336 to 564   bipolar, HV NMOS, HV PMOS, LV PMOS and LV NMOS groups
-Top rails       564 to 575   VSS, VCCA, NBIAS, VDDD and PD
-=============== ============ ==================================================
+Each slice holds, from the bottom up, the input ties of the dummies, the
+bottom rails (VSS and VCCA), the master, the averaging band, the slave's
+voting devices, the clock spine, the rest of the slave, the converter and the
+top rails (VSS, VCCA, NBIAS, VDDD and PD).
 
 6.2 Slice
 ---------
@@ -237,116 +242,104 @@ Top rails       564 to 575   VSS, VCCA, NBIAS, VDDD and PD
 A slice is one column of devices, 6.7 um wide to hold an npn13G2, and a field
 of vertical Metal3 tracks beside it, one track per net. Every device pin runs
 on a horizontal Metal2 stub to its net's track and meets it with a Via2,
-crossing the other tracks without a via. Eleven track slots serve the whole
-slice (supplies, clocks, bias, master and slave outputs and FINE). Ten more
-slots are shared by master, slave and converter nets that never meet in
-height, and the script refuses a layout where two nets of one slot come
-closer than 0.5 um. A quiet track or an empty slot lies beside every master
-and slave output. Tracks are 0.3 um wide at a pitch of 0.7 um, VSS and VCCA
-1 um.
+crossing the other tracks without a via. Fixed slots serve the nets of the
+whole slice, and local slots are shared by master, slave and converter nets
+that never meet in height. The script refuses a layout where two nets of one
+slot come closer than 0.5 um. Every master output track has an empty slot on
+each side, and no slave tail runs beside a master track. Tracks are 0.3 um
+wide at a pitch of 0.7 um, VSS and VCCA 1 um.
 
 The eight master input devices stand in one column in the order P N N P P N N
 P, centred on its middle, between the clock pair below and the regeneration
 pair and loads above. The slave puts its twelve voting and neutralising
-devices next to the averaging band, each neutralising device beside its
-voting device, which keeps the master outputs short. A tail of three units is
-one HV NMOS of three 10 um fingers and the PMOS tail six 20 um fingers, which
-LVS merges into the schematic's multiplied devices.
+devices directly above the averaging band, each neutralising device beside
+its voting device, which keeps the master outputs short. Multiplied tails are
+drawn as fingers of one device, which LVS merges into the schematic's
+multiplied devices.
 
-Every group of devices sits in a ring of substrate ties 0.78 um wide, tied
-to VSS at its bottom and top. The HV PMOS group has an n+ ring in its own
-NWell on VCCA and the LV PMOS group one on VDDD. One ThickGateOx shape covers
-each HV group with its ring.
+Every group of devices sits in a ring of substrate ties 0.78 um wide, tied to
+VSS at its bottom and top. The HV PMOS group has an n+ ring in its own NWell
+on VCCA and the LV PMOS group one on VDDD. One ThickGateOx shape covers each
+HV group with its ring.
 
 6.3 Averaging nets and clock spine
 ----------------------------------
 
 The MASTERP and MASTERN tracks of each slice and its LOWP, LOWN, UPP and UPN
-tracks all cross the averaging band, where each array net runs on one Metal4
-row and drops to its three tracks by Via3. MASTER1 to MASTER14 share six rows
-by their number modulo 3, since three neighbouring slices never overlap
-within one set. MASTER0 and MASTER15 have rows of their own across the array.
-The inversion of the wrap is made by the row that a track drops to, so slave
-0 takes its LOWP from the MASTER15N row and slave 15 its UPP from the
-MASTER0N row, with no crossing wires. Each dummy joins its own LOW, MASTER and
-UP tracks on the MASTER0 rows beyond the ends of those rows.
+tracks all reach the averaging band, where each array net runs on one Metal4
+row and drops to its three tracks by Via3. With the folded row a master's net
+spans at most five columns, so the rows repeat every five columns, and the
+script asserts that no two nets meet on a row. The inversion of the wrap is
+made by the row that a track drops to. Each averaging row has an empty row on
+each side and a VSS row beyond, and each neighbour track reaches down only to
+its own row. The clock spine sits above the voting devices, so no master
+track crosses it.
 
-CKP and CKN run as a 1 um Metal4 spine between the master and the slave of
-every slice, shielded by a VSS rail on each side. The VSS, VCCA, NBIAS and
-VDDD rails are 2 um of Metal4. Each track reaches only its own rails, so the
-clock tracks end below the converter.
+CKP and CKN run as Metal4 spines 8 um wide, cut into one labelled segment per
+column (CKP0 to CKP17, CKN0 to CKN17), so that the extraction keeps a node
+per column. The layout script writes ``fine_array`` with a resistor ladder of
+the same width between the segments, fed in the middle: 0.336 ohm per column
+pitch at 88 mohm per square of Metal4, and 0.6 ohm for the fifteen Via3 of
+each column. Fed from the middle, the script's Elmore estimate from the feed
+to the ends is 0.9 ps at the 1.34 pF of CKP, against 27 ps for the first
+spine of 1 um fed from one end. The sine bench measures the skew through the
+ladder (section 6.5).
 
 6.4 Ports
 ---------
 
-The supplies, NBIAS, PD, CKP and CKN are labelled on their Metal4 rails at
-the left edge. SP[p] and SN[p] are labelled on Metal3 at the foot of the input
-tracks of comparator p, and FINE[p] at the head of its output track. PD has a
-rail that joins nothing inside, as the converter leaves it unused.
+The supplies, NBIAS, PD and the clock segments are labelled on their Metal4
+rails. SP[p] and SN[p] are labelled on Metal3 at the foot of the input tracks
+of comparator p, and FINE[p] at the head of its output track, in the folded
+order along the edge. PD has a rail that joins nothing inside, as the
+converter leaves it unused.
 
 6.5 Checks and results
 ----------------------
 
-The array was checked with ``signoff run`` on its own configuration, which
-matches it by LVS against the schematic of section 1 and simulates the
-hysteresis bench of section 5 on its extracted netlist at the three corners
-of the converter. The register load of the benches is drawn as its own
-cell beside the array, so that every cell of the bench is extracted. The
-table below lists what that run gave.
+The array's configuration matches ``fine_columns`` by LVS against its
+schematic and simulates the hysteresis bench of section 5 on its extracted
+netlist. The register load of the benches is drawn as its own cell beside the
+array. The table below lists what the runs of this version gave outside CI
+(``signoff run`` of the DRC, LVS and planted fault, ``signoff sim`` of the
+hysteresis bench at typical).
 
 =========================== ===================================================
 Check                       Result
 =========================== ===================================================
-DRC, KLayout deck           no violation in fine_array and fine_output_load
-LVS                         994 devices and 55 ports match
-Area                        281,932 um2
-Wiring capacitance          11,959 fF in all
+DRC, KLayout deck           no violation in fine_columns and fine_output_load
+LVS                         1012 devices and 89 ports match
+Area                        336,298 um2
 Planted missing via         caught by LVS
-CPU time of DRC             75 s on one core, both cells
-CPU time of LVS             40 s on one core, both cells
+Hysteresis, typical         3 mV, 14.5 CPU-minutes with the sparse solver
 =========================== ===================================================
 
-The extraction gives each averaging net 69 to 82 fF of wiring, against the 10
-fF estimate that the schematic carried, and MASTER0 and MASTER15 118 to 150
-fF with their rows across the array. Each slave output carries 46 to 49 fF,
-CKP 1.18 pF and CKN 0.88 pF.
+The extraction gives each master output 62 to 72 fF of wiring, counting the
+coupling to the opposite output twice, of which 28 to 36 fF go to VSS and 7
+to 9 fF to the other side of the same master. Before the row was folded,
+masters 0 and 15 carried 99 to 102 fF with their wrap rows across the array.
 
-The table below lists the hysteresis of the extracted array.
-
-=========================== ========= ========= =========
-Figure                      typical   slow_cold fast_hot
-=========================== ========= ========= =========
-hysteresis_mv               4.5       5         3.5
-CPU time of the run (s)     271       241       245
-=========================== ========= ========= =========
-
-Each CPU time includes the extraction of about 40 s that ``signoff sim``
-makes before the run.
-
-The extracted array misses the limit of 1 mV at every corner, where the
-schematic gave less than 0.5 mV. Every comparator switches 1 to 2.5 mV late
-in each direction. The extracted netlist gives each npn13G2 only its size, so
-it self-heats, with a thermal time constant of about 4.9 ns, longer than a
-clock period. Copies of the typical run narrowed the cause without removing
-it. Moving every coupling capacitor to ground gave 2.5 mV, and moving only the
-couplings between master and slave outputs to ground left 4.5 mV. On a
-variant with a 1 um track pitch, adding selft=0 to every npn13G2 gave 3 mV.
-Self-heating, the couplings of the master outputs to other nets and the
-added load all take part, and none of them alone explains the figure.
+The extracted array misses the limit of 1 mV. Copies of the typical run
+separated the causes. The schematic without selft=0 on the array's devices
+reads 0 mV, and the extraction with selft=0 added to every npn13G2 still
+reads 4.5 mV, so self-heating is not the cause. The saved outputs of master 7
+at +0.25 mV input read -11.3 mV at the latch edge when approached from below
+and +11.7 mV from above. The master is still recovering from its previous
+decision, with a time constant of about 300 ps against 103 ps on the
+schematic, and no kick shows at the edge. The time-constant estimate asks for
+about 45 fF on every master output. The operating point of the extracted
+array fails under KLU on two of four extractions, so the array's
+configuration uses the sparse solver, which takes about twice as long.
 
 7. Open items
 =============
 
-The extracted array misses the hysteresis limit (section 6.5). The
-extracted netlist needs selft=0 on its npn13G2 instances, and the master
-outputs need less wiring than the single device column of each slice gives.
-The operating point of the hysteresis bench converges on the extracted array
-only by true gmin stepping, and small changes of the netlist have made it
-fail.
-
-The converter delay of 558 ps at typical and 591 ps at slow_cold misses its
-budget of 400 ps. The outputs are still valid at the falling edge where the
-encoder reads them.
+The extracted array misses the hysteresis limit (section 6.5), because the
+master outputs carry 62 to 72 fF of wiring against the 45 fF that their load
+resistance can recover from in half a period. Halving the length of the
+master tracks, or a master that recovers faster at the same power, are the
+next steps. The converter's configuration still simulates the schematic of
+``fine_columns``.
 
 The array has not been run with mismatch, and the hysteresis has not been
 run with a single slave changing state per master, as in the converter.

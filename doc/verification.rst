@@ -83,6 +83,26 @@ otherwise.
 - The wake bench releases power-down at 10 ns instead of 30 ns and ends at
   138 ns instead of 160 ns.
 
+The version after that shortened the runs again. Every simulated nanosecond
+of a whole-converter run costs about the same once the reference has started
+(71 accepted time points a nanosecond at typical from 20 ns on), so only a
+shorter run or a looser tolerance saves time there.
+
+- The wake bench ends 60 ns after the release instead of 128 ns.
+- The sine records begin at 36 ns and the function ramp at 30 ns, where the
+  codes are right from about 20 ns at typical.
+- The offset run of the static bench ramps over 12 periods instead of 20, at
+  the same 2 mV a period, which covers three times the largest offset of the
+  mismatch draws. A typical run with three mismatch draws took 1.8
+  CPU-minutes a run and read the same DNL and INL as before at typical.
+- reltol = 3e-4 cut a typical sine run from 22.3 to 16.3 CPU-minutes and read
+  the same codes, but stopped at fast_hot with a timestep too small in the
+  reference core's diode at 11 ns, and reltol = 2e-4 stopped there at 48 ns.
+  A copy of the fast_hot deck at 3e-4 with a 10 ps largest step ran past that
+  point to 11.2 ns, where it was ended. The cause is not found, so the
+  tolerance stays at 1e-4. trtol = 20 at reltol = 1e-4 saved nothing (23.9
+  CPU-minutes for 190 ns).
+
 The matched devices, now separate parallel instances, raised the npn13G2
 count of the whole converter from 669 to 1,433, which took back much of what
 the changes above gave. A function run at typical took 18.8 CPU-minutes

@@ -8,6 +8,7 @@
 import klayout.db as db
 
 OUTPUT = globals().get("output", "build/layout/fine_array.gds")
+WRAPPER = globals().get("wrapper", "circuits/fine_array.spice")
 
 # ------------------------------------------------------------------------------
 # Pitches (um)
@@ -24,9 +25,17 @@ BAND_PITCH   = 1.0      # Metal4 averaging tracks
 BAND_WIDTH   = 0.4
 RAIL_WIDTH   = 2.0
 RAIL_GAP     = 0.6
-CLOCK_WIDTH  = 1.0
+CLOCK_WIDTH  = 1.0      # PD rail
+SPINE_WIDTH  = 8.0      # CKP and CKN spine
+SPINE_GAP    = 1.0      # spine cut between columns
 EDGE         = 0.5      # track field to slice edge
 SLICES       = 16
+
+# Metal4 sheet and Via3 resistance (ohm), typical, from the kit's extraction
+# technology
+METAL4_SHEET = 0.088
+VIA3_OHM     = 9.0
+CLOCK_LOAD   = 1.34e-12 # CKP of the whole array, for the printed skew
 
 DEVICE_X = RING_WIDTH + RING_GAP
 TRACK_X0 = DEVICE_X + DEVICE_WIDTH + RING_GAP + RING_WIDTH + 1.0
@@ -61,27 +70,31 @@ def via(cell, name, x, y):
 # Tracks of a slice
 # ------------------------------------------------------------------------------
 # Fixed tracks serve the whole slice. Local slots L0 to L9 are shared by nets
-# that never meet in height: master, slave and converter take turns. Keep a
-# quiet track or an empty slot beside every master and slave output, since the
-# slave outputs kick the masters through any capacitance between them.
-FIXED = ["VSS", "MASTERP", "VDDD", "MASTERN", "VCCA", "slavep", "OUT", "slaven", "NBIAS", "CKP", "CKN"]
-LOCAL = {"L0": ["mtail", "stail", "bufferp"],
+# that never meet in height: master, slave and converter take turns. Every
+# master output has an empty slot on either side, or VDDD, which runs only
+# beside the converter, since each femtofarad on a master output slows its
+# recovery from the last decision (None is an empty slot).
+FIXED = ["VSS", None, "MASTERP", "VDDD", None, "MASTERN", None, "VCCA", "slavep", "OUT", "slaven",
+         "NBIAS", "CKP", "CKN"]
+LOCAL = {"L0": ["mtail", "bufferp"],
          "L1": ["INP", "LOWP", "buffern"],
-         "L2": ["mtrack", "lower", "buffer"],
+         "L2": ["mtrack", "stail", "buffer"],
          "L3": ["INN", "LOWN", "gaten"],
-         "L4": ["mlatch", "UPP", "gatep"],
-         "L5": ["middle", "pbias"],
-         "L6": ["UPN", "common"],
-         "L7": ["upper", "level"],
-         "L8": ["slatch", "hold"],
-         "L9": ["loadout"]}
+         "L4": ["mlatch", "slatch", "gatep"],
+         "L5": ["UPP", "pbias"],
+         "L6": ["common"],
+         "L7": ["UPN", "level"],
+         "L8": ["hold"],
+         "L9": ["lower", "loadout"],
+         "L10": ["middle"],
+         "L11": ["upper"]}
 
 TRACK_X = {}
 x = TRACK_X0
 for slot in FIXED + list(LOCAL):
     width = WIDE_WIDTH if slot in ("VSS", "VCCA") else TRACK_WIDTH
     x += width / 2
-    for net in LOCAL.get(slot, [slot]):
+    for net in LOCAL.get(slot, [slot] if slot else []):
         TRACK_X[net] = (x, width, slot)
     x += width / 2 + TRACK_PITCH - TRACK_WIDTH
 SLICE_WIDTH = x + EDGE
@@ -247,11 +260,11 @@ def slave_groups():
         votes += [npn("slaven", p, tail), npn("slavep", p, p),
                   npn("slavep", n, tail), npn("slaven", n, n)]
     tail = [mos("nmosHV", "30u", "0.5u", 3, "stail", "NBIAS", "VSS")]
-    core = (votes + [npn("lower", "CKP", "stail"), npn("middle", "CKP", "stail"),
-                     npn("upper", "CKP", "stail"), npn("slatch", "CKN", "stail"),
-                     npn("slavep", "slaven", "slatch"), npn("slaven", "slavep", "slatch"),
-                     rppd("9.4u", "VCCA", "slavep"), rppd("9.4u", "VCCA", "slaven")])
-    return [(core, "p", "VSS"), (tail, "p", "VSS")]
+    core = [npn("lower", "CKP", "stail"), npn("middle", "CKP", "stail"),
+            npn("upper", "CKP", "stail"), npn("slatch", "CKN", "stail"),
+            npn("slavep", "slaven", "slatch"), npn("slaven", "slavep", "slatch"),
+            rppd("9.4u", "VCCA", "slavep"), rppd("9.4u", "VCCA", "slaven")]
+    return [(votes, "p", "VSS")], [(core, "p", "VSS"), (tail, "p", "VSS")]
 
 
 # ------------------------------------------------------------------------------
@@ -266,13 +279,14 @@ LOAD_NMOS = mos("nmos", "0.5u", "0.13u", 1, "loadout", "OUT", "VSS")
 def converter_groups(load):
     bipolar = [rppd("10.2u", "VCCA", "bufferp"), rppd("10.2u", "VCCA", "buffern"),
                npn("buffern", "slavep", "buffer"), npn("bufferp", "slaven", "buffer"),
-               npn("VCCA", "bufferp", "gatep"), npn("VCCA", "buffern", "gaten"),
-               rppd("18.5u", "level", "VSS", width="0.5u")]
+               npn("VCCA", "bufferp", "gatep"), npn("VCCA", "buffern", "gaten")]
     nmos = [mos("nmosHV", "30u", "0.5u", 3, "buffer", "NBIAS", "VSS"),
             mos("nmosHV", "20u", "0.5u", 2, "gatep", "NBIAS", "VSS"),
             mos("nmosHV", "20u", "0.5u", 2, "gaten", "NBIAS", "VSS"),
             mos("nmosHV", "10u", "0.5u", 1, "pbias", "NBIAS", "VSS"),
-            mos("nmosHV", "3u", "0.45u", 1, "hold", "level", "VSS")]
+            mos("nmosHV", "2u", "0.45u", 1, "level", "level", "VSS"),
+            mos("nmosHV", "2u", "0.5u", 1, "level", "NBIAS", "VSS"),
+            mos("nmosHV", "2u", "0.45u", 1, "hold", "level", "VSS")]
     pmos = [mos("pmosHV", "40u", "0.5u", 2, "pbias", "pbias", "VCCA"),
             mos("pmosHV", "120u", "0.5u", 6, "common", "pbias", "VCCA"),
             mos("pmosHV", "16u", "0.45u", 2, "VSS", "gatep", "common"),
@@ -289,9 +303,14 @@ def converter_groups(load):
 # ------------------------------------------------------------------------------
 # Slice
 # ------------------------------------------------------------------------------
-BAND_NAMES   = ["M0P", "M0N", "M15P", "M15N", "A0P", "A0N", "A1P", "A1N", "A2P", "A2N"]
+# Shield every averaging row from the next with a VSS row, an empty row away.
+# Each master output otherwise couples to the other side of its own master or
+# to a neighbour. A master's wire spans five columns, so rows repeat every
+# five columns.
+ROWS         = [f"R{row}{side}" for row in range(5) for side in "PN"]
+BAND_NAMES   = [name for row in ROWS for name in (None, row, None, "VSS")][:-1]
 BOTTOM_RAILS = [("VSS", RAIL_WIDTH), ("VCCA", RAIL_WIDTH)]
-SPINE_RAILS  = [("VSS", RAIL_WIDTH), ("CKP", CLOCK_WIDTH), ("CKN", CLOCK_WIDTH), ("VSS", RAIL_WIDTH)]
+SPINE_RAILS  = [("VSS", RAIL_WIDTH), ("CKP", SPINE_WIDTH), ("CKN", SPINE_WIDTH), ("VSS", RAIL_WIDTH)]
 TOP_RAILS    = [("VSS", RAIL_WIDTH), ("VCCA", RAIL_WIDTH), ("NBIAS", RAIL_WIDTH),
                 ("VDDD", RAIL_WIDTH), ("PD", CLOCK_WIDTH)]
 INPUT_TIE_Y  = {"INP": 1.0, "INN": 2.0}
@@ -333,18 +352,25 @@ def slice_cell(name, load):
     for devices, tap, net in master_groups():
         y = group(cell, stubs, y, devices, tap, net)
     band_y = y + 0.4
-    y = rails(placed, SPINE_RAILS, band_y + BAND_PITCH * len(BAND_NAMES) + 0.4)
-    for devices, tap, net in slave_groups() + converter_groups(load):
+    band_top = band_y + BAND_PITCH * len(BAND_NAMES)
+    y = band_top + 0.4
+    votes, slave = slave_groups()
+    for devices, tap, net in votes:
+        y = group(cell, stubs, y, devices, tap, net)
+    y = rails(placed, SPINE_RAILS, y)
+    for devices, tap, net in slave + converter_groups(load):
         y = group(cell, stubs, y, devices, tap, net)
     y = rails(placed, TOP_RAILS, y)
     top = y + 0.6
 
-    # tracks reach their rails, averaging tracks cross the whole band
+    # tracks reach their rails, master tracks cross the whole band
+    # The array takes each neighbour track down to its own row.
     reach = {}
     for net, y_rail, width in placed:
         lo, hi = reach.get(net, (y_rail, y_rail))
         reach[net] = (min(lo, y_rail - width / 2 + 0.5), max(hi, y_rail + width / 2 - 0.5))
-    reach.update({net: (band_y, band_y) for net in ("LOWP", "LOWN", "UPP", "UPN", "MASTERP", "MASTERN")})
+    reach.update({net: (band_y, band_y) for net in ("MASTERP", "MASTERN")})
+    reach.update({net: (band_top, band_top) for net in ("LOWP", "LOWN", "UPP", "UPN")})
     reach.update({"INP": (0.0, 0.0), "INN": (0.0, 0.0), "OUT": (top, top)})
     tracks(cell, stubs, reach)
     return cell, band_y, placed, top
@@ -353,6 +379,13 @@ def slice_cell(name, load):
 # ------------------------------------------------------------------------------
 # Array
 # ------------------------------------------------------------------------------
+# Fold the ring of comparators into the row, 0 15 1 14 ... 7 8, so that every
+# averaging neighbour, the wrap from 15 to 0 included, lies at most two columns
+# away. In order, the wrap rows crossed the whole array and loaded masters 0
+# and 15 with twice the wiring of the others.
+ORDER  = [k // 2 if k % 2 == 0 else SLICES - 1 - k // 2 for k in range(SLICES)]
+COLUMN = {comparator: position + 1 for position, comparator in enumerate(ORDER)}
+
 def averaging_net(p, net):
     """Array net of a slice track: slave 0 takes master 15 and slave 15 takes master 0 crossed."""
     side = net[-1]
@@ -364,11 +397,8 @@ def averaging_net(p, net):
     return f"M0{cross[side]}" if p == SLICES - 1 else f"M{p + 1}{side}"
 
 
-def band_row(array_net):
-    index = int(array_net[1:-1])
-    if index in (0, SLICES - 1):
-        return BAND_NAMES.index(array_net)
-    return BAND_NAMES.index(f"A{index % 3}{array_net[-1]}")
+def band_row(column, side):
+    return BAND_NAMES.index(f"R{(column - 1) % 5}{side}")
 
 
 def label(cell, metal, text, x, y):
@@ -376,7 +406,7 @@ def label(cell, metal, text, x, y):
 
 
 def array():
-    top_cell = layout.create_cell("fine_array")
+    top_cell = layout.create_cell("fine_columns")
     real, band_y, placed, top = slice_cell("fine_slice", False)
     dummy = slice_cell("fine_slice_dummy", True)
     assert dummy[1:] == (band_y, placed, top)
@@ -397,29 +427,58 @@ def array():
 
     # averaging band, one Metal4 row per array net
     wires = {}
+    band_top = band_y + BAND_PITCH * len(BAND_NAMES)
     for p in range(SLICES):
         for net in ("LOWP", "LOWN", "MASTERP", "MASTERN", "UPP", "UPN"):
             array_net = averaging_net(p, net)
-            wires.setdefault(array_net, (band_row(array_net), []))[1].append(track_x(p + 1, net))
+            row = band_row(COLUMN[int(array_net[1:-1])], array_net[-1])
+            x = track_x(COLUMN[p], net)
+            wires.setdefault(array_net, (row, []))[1].append(x)
+            if not net.startswith("MASTER"):
+                box(top_cell, "Metal3", x - 0.15, band_y + BAND_PITCH * (row + 0.5) - 0.15, x + 0.15, band_top)
 
-    # dummies vote on their own master, on the rows of MASTER0 beyond its ends
+    # dummies vote on their own master
     for column in (0, SLICES + 1):
         for side in "PN":
+            row = band_row(column, side)
             xs = [track_x(column, net + side) for net in ("LOW", "MASTER", "UP")]
-            wires[f"dummy{column}{side}"] = (BAND_NAMES.index(f"M0{side}"), xs)
+            wires[f"dummy{column}{side}"] = (row, xs)
+            for x in xs[::2]:
+                box(top_cell, "Metal3", x - 0.15, band_y + BAND_PITCH * (row + 0.5) - 0.15, x + 0.15, band_top)
 
+    spans = sorted((row, min(xs), max(xs)) for row, xs in wires.values())
+    for (row, _, right), (next_row, left, _) in zip(spans, spans[1:]):
+        assert row != next_row or left - right > 2.0, f"averaging wires meet on row {row}"
     for name, (row, xs) in wires.items():
         y = band_y + BAND_PITCH * (row + 0.5)
         box(top_cell, "Metal4", min(xs) - 0.2, y - BAND_WIDTH / 2, max(xs) + 0.2, y + BAND_WIDTH / 2)
         for x in xs:
             via(top_cell, "Via3", x, y)
 
-    # rails and clock spine, PD joins nothing inside
+    # shield rows on every VSS track
+    for row, name in enumerate(BAND_NAMES):
+        if name == "VSS":
+            y = band_y + BAND_PITCH * (row + 0.5)
+            box(top_cell, "Metal4", 0, y - BAND_WIDTH / 2, width, y + BAND_WIDTH / 2)
+            for column in range(SLICES + 2):
+                via(top_cell, "Via3", track_x(column, "VSS"), y)
+
+    # rails, PD joins nothing inside
+    # The spine is cut into one labelled segment per column. The level above
+    # joins the segments, and fine_array models the joints.
+    spine = {}
     for net, y, rail_width in placed:
-        box(top_cell, "Metal4", 0, y - rail_width / 2, width, y + rail_width / 2)
-        label(top_cell, "Metal4", net, 1.0, y)
+        count = int((rail_width / 2 - 0.2) / 0.5)
+        if net in ("CKP", "CKN"):
+            for column in range(SLICES + 2):
+                x0, x1 = column * SLICE_WIDTH + SPINE_GAP / 2, (column + 1) * SLICE_WIDTH - SPINE_GAP / 2
+                box(top_cell, "Metal4", x0, y - rail_width / 2, x1, y + rail_width / 2)
+                label(top_cell, "Metal4", f"{net}{column}", (x0 + x1) / 2, y)
+            spine[net] = (rail_width, 2 * count + 1)
+        else:
+            box(top_cell, "Metal4", 0, y - rail_width / 2, width, y + rail_width / 2)
+            label(top_cell, "Metal4", net, 1.0, y)
         if net != "PD":
-            count = int((rail_width / 2 - 0.2) / 0.5)
             for column in range(SLICES + 2):
                 for row in range(-count, count + 1):
                     via(top_cell, "Via3", track_x(column, net), y + 0.5 * row)
@@ -435,13 +494,13 @@ def array():
     # input and output pins
     for p in range(SLICES):
         for net, port in (("INP", f"SP{p}"), ("INN", f"SN{p}")):
-            x = track_x(p + 1, net)
+            x = track_x(COLUMN[p], net)
             box(top_cell, "Metal3", x - 0.15, 0.0, x + 0.15, 0.6)
             label(top_cell, "Metal3", port, x, 0.3)
-        x = track_x(p + 1, "OUT")
+        x = track_x(COLUMN[p], "OUT")
         box(top_cell, "Metal3", x - 0.15, top - 0.6, x + 0.15, top)
         label(top_cell, "Metal3", f"FINE{p}", x, top - 0.3)
-    return top_cell
+    return top_cell, spine
 
 
 # ------------------------------------------------------------------------------
@@ -459,6 +518,68 @@ def output_load():
         label(cell, "Metal3", port, TRACK_X[net][0], min(y for name, y in stubs if name == net))
 
 
-array()
+# ------------------------------------------------------------------------------
+# Array wrapper with the clock spine's resistance
+# ------------------------------------------------------------------------------
+# The extraction keeps capacitance only, and the spine is drawn cut into one
+# segment per column so that it keeps a node per column. fine_array joins the
+# columns through a ladder of the same Metal4 width: a column pitch between
+# neighbouring segment centres, half a pitch from the feed in the middle to
+# each of the two middle columns, and the column's Via3 array from each centre
+# to its port.
+PORTS = ["VCCA VDDD VSS NBIAS PD",
+         " ".join(f"SP{p} SN{p}" for p in range(SLICES // 2)),
+         " ".join(f"SP{p} SN{p}" for p in range(SLICES // 2, SLICES)),
+         " ".join(f"FINE{p}" for p in range(SLICES // 2)),
+         " ".join(f"FINE{p}" for p in range(SLICES // 2, SLICES))]
+
+
+def array_wrapper(spine, path):
+    columns = SLICES + 2
+    middle = columns // 2
+    pitch_ohm = {net: METAL4_SHEET * SLICE_WIDTH / rail_width for net, (rail_width, _) in spine.items()}
+    clocks = [" ".join(f"{net}{k}" for k in range(columns)) for net in ("CKP", "CKN")]
+    lines = ["* " + "=" * 78,
+             "* fine_array.spice        Drawn fine columns joined by the clock spine",
+             "* " + "=" * 78,
+             "* Generated by layout/fine_array.py from the drawn spine, do not edit.",
+             f"* Metal4 at {METAL4_SHEET * 1000:.0f} mohm/sq and {VIA3_OHM:.0f} ohm per Via3, typical.",
+             "",
+             f".subckt fine_array {PORTS[0]} CKP CKN"] + [f"+ {ports}" for ports in PORTS[1:]]
+    lines += ["", "* columns", f"xcolumns    {PORTS[0]}"] + [f"+ {ports}" for ports in clocks + PORTS[1:]]
+    lines[-1] += " fine_columns"
+    for net, (rail_width, vias) in spine.items():
+        node = f"{net.lower()}_centre"
+        lower = net.lower()
+        lines += ["", f"* {net}, {rail_width:g} um wide, {SLICE_WIDTH:.2f} um column pitch, {vias} Via3 per column"]
+        lines.append(f"r_{lower}_feed_{middle - 1:<4d} {net} {node}{middle - 1} {pitch_ohm[net] / 2:.4f}")
+        lines.append(f"r_{lower}_feed_{middle:<4d} {net} {node}{middle} {pitch_ohm[net] / 2:.4f}")
+        for k in range(columns - 1):
+            if k != middle - 1:
+                lines.append(f"r_{lower}_{k}_{k + 1:<6d} {node}{k} {node}{k + 1} {pitch_ohm[net]:.4f}")
+        for k in range(columns):
+            lines.append(f"r_{lower}_tap_{k:<5d} {node}{k} {net}{k} {VIA3_OHM / vias:.4f}")
+    lines += [".ends fine_array", ""]
+    with open(path, "w") as wrapper:
+        wrapper.write("\n".join(lines))
+
+    # Elmore delay from the feed to each column, equal loads
+    load = CLOCK_LOAD / columns
+    for net, (rail_width, vias) in spine.items():
+        delays = []
+        for k in range(columns):
+            side = range(middle, columns) if k >= middle else range(middle - 1, -1, -1)
+            steps = list(side)
+            delay = 0.0
+            for i, node in enumerate(steps[:steps.index(k) + 1]):
+                ohm = pitch_ohm[net] / 2 if i == 0 else pitch_ohm[net]
+                delay += ohm * load * len(steps[i:])
+            delays.append(delay)
+        print(f"{net}: {pitch_ohm[net]:.3f} ohm per column, {VIA3_OHM / vias:.2f} ohm of Via3 per column, "
+              f"{(max(delays) - min(delays)) * 1e12:.2f} ps from the middle to the ends at {CLOCK_LOAD * 1e12:.2f} pF")
+
+
+top_cell, spine = array()
 output_load()
 layout.write(OUTPUT)
+array_wrapper(spine, WRAPPER)

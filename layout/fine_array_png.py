@@ -10,7 +10,7 @@ COLORS = os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp")
 
 view = lay.LayoutView()
 view.load_layout(GDS, False)
-view.active_cellview().cell_name = "fine_array"
+view.active_cellview().cell_name = "fine_columns"
 view.load_layer_props(COLORS)
 view.max_hier()
 view.zoom_fit()

@@ -18,14 +18,15 @@ osdi {pdk}/libs.tech/ngspice/osdi/psp103.osdi
 osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
 """
 COMPARATORS = 16
+COLUMNS = COMPARATORS + 2
 SWEEP_STEP_V = 0.0025
-RAMP_V = 0.02
-RAMP_CYCLES = 20
+RAMP_V = 0.012
+RAMP_CYCLES = 12
 CLOCK_S = 2e-9
 
-# Start the ramp at 10 ns, where the bench bias and the clock have settled. The
-# ramp needs 6 more cycles to come within 8 mV of zero, where the comparator
-# offsets lie.
+# Start the ramp at 10 ns, where the bench bias and the clock have settled. It
+# steps 2 mV a cycle over three times the largest offset of the mismatch draws, as
+# the offset transient costs most of the bench's time.
 SETTLE_CYCLES = 5
 
 
@@ -103,11 +104,18 @@ def offset_deck():
               "bclkn clkn_s 0 v = (v(vcca) - 0.4 - 0.1*v(clock))*v(vcca)/{vdd}",
               "rclkp clkp_s clkp 50",
               "rclkn clkn_s clkn 50",
-              "xclk vcca vddd 0 nbias pd clkp clkn ckfp ckfn ckcp ckcn encclk clock_buffer",
-              "xfine vcca vddd 0 nbias pd ckfp ckfn",
+              "xclk vcca vddd 0 nbias pd clkp clkn ckfp ckfn ckcp ckcn encclk clock_buffer"]
+
+    # Drive every column from the clock buffer without the spine's resistance.
+    # With the spine's sub-ohm segments the typical run stopped at 2.1 ns on a
+    # timestep too small in the encoder clock's converter, and ran through
+    # without them.
+    lines += ["xfine vcca vddd 0 nbias pd",
+              "+ " + " ".join(["ckfp"] * COLUMNS),
+              "+ " + " ".join(["ckfn"] * COLUMNS),
               f"+ {signals()}",
               "+ " + " ".join(f"fine{p}" for p in range(COMPARATORS)),
-              "+ fine_array"]
+              "+ fine_columns"]
     for p in range(COMPARATORS):
         lines.append(f"cfine{p} fine{p} 0 5f")
     lines += [".control",

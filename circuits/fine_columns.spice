@@ -1,0 +1,136 @@
+* ==============================================================================
+* fine_columns.spice        Drawn columns of averaging fine comparators
+* ==============================================================================
+* Every npn13G2 carries selft=0, which removes the thermal node of the model.
+* Self-heating stalls the solver at zero current and in the cold.
+
+* ------------------------------------------------------------------------------
+* Averaging slave latch
+* ------------------------------------------------------------------------------
+* Transparent while CKP is high. Three clock devices split the tail into equal
+* thirds for the pairs of the lower, own and upper master, so the output takes
+* the majority of the three. Holds while CKP is low.
+.subckt fine_slave VCCA VSS NBIAS CKP CKN LOWP LOWN MIDP MIDN UPP UPN OUTP OUTN
+
+* loads, 150 uA x 2.5 kohm = 0.375 V held swing, 0.125 V for a two-to-one vote
+xr_loadp    VCCA OUTP VSS       rppd w=1u l=9.4u
+xr_loadn    VCCA OUTN VSS       rppd w=1u l=9.4u
+
+* voting pairs
+xq_lowp     OUTN LOWP lower VSS npn13G2 selft=0
+xq_lown     OUTP LOWN lower VSS npn13G2 selft=0
+xq_midp     OUTN MIDP middle VSS npn13G2 selft=0
+xq_midn     OUTP MIDN middle VSS npn13G2 selft=0
+xq_upp      OUTN UPP  upper VSS npn13G2 selft=0
+xq_upn      OUTP UPN  upper VSS npn13G2 selft=0
+
+* neutralising devices, off, same size as the voting devices
+* Each takes a voting device's master output on base and emitter and the
+* opposite slave output on its collector. Its collector-base capacitance
+* cancels the charge that the held outputs push back into the master when they
+* collapse on the rising edge, which moved each switching level 6 mV.
+xq_lowp_neutral  OUTP LOWP LOWP VSS npn13G2 selft=0
+xq_lown_neutral  OUTN LOWN LOWN VSS npn13G2 selft=0
+xq_midp_neutral  OUTP MIDP MIDP VSS npn13G2 selft=0
+xq_midn_neutral  OUTN MIDN MIDN VSS npn13G2 selft=0
+xq_upp_neutral   OUTP UPP  UPP  VSS npn13G2 selft=0
+xq_upn_neutral   OUTN UPN  UPN  VSS npn13G2 selft=0
+
+* hold pair
+xq_latchp   OUTP OUTN latch VSS npn13G2 selft=0
+xq_latchn   OUTN OUTP latch VSS npn13G2 selft=0
+
+* clock devices, equal thirds by matching
+xq_clklow   lower  CKP tail VSS npn13G2 selft=0
+xq_clkmid   middle CKP tail VSS npn13G2 selft=0
+xq_clkup    upper  CKP tail VSS npn13G2 selft=0
+xq_hold     latch  CKN tail VSS npn13G2 selft=0
+
+* tail, three units
+xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=3
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.ends fine_slave
+
+* ------------------------------------------------------------------------------
+* Comparator slice
+* ------------------------------------------------------------------------------
+* MASTERP/N leave the slice for the slaves on either side. LOWP/N and UPP/N
+* come from the masters below and above.
+.subckt fine_comparator VCCA VDDD VSS NBIAS PD CKP CKN INP INN
++ LOWP LOWN MASTERP MASTERN UPP UPN OUT
+xmaster     VCCA VSS NBIAS CKP CKN INP INN MASTERP MASTERN comparator_master
+xslave      VCCA VSS NBIAS CKP CKN LOWP LOWN MASTERP MASTERN UPP UPN
++           slavep slaven fine_slave
+xconverter  VCCA VDDD VSS NBIAS PD slavep slaven OUT cml_converter
+.ends fine_comparator
+
+* ------------------------------------------------------------------------------
+* Register input, load of a dummy output
+* ------------------------------------------------------------------------------
+* Same load as the encoder input register sees on every real output.
+.subckt fine_output_load VDDD VSS IN
+xm_loadp    loadout IN VDDD VDDD sg13_lv_pmos w=1u l=0.13u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_loadn    loadout IN VSS VSS   sg13_lv_nmos w=0.5u l=0.13u ng=1
++ as=0.17p ad=0.17p ps=1.68u pd=1.68u
+.ends fine_output_load
+
+* ------------------------------------------------------------------------------
+* Drawn columns
+* ------------------------------------------------------------------------------
+* Comparator p decides SP[p] - SN[p] > 0. The averaging wraps with a sign change,
+* so slave 0 takes master 15 inverted and slave 15 takes master 0 inverted.
+* The row is folded, so column 1 + 2k holds comparator k and column 2 + 2k
+* comparator 15 - k. Each column takes the clock on its own segment of the
+* spine, CKP0 to CKP17 and CKN0 to CKN17, columns 0 and 17 being the dummies.
+.subckt fine_columns VCCA VDDD VSS NBIAS PD
++ CKP0 CKP1 CKP2 CKP3 CKP4 CKP5 CKP6 CKP7 CKP8 CKP9 CKP10 CKP11 CKP12 CKP13 CKP14 CKP15 CKP16 CKP17
++ CKN0 CKN1 CKN2 CKN3 CKN4 CKN5 CKN6 CKN7 CKN8 CKN9 CKN10 CKN11 CKN12 CKN13 CKN14 CKN15 CKN16 CKN17
++ SP0 SN0 SP1 SN1 SP2 SN2 SP3 SN3 SP4 SN4 SP5 SN5 SP6 SN6 SP7 SN7
++ SP8 SN8 SP9 SN9 SP10 SN10 SP11 SN11 SP12 SN12 SP13 SN13 SP14 SN14 SP15 SN15
++ FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7
++ FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
+
+* comparators
+x0          VCCA VDDD VSS NBIAS PD CKP1 CKN1 SP0 SN0
++           MASTER15N MASTER15P MASTER0P MASTER0N MASTER1P MASTER1N FINE0 fine_comparator
+x1          VCCA VDDD VSS NBIAS PD CKP3 CKN3 SP1 SN1
++           MASTER0P MASTER0N MASTER1P MASTER1N MASTER2P MASTER2N FINE1 fine_comparator
+x2          VCCA VDDD VSS NBIAS PD CKP5 CKN5 SP2 SN2
++           MASTER1P MASTER1N MASTER2P MASTER2N MASTER3P MASTER3N FINE2 fine_comparator
+x3          VCCA VDDD VSS NBIAS PD CKP7 CKN7 SP3 SN3
++           MASTER2P MASTER2N MASTER3P MASTER3N MASTER4P MASTER4N FINE3 fine_comparator
+x4          VCCA VDDD VSS NBIAS PD CKP9 CKN9 SP4 SN4
++           MASTER3P MASTER3N MASTER4P MASTER4N MASTER5P MASTER5N FINE4 fine_comparator
+x5          VCCA VDDD VSS NBIAS PD CKP11 CKN11 SP5 SN5
++           MASTER4P MASTER4N MASTER5P MASTER5N MASTER6P MASTER6N FINE5 fine_comparator
+x6          VCCA VDDD VSS NBIAS PD CKP13 CKN13 SP6 SN6
++           MASTER5P MASTER5N MASTER6P MASTER6N MASTER7P MASTER7N FINE6 fine_comparator
+x7          VCCA VDDD VSS NBIAS PD CKP15 CKN15 SP7 SN7
++           MASTER6P MASTER6N MASTER7P MASTER7N MASTER8P MASTER8N FINE7 fine_comparator
+x8          VCCA VDDD VSS NBIAS PD CKP16 CKN16 SP8 SN8
++           MASTER7P MASTER7N MASTER8P MASTER8N MASTER9P MASTER9N FINE8 fine_comparator
+x9          VCCA VDDD VSS NBIAS PD CKP14 CKN14 SP9 SN9
++           MASTER8P MASTER8N MASTER9P MASTER9N MASTER10P MASTER10N FINE9 fine_comparator
+x10         VCCA VDDD VSS NBIAS PD CKP12 CKN12 SP10 SN10
++           MASTER9P MASTER9N MASTER10P MASTER10N MASTER11P MASTER11N FINE10 fine_comparator
+x11         VCCA VDDD VSS NBIAS PD CKP10 CKN10 SP11 SN11
++           MASTER10P MASTER10N MASTER11P MASTER11N MASTER12P MASTER12N FINE11 fine_comparator
+x12         VCCA VDDD VSS NBIAS PD CKP8 CKN8 SP12 SN12
++           MASTER11P MASTER11N MASTER12P MASTER12N MASTER13P MASTER13N FINE12 fine_comparator
+x13         VCCA VDDD VSS NBIAS PD CKP6 CKN6 SP13 SN13
++           MASTER12P MASTER12N MASTER13P MASTER13N MASTER14P MASTER14N FINE13 fine_comparator
+x14         VCCA VDDD VSS NBIAS PD CKP4 CKN4 SP14 SN14
++           MASTER13P MASTER13N MASTER14P MASTER14N MASTER15P MASTER15N FINE14 fine_comparator
+x15         VCCA VDDD VSS NBIAS PD CKP2 CKN2 SP15 SN15
++           MASTER14P MASTER14N MASTER15P MASTER15N MASTER0N MASTER0P FINE15 fine_comparator
+
+* dummies, inputs on the end taps, own master on all three votes
+* The ends of the folded row are comparators 0 and 8.
+xdummylow   VCCA VDDD VSS NBIAS PD CKP0 CKN0 SP0 SN0
++           dummylowp dummylown dummylowp dummylown dummylowp dummylown dummylowout fine_comparator
+xdummylowload VDDD VSS dummylowout fine_output_load
+xdummyhigh  VCCA VDDD VSS NBIAS PD CKP17 CKN17 SP8 SN8
++           dummyhighp dummyhighn dummyhighp dummyhighn dummyhighp dummyhighn dummyhighout fine_comparator
+xdummyhighload VDDD VSS dummyhighout fine_output_load
+.ends fine_columns

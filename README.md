@@ -48,7 +48,8 @@ slave's collapsing outputs would push back into the masters.
             │ S0 .. S15                                   │
             ▼                                             │
    fine_array: 16 x (master, averaging slave,             │
-   CML-to-CMOS converter), dummies at both ends           │
+   CML-to-CMOS converter), dummies at both ends,          │
+   folded row, clock spine fed in the middle              │
             │ FINE[15:0]                                  │ COARSE[5:0]
             ▼                                             ▼
    nectar_encoder (SystemVerilog): cyclic XOR, parity merge, range priority
@@ -169,10 +170,10 @@ The table below gives the place of each part of the design.
 
 | Path | Contents |
 |------|----------|
-| circuits/ | One SPICE subcircuit file per block, the master latch and converter leaf cells, and the top level nectar_adc.spice |
+| circuits/ | One SPICE subcircuit file per block, the master latch and converter leaf cells, the top level nectar_adc.spice, and fine_array.spice, which the layout script writes from the drawn clock spine |
 | rtl/ | The encoder in SystemVerilog |
 | benches/ | ngspice decks, one per figure of the specification or project row |
-| layout/ | The klayout.db script that draws the fine array, and the one that pictures it |
+| layout/ | The klayout.db script that draws the fine columns and writes the spine's resistance, and the one that pictures them |
 | crossings/ | The configuration of the crossed corners that `make crossings` runs |
 | scripts/ | Measurements (sine fit, linearity, code error), the static bench, the encoder flow and power |
 | flow/encoder/ | OpenROAD-flow-scripts configuration of the encoder |
