@@ -172,30 +172,30 @@ xload15     VDDD 0 FINE15 fine_output_load
 * point is found. A slave left to hold from a balanced operating point sits on
 * an unstable equilibrium, which KLU meets as a singular matrix and which the
 * 50 ps step at fast_hot turns into a growing alternation until the run stops
-* with a timestep too small. Guess the held states with nodesets rather than
-* clamp them with .ic, so that each slave settles at its own held levels.
-* Clamped at these levels, the operating point failed at fast_passive_slow in
-* gmin and source stepping alike, while the unclamped one converges.
+* with a timestep too small. Guessed with nodesets instead, the states left
+* the run with the averaging_wrap fault at fast_hot to stop at 0.66 ns, so they
+* are clamped with .ic, and the 1 Tohm shunt lets the clamped operating point
+* converge at fast_passive_slow.
 .param held_high = {vdd}
 .param held_low  = {vdd - 0.375}
-.nodeset v(xdut.x0.slavep)={held_low} v(xdut.x0.slaven)={held_high}
-.nodeset v(xdut.x1.slavep)={held_low} v(xdut.x1.slaven)={held_high}
-.nodeset v(xdut.x2.slavep)={held_low} v(xdut.x2.slaven)={held_high}
-.nodeset v(xdut.x3.slavep)={held_low} v(xdut.x3.slaven)={held_high}
-.nodeset v(xdut.x4.slavep)={held_low} v(xdut.x4.slaven)={held_high}
-.nodeset v(xdut.x5.slavep)={held_low} v(xdut.x5.slaven)={held_high}
-.nodeset v(xdut.x6.slavep)={held_low} v(xdut.x6.slaven)={held_high}
-.nodeset v(xdut.x7.slavep)={held_low} v(xdut.x7.slaven)={held_high}
-.nodeset v(xdut.x8.slavep)={held_low} v(xdut.x8.slaven)={held_high}
-.nodeset v(xdut.x9.slavep)={held_low} v(xdut.x9.slaven)={held_high}
-.nodeset v(xdut.x10.slavep)={held_low} v(xdut.x10.slaven)={held_high}
-.nodeset v(xdut.x11.slavep)={held_low} v(xdut.x11.slaven)={held_high}
-.nodeset v(xdut.x12.slavep)={held_high} v(xdut.x12.slaven)={held_low}
-.nodeset v(xdut.x13.slavep)={held_high} v(xdut.x13.slaven)={held_low}
-.nodeset v(xdut.x14.slavep)={held_high} v(xdut.x14.slaven)={held_low}
-.nodeset v(xdut.x15.slavep)={held_high} v(xdut.x15.slaven)={held_low}
-.nodeset v(xdut.xdummylow.slavep)={held_low} v(xdut.xdummylow.slaven)={held_high}
-.nodeset v(xdut.xdummyhigh.slavep)={held_low} v(xdut.xdummyhigh.slaven)={held_high}
+.ic v(xdut.x0.slavep)={held_low} v(xdut.x0.slaven)={held_high}
+.ic v(xdut.x1.slavep)={held_low} v(xdut.x1.slaven)={held_high}
+.ic v(xdut.x2.slavep)={held_low} v(xdut.x2.slaven)={held_high}
+.ic v(xdut.x3.slavep)={held_low} v(xdut.x3.slaven)={held_high}
+.ic v(xdut.x4.slavep)={held_low} v(xdut.x4.slaven)={held_high}
+.ic v(xdut.x5.slavep)={held_low} v(xdut.x5.slaven)={held_high}
+.ic v(xdut.x6.slavep)={held_low} v(xdut.x6.slaven)={held_high}
+.ic v(xdut.x7.slavep)={held_low} v(xdut.x7.slaven)={held_high}
+.ic v(xdut.x8.slavep)={held_low} v(xdut.x8.slaven)={held_high}
+.ic v(xdut.x9.slavep)={held_low} v(xdut.x9.slaven)={held_high}
+.ic v(xdut.x10.slavep)={held_low} v(xdut.x10.slaven)={held_high}
+.ic v(xdut.x11.slavep)={held_low} v(xdut.x11.slaven)={held_high}
+.ic v(xdut.x12.slavep)={held_high} v(xdut.x12.slaven)={held_low}
+.ic v(xdut.x13.slavep)={held_high} v(xdut.x13.slaven)={held_low}
+.ic v(xdut.x14.slavep)={held_high} v(xdut.x14.slaven)={held_low}
+.ic v(xdut.x15.slavep)={held_high} v(xdut.x15.slaven)={held_low}
+.ic v(xdut.xdummylow.slavep)={held_low} v(xdut.xdummylow.slaven)={held_high}
+.ic v(xdut.xdummyhigh.slavep)={held_low} v(xdut.xdummyhigh.slaven)={held_high}
 
 * ------------------------------------------------------------------------------
 * Run and count

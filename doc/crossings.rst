@@ -69,9 +69,9 @@ edge there is the slowest of all corners at 422 ps, and the capture bench still
 holds 704 ps of setup margin.
 
 The averaging bench found no operating point at fast_passive_slow while its
-slave outputs were clamped with .ic. It now guesses them with nodesets and
-shunts every node with 1 Tohm (design note 23), and reads one transition at
-both passive crossings.
+slave outputs were clamped with .ic. With a 1 Tohm shunt on every node it
+finds it (design note 23), and reads one transition at both passive
+crossings.
 
 The aperture error misses its 0.75 LSB at every crossing, as it does at the
 three corners of the limits. The reference, the coarse skew and the static

@@ -357,10 +357,15 @@ resistor, and its transient operating point then stopped at the first step.
 In hand copies it failed under KLU whenever the slave outputs were clamped
 with .ic, at the typical held level and at the 0.42 V of the wcs loads alike.
 Given as nodesets, the same levels let dynamic gmin stepping find the held
-states. The bench now guesses the held states with nodesets and shunts every
-node with 1 Tohm, as the aperture bench does. It reads one slave transition
-at typical, slow_cold, fast_hot, fast_passive_slow and slow_passive_fast
-(``signoff sim``, schematic).
+states, and so did the clamps with a 1 Tohm shunt on every node. The bench
+first took the nodesets with the shunt. In the CI run of this version the
+averaging_wrap fault then stopped at fast_hot at 0.66 ns with a timestep too
+small in master 0's input device, so the fault was not caught there, while
+it read three transitions at typical and slow_cold. The bench now clamps the
+held states with .ic again and keeps the shunt. It reads one slave
+transition at typical, slow_cold, fast_hot, fast_passive_slow and
+slow_passive_fast, and three at fast_hot with the fault (``signoff sim``,
+schematic).
 
 24. Master recovery on the extracted array
 ------------------------------------------

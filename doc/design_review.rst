@@ -110,10 +110,12 @@ list says otherwise.
        fine array's spine, so the sine row reads the same for a resistive
        spine as for an ideal one.
      - serious
-     - The spine's segment resistances, computed from the drawn geometry, are
-       to be added to the extracted array in the sine benches, with the skew
-       between the first and last comparator reported against 3 ps.
-     - not built yet, listed in signoff/pending
+     - The spine is drawn in one segment per column, and the layout script
+       writes fine_array, which joins the segments through their resistance
+       computed from the drawn geometry. The sine bench reports the largest
+       clock skew between any two comparator columns against 3 ps.
+     - sine (spine_skew), on the schematic of the columns until the converter
+       takes their extraction
    * - 12
      - The slaves turn transparent on the rising clock edge, and their
        collapsing outputs couple back through the voting devices into the
@@ -129,8 +131,9 @@ list says otherwise.
        50 to 63 ps in the coarse preamplifiers.
      - serious
      - Post-amplifier current, degeneration and load scaled by three, ring
-       segments cut to 90 ohm, coarse preamplifier devices split into four
-       instances, which brings the coarse path within 44 ps of the fine. Later
+       segments cut to 90 ohm and then 45 ohm, coarse preamplifier devices
+       split into four instances, which brings the coarse path within 55 ps
+       of the fine. Later
        sine errors at typical were comparator changes that the encoder's
        co-simulation dropped at the clock edge (design note 21), and its
        output delay is now 200 ps. The reviewed version's 18 LSB error was not
