@@ -300,19 +300,18 @@ converter leaves it unused.
 The array's configuration matches ``fine_columns`` by LVS against its
 schematic and simulates the hysteresis bench of section 5 on its extracted
 netlist. The register load of the benches is drawn as its own cell beside the
-array. The table below lists what the runs of this version gave outside CI
-(``signoff run`` of the DRC, LVS and planted fault, ``signoff sim`` of the
-hysteresis bench at typical).
+array. The table below lists what the CI run of this version gave.
 
-=========================== ===================================================
+=========================== =====================================================================
 Check                       Result
-=========================== ===================================================
+=========================== =====================================================================
 DRC, KLayout deck           no violation in fine_columns and fine_output_load
 LVS                         1012 devices and 89 ports match
 Area                        336,298 um2
 Planted missing via         caught by LVS
-Hysteresis, typical         3 mV, 14.5 CPU-minutes with the sparse solver
-=========================== ===================================================
+Hysteresis                  3, 3.5 and 2.5 mV at typical, slow_cold, fast_hot
+CPU time                    DRC 65 s, LVS 58 s, extraction 58 s, hysteresis 6.7 to 7.1 min a run
+=========================== =====================================================================
 
 The extraction gives each master output 62 to 72 fF of wiring, counting the
 coupling to the opposite output twice, of which 28 to 36 fF go to VSS and 7
@@ -327,9 +326,9 @@ at +0.25 mV input read -11.3 mV at the latch edge when approached from below
 and +11.7 mV from above. The master is still recovering from its previous
 decision, with a time constant of about 300 ps against 103 ps on the
 schematic, and no kick shows at the edge. The time-constant estimate asks for
-about 45 fF on every master output. The operating point of the extracted
-array fails under KLU on two of four extractions, so the array's
-configuration uses the sparse solver, which takes about twice as long.
+about 45 fF on every master output. The operating point of two of four
+earlier extractions failed under KLU, where the sparse solver found it at
+twice the time. KLU finds it for this extraction at all three corners.
 
 7. Open items
 =============

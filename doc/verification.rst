@@ -31,36 +31,38 @@ signoff/nectar.toml is set from these times with room for a slower machine.
 ============== ==== ======================== =============== ==========
 Bench          Runs Minutes a run            Total minutes   ``minutes``
 ============== ==== ======================== =============== ==========
-sine           3    24.4 to 27.5             76.9            60
-sine750        3    23.6 to 25.0             73.6            60
-function       3    21.1 to 22.4             65.0            60
-wake           3    15.7 to 16.8             48.4            60
-vce            3    9.4 to 9.9               28.8            30
-sleep          1    2.2                      2.2             10
-static         33   1.8 to 4.4               91.5            10
-averaging      3    3.9 to 6.1               14.0            12
-aperture       3    3.7 to 3.9               11.4            10
-hysteresis     3    1.6 to 2.2               5.5             6
-capture        3    0.4 to 1.4               2.9             5
-encoder_flow   1    3.1                      3.1             20
-ref_start      6    0.3                      1.7             default
+sine           3    20.9 to 23.8             65.6            45
+sine750        3    18.7 to 18.9             56.4            45
+function       3    17.9 to 20.1             55.9            45
+vce            3    9.4 to 11.2              30.6            25
+wake           3    6.2 to 6.7               19.3            20
+sleep          1    2.0                      2.0             10
+static         33   1.6 to 2.7               75.5            8
+averaging      3    4.0 to 5.5               14.2            12
+aperture       3    2.9 to 3.8               10.3            10
+hysteresis     3    1.7                      5.0             6
+capture        3    1.2 to 1.4               3.9             5
+encoder_flow   1    2.8                      2.8             20
+ref_start      6    0.3 to 0.4               1.8             default
 ref_loop       3    under 0.1                0.2             default
-encoder_bench  1    under 0.1                0.1             default
+encoder_bench  1    under 0.1                under 0.1       default
 encoder_reset  1    under 0.1                under 0.1       default
 ============== ==== ======================== =============== ==========
 
-The capture run at fast_hot stopped early in this run (design note 19), so
-its time is short. The planted faults rerun the averaging bench at three
-corners and the encoder bench once, 4.9 minutes in all.
-
-The whole run took 70 minutes of wall time and 429 CPU-minutes, over the
-60-minute target and inside the 120-minute limit. The sixteen whole-converter
-runs (function, sine, sine750, wake, vce and
-sleep) take 295 of the 425 minutes of the specification rows, and the 33 static
-runs 92. The array's configuration took 68 s for DRC, LVS and the
-extraction, 450 s for the hysteresis bench at its three corners on the
-extracted array and 46 s for its planted fault, side by side with the
+The planted faults rerun the averaging bench at three corners and the
+encoder bench once, 3.9 minutes in all. The array's configuration took 65 s
+for DRC, 58 s for LVS and 58 s for the extraction, 20.7 minutes for the
+hysteresis bench at its three corners on the extracted columns (6.7 to 7.1
+minutes a run) and 45 s for its planted fault, side by side with the
 converter's configuration.
+
+The whole run took 56 minutes of wall time and 352 CPU-minutes, inside the
+60-minute target and over the 30-minute aim. The fifteen whole-converter runs
+of function, sine, sine750, wake and vce take 228 of the 344 minutes of the
+converter's rows, and the 33 static runs 76. The three sine750 runs started
+last, about 32 minutes into the run, and set its end. An earlier CI run of
+this version, before the averaging bench took its clamps back (design note
+23), took 54 minutes and read the same figures.
 
 3. Where the time went
 ----------------------

@@ -25,8 +25,8 @@ RAMP_CYCLES = 12
 CLOCK_S = 2e-9
 
 # Start the ramp at 10 ns, where the bench bias and the clock have settled. It
-# steps 2 mV a cycle over three times the largest offset of the mismatch draws, as
-# the offset transient costs most of the bench's time.
+# steps 2 mV a cycle over three times the largest offset of the mismatch
+# draws, as the offset transient costs most of the bench's time.
 SETTLE_CYCLES = 5
 
 

@@ -81,28 +81,25 @@ The macro has the following ports. Analog levels are referred to VCCA.
 ## 3. Results
 
 The figures below come from the schematic, with every analog block as
-transistors and the encoder co-simulated in Icarus, in the `signoff run` of the
-continuous-integration script on a clean clone of this version before its
-capture bench changed. The capture margins come from `signoff sim` of the
-capture bench after its clock edges were slowed, because that CI run stopped
-at fast_hot (design note 19).
-The fine array is drawn and matched, and its own configuration simulates the
-extracted array, but the converter benches still simulate the array's
-schematic, which no longer carries wire-load estimates. The behavioural model
-is not built. A dash means that the run gave no figure, and signoff/pending
-says why.
+transistors and the encoder co-simulated in Icarus, in the `signoff run` of
+the continuous-integration script on a clean clone of this version. The fine
+array is drawn, matched and extracted in its own configuration, which gives
+the rows marked extracted. The converter benches still simulate the schematic
+of the drawn columns, with the resistance of the drawn clock spine. The
+behavioural model is not built. A dash means that the run gave no figure,
+and signoff/pending says why.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |-----|-------|---------|-----------|----------|-------|
-| DNL, static | 0.5 LSB | 0.120 | 0.117 | 0.213 | met |
-| INL, static | 0.75 LSB | 0.323 | 0.281 | 0.479 | met |
-| DNL over 30 mismatch seeds | 0.7 LSB | 0.869 worst of 30 | | | open |
+| DNL, static | 0.5 LSB | 0.116 | 0.111 | 0.204 | met |
+| INL, static | 0.75 LSB | 0.326 | 0.282 | 0.487 | met |
+| DNL over 30 mismatch seeds | 0.7 LSB | 0.726 worst of 30 | | | open |
 | Code error, 64-sample ramp at 500 MS/s | 1 LSB | 1 | 1 | 1 | met |
-| Code error, 242 MHz sine at 500 MS/s | 1.5 LSB | 10 | 1 | 1 | open |
+| Code error, 242 MHz sine at 500 MS/s | 1.5 LSB | 1 | 1 | 1 | met |
 | Total power at 500 MS/s | 160 mW | 156.7 | | | met |
 | Wake-up after power-down | 100 ns | 11 | 17 | 11 | met |
-| VCCA current in power-down | 20 uA | | | 3.45 | met |
-| VDDD current in power-down | 20 uA | | | 0.72 | met |
+| VCCA current in power-down | 20 uA | | | 3.46 | met |
+| VDDD current in power-down | 20 uA | | | 1.17 | met |
 | Largest npn13G2 Vce at 2.75 V | 1.5 V | 1.308 | 1.410 | 1.292 | met |
 | Slave transitions with master 0 offset | 1 | 1 | 1 | 1 | met |
 | Reference start-up, -40 and 125 C | 50 ns | 34.2 | 44.3 | 30.7 | met |
@@ -112,7 +109,7 @@ says why.
 | Encoder setup slack, slow and fast corners | 0 ns | 0.202 | | | met |
 | Encoder hold slack, slow and fast corners | 0 ns | 0.117 | | | met |
 | Encoder routing violations | 0 | 0 | | | met |
-| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 2 | 2 | 2 | open, stretch |
+| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 2 | 2 | 1 | open, stretch |
 | Model ENOB, model agreement | 5.3 bit, 0.3 LSB | | | | not built |
 
 The project adds rows of its own for the causes of earlier misses. They are
@@ -121,28 +118,31 @@ listed in the table below from the same runs.
 | Project row | Limit | typical | slow_cold | fast_hot | State |
 |-------------|-------|---------|-----------|----------|-------|
 | Fine comparator hysteresis | 1 mV | 0 | 0 | 0 | met |
-| Aperture error on the 242 MHz sine | 0.75 LSB | 0.914 | 0.932 | 0.844 | open |
-| Coarse to median fine delay | 100 ps | 33.6 | 28.9 | 43.7 | met |
-| Capture setup margin | 200 ps | 778 | 819 | 685 | met |
-| Capture hold margin | 200 ps | 1074 | 1078 | 1072 | met |
-| Logic-supply current in power-down | 20 uA | | | 0.72 | met |
+| Aperture error on the 242 MHz sine | 0.75 LSB | 0.637 | 0.680 | 0.580 | met |
+| Coarse to median fine delay | 100 ps | 43.4 | 35.8 | 55.2 | met |
+| Capture setup margin | 200 ps | 792 | 803 | 762 | met |
+| Capture hold margin | 200 ps | 1077 | 1085 | 1074 | met |
+| Clock skew between comparator columns | 3 ps | 0.2 | 0.2 | 0.2 | met |
+| Logic-supply current in power-down | 20 uA | | | 1.17 | met |
 | Converter outputs from their rail in power-down | 50 mV | | | 0.02 | met |
-| Hysteresis, extracted fine array | 1 mV | 4.5 | 5 | 3.5 | open |
+| Hysteresis, extracted fine columns | 1 mV | 3 | 3.5 | 2.5 | open |
 
-The total power of 156.7 mW is 154.0 mW from VCCA, 0.77 mW from VDDD and
-1.95 mW of encoder power from OpenSTA on its synthesised netlist with the
+The total power of 156.7 mW is 154.0 mW from VCCA, 0.76 mW from VDDD and
+1.94 mW of encoder power from OpenSTA on its synthesised netlist with the
 activity of the same run. The reference start-up figure is the worse of its
-two temperatures at each corner. The fine array's layout passes the kit's DRC
-with no error and matches its schematic by LVS, with 994 devices and 55 ports.
-The array measures 487.1 by 577.0 um, 0.282 mm2 (fine_array.area_um2 from the
-LVS item), and the planted missing via is caught. The rest of the macro is
-estimated at about 0.38 mm2 by scaling the array's area per npn13G2 (461 um2,
-with its MOS, resistors and wiring) to the 821 npn13G2 outside the array,
-where the whole converter holds 1,433 and the array 612. That estimate is not
-drawn, so it carries the array's density and no more. The
-continuous-integration run took 70 minutes on 8 cores (429 CPU-minutes),
-over its 60-minute target, and doc/verification.rst gives the time of each
-bench.
+two temperatures at each corner. The clock skew is measured through the
+spine's resistance on the schematic of the columns, so it holds the spine's
+resistance against the devices' load but not against the wiring's. The fine
+columns pass the kit's DRC with no error and match their schematic by LVS,
+with 1012 devices and 89 ports, and the planted missing via is caught. The
+drawn cell measures 551.4 by 609.9 um, 0.336 mm2 (fine_columns.area_um2 from
+the LVS item). The rest of the macro is estimated at about 0.45 mm2 by
+scaling the columns' area per npn13G2 (550 um2, with their MOS, resistors and
+wiring) to the 821 npn13G2 outside them, where the whole converter holds
+1,433 and the columns 612. That estimate is not drawn, so it carries the
+columns' density and no more. The continuous-integration run took 56 minutes
+on 8 cores (352 CPU-minutes), and doc/verification.rst gives the time of
+each bench.
 
 ## 4. Build and test
 
