@@ -118,7 +118,7 @@ The table was taken with a master tail of two units and the first converter,
 and has not been rerun since. The third unit adds 50 uA to each comparator and
 raises the input bias by half, and the rebuilt converter draws about 100 uA
 more from VCCA. The input bias flows only while the master tracks, and the
-dummies double it on SP0, SN0, SP15 and SN15.
+dummies double it on SP0, SN0, SP8 and SN8.
 
 4. Averaging bench
 ==================
@@ -136,10 +136,11 @@ slaves hold, where the encoder captures them.
 
 Every slave starts latched in the state of the first position. The bench
 sets its outputs by ``.ic``, so the operating point is found with them held,
-and releases them when the transient starts.
+and releases them when the transient starts. A 1 Tohm shunt on every node
+lets that operating point converge at fast_passive_slow (design note 23).
 
 The table below lists the CI run of this version on the schematic, with the
-one-period bench and the rebuilt converter. The slave figure counts the
+mirrored converter level of design note 22. The slave figure counts the
 transitions of the cyclic code with the inverted wrap and gives the count
 furthest from 1. The master figure counts the same on the latched master
 outputs and shows that the offset does produce a bubble. The delay is the
@@ -151,8 +152,8 @@ Figure                       typical   slow_cold fast_hot
 ============================ ========= ========= =========
 slave_transitions            1         1         1
 master_transitions           3         3         3
-delay_ps                     450       479       498
-Minutes of the run in CI     6.1       4.0       3.9
+delay_ps                     432       469       442
+Minutes of the run in CI     5.5       4.8       4.0
 ============================ ========= ========= =========
 
 The two-to-one vote switched FINE8 at every corner, with the delays above. A
@@ -172,7 +173,7 @@ its 50 ps step.
 
 With the planted fault, slave 0 takes master 15 without the inversion. In the
 CI run the patched bench failed the averaging row at every corner, and by
-``signoff sim`` at typical it read 3 slave transitions.
+``signoff sim`` it read 3 slave transitions at all three corners.
 
 5. Hysteresis bench
 ===================
@@ -194,13 +195,13 @@ between the rising and the falling switching level over the sixteen
 comparators. A comparator that does not switch inside a window gives no
 figure.
 
-The table below lists what was run on the schematic with ``signoff sim``.
+The table below lists the CI run of this version on the schematic.
 
 =========================== ========= ========= =========
 Figure                      typical   slow_cold fast_hot
 =========================== ========= ========= =========
 hysteresis_mv               0         0         0
-CPU time of the run (s)     127       113       101
+Minutes of the run in CI    1.7       1.7       1.7
 =========================== ========= ========= =========
 
 Every comparator switched between -0.25 and +0.25 mV in both directions. The
