@@ -20,14 +20,17 @@ Fine array hysteresis with a slow staircase
 * ------------------------------------------------------------------------------
 * Supplies and bias
 * ------------------------------------------------------------------------------
-vcca        VCCA 0 {vdd}
-vddd        VDDD 0 {vddd}
+* Ramp from zero, because the operating point of the extracted columns failed
+* on singular tail nodes at two of three corners, with the slaves held or not.
+vcca        VCCA 0 pwl(0 0 2n {vdd})
+vddd        VDDD 0 pwl(0 0 2n {vddd})
 vpd         PD   0 0
 vbench      bench 0 10
 
-* bias line from a diode-connected unit tail, about 50 uA through the resistor
-r_bias      bench NBIAS 183k
-xm_biasdiode NBIAS NBIAS 0 0 sg13_hv_nmos w=10u l=0.5u ng=1
+* bias line from forty diode-connected unit tails, about 50 uA each
+* Forty units charge the tail gates within the ramp, where one takes microseconds.
+r_bias      bench NBIAS 4.575k
+xm_biasdiode NBIAS NBIAS 0 0 sg13_hv_nmos w=10u l=0.5u ng=1 m=40
 + as=3.4p ad=3.4p ps=20.68u pd=20.68u
 
 * ------------------------------------------------------------------------------
@@ -41,20 +44,21 @@ r_ckn       ckn_src CKN {clock_ohm}
 * ------------------------------------------------------------------------------
 * Input staircase, in volts at the comparator input
 * ------------------------------------------------------------------------------
-* Sample k at 1 ns + k 2 ns takes the level set 0.1 ns after the edge before.
+* Sample k at 9 ns + k 2 ns takes the level set 0.1 ns after the edge before,
+* so that the four periods after the supply ramp settle the bias at -130 mV.
 * Sample 0 at -130 mV, 1 to 12 from -2.75 to +2.75 mV, 13 at +130 mV and 14
 * to 25 from +2.75 to -2.75 mV.
-vlevel      level 0 pwl(0.00n -130m 1.10n -130m 1.15n -2.75m 3.10n -2.75m 3.15n -2.25m
-+ 5.10n -2.25m 5.15n -1.75m 7.10n -1.75m 7.15n -1.25m 9.10n -1.25m
-+ 9.15n -0.75m 11.10n -0.75m 11.15n -0.25m 13.10n -0.25m 13.15n 0.25m
-+ 15.10n 0.25m 15.15n 0.75m 17.10n 0.75m 17.15n 1.25m 19.10n 1.25m
-+ 19.15n 1.75m 21.10n 1.75m 21.15n 2.25m 23.10n 2.25m 23.15n 2.75m
-+ 25.10n 2.75m 25.15n 130m 27.10n 130m 27.15n 2.75m 29.10n 2.75m
-+ 29.15n 2.25m 31.10n 2.25m 31.15n 1.75m 33.10n 1.75m 33.15n 1.25m
-+ 35.10n 1.25m 35.15n 0.75m 37.10n 0.75m 37.15n 0.25m 39.10n 0.25m
-+ 39.15n -0.25m 41.10n -0.25m 41.15n -0.75m 43.10n -0.75m 43.15n -1.25m
-+ 45.10n -1.25m 45.15n -1.75m 47.10n -1.75m 47.15n -2.25m 49.10n -2.25m
-+ 49.15n -2.75m)
+vlevel      level 0 pwl(0 -130m 9.10n -130m 9.15n -2.75m 11.10n -2.75m
++ 11.15n -2.25m 13.10n -2.25m 13.15n -1.75m 15.10n -1.75m 15.15n -1.25m
++ 17.10n -1.25m 17.15n -0.75m 19.10n -0.75m 19.15n -0.25m 21.10n -0.25m
++ 21.15n 0.25m 23.10n 0.25m 23.15n 0.75m 25.10n 0.75m 25.15n 1.25m
++ 27.10n 1.25m 27.15n 1.75m 29.10n 1.75m 29.15n 2.25m 31.10n 2.25m
++ 31.15n 2.75m 33.10n 2.75m 33.15n 130m 35.10n 130m 35.15n 2.75m 37.10n 2.75m
++ 37.15n 2.25m 39.10n 2.25m 39.15n 1.75m 41.10n 1.75m 41.15n 1.25m
++ 43.10n 1.25m 43.15n 0.75m 45.10n 0.75m 45.15n 0.25m 47.10n 0.25m
++ 47.15n -0.25m 49.10n -0.25m 49.15n -0.75m 51.10n -0.75m 51.15n -1.25m
++ 53.10n -1.25m 53.15n -1.75m 55.10n -1.75m 55.15n -2.25m 57.10n -2.25m
++ 57.15n -2.75m)
 
 * each side carries half of the level about VCCA - 0.3 V through the ring's
 * source resistance
@@ -122,46 +126,24 @@ xload14    VDDD 0 FINE14 fine_output_load
 xload15    VDDD 0 FINE15 fine_output_load
 
 * ------------------------------------------------------------------------------
-* Held slave states at the start
-* ------------------------------------------------------------------------------
-* Hold every slave low, as the first samples decide, while the operating point
-* is found. A slave left to hold from a balanced operating point sits on an
-* unstable equilibrium.
-.param held_high = {vdd}
-.param held_low  = {vdd - 0.375}
-.ic v(xdut.x0.slavep)={held_low} v(xdut.x0.slaven)={held_high}
-.ic v(xdut.x1.slavep)={held_low} v(xdut.x1.slaven)={held_high}
-.ic v(xdut.x2.slavep)={held_low} v(xdut.x2.slaven)={held_high}
-.ic v(xdut.x3.slavep)={held_low} v(xdut.x3.slaven)={held_high}
-.ic v(xdut.x4.slavep)={held_low} v(xdut.x4.slaven)={held_high}
-.ic v(xdut.x5.slavep)={held_low} v(xdut.x5.slaven)={held_high}
-.ic v(xdut.x6.slavep)={held_low} v(xdut.x6.slaven)={held_high}
-.ic v(xdut.x7.slavep)={held_low} v(xdut.x7.slaven)={held_high}
-.ic v(xdut.x8.slavep)={held_low} v(xdut.x8.slaven)={held_high}
-.ic v(xdut.x9.slavep)={held_low} v(xdut.x9.slaven)={held_high}
-.ic v(xdut.x10.slavep)={held_low} v(xdut.x10.slaven)={held_high}
-.ic v(xdut.x11.slavep)={held_low} v(xdut.x11.slaven)={held_high}
-.ic v(xdut.x12.slavep)={held_low} v(xdut.x12.slaven)={held_high}
-.ic v(xdut.x13.slavep)={held_low} v(xdut.x13.slaven)={held_high}
-.ic v(xdut.x14.slavep)={held_low} v(xdut.x14.slaven)={held_high}
-.ic v(xdut.x15.slavep)={held_low} v(xdut.x15.slaven)={held_high}
-.ic v(xdut.xdummylow.slavep)={held_low} v(xdut.xdummylow.slaven)={held_high}
-.ic v(xdut.xdummyhigh.slavep)={held_low} v(xdut.xdummyhigh.slaven)={held_high}
-
-* ------------------------------------------------------------------------------
 * Run and read
 * ------------------------------------------------------------------------------
-* Sample k is read at 2 ns + k 2 ns, on the falling clock edge where the
-* encoder reads. A switching level lies halfway between the last level before
-* the output changes and the first level after it. A comparator that does not
-* switch inside a window, or switches on its first step, gives no figure.
+* Sample k is read at 10.9 ns + k 2 ns, just before the next latch edge, where
+* the slave still holds it. Read on the falling clock edge instead, the slow
+* corner's outputs were not yet through the converter and every level came out
+* one step late in both directions. A switching level lies halfway between the
+* last level before the output changes and the first level after it. A
+* comparator that does not switch inside a window, or switches on its first
+* step, gives no figure.
 .control
 set num_threads=1
 save v(VDDD) v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6) v(FINE7) v(FINE8) v(FINE9) v(FINE10) v(FINE11) v(FINE12) v(FINE13) v(FINE14) v(FINE15)
-tran 50p 52.2n
+* Cap the step at 20 ps. With the 50 ps default the extracted columns at
+* typical stopped at 40.09 ns on a timestep too small in a converter follower.
+tran 50p 61.1n 0 20p uic
 
 let stop = time[length(time) - 1]
-if stop lt 52.1n
+if stop lt 61n
   echo hysteresis: transient stopped early, no figures
   quit 1
 end
@@ -169,7 +151,7 @@ end
 * outputs on a uniform grid
 linearize v(VDDD) v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6) v(FINE7) v(FINE8) v(FINE9) v(FINE10) v(FINE11) v(FINE12) v(FINE13) v(FINE14) v(FINE15)
 let step = time[1] - time[0]
-let half = v(VDDD)[0]/2
+let half = v(VDDD)[length(time) - 1]/2
 
 let worst = 0
 let failed = 0
@@ -177,9 +159,9 @@ foreach out FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 F
   let w = v($out)
 
   * presets, low at sample 0 and high at sample 13
-  let i = floor((2n - time[0])/step + 0.5)
+  let i = floor((10.9n - time[0])/step + 0.5)
   let failed = failed + (w[i] gt half)
-  let i = floor((28n - time[0])/step + 0.5)
+  let i = floor((36.9n - time[0])/step + 0.5)
   let failed = failed + (w[i] lt half)
 
   * rising window, samples 1 to 12
@@ -187,7 +169,7 @@ foreach out FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 F
   let found = 0
   let k = 1
   while k le 12
-    let i = floor((2n + 2n*k - time[0])/step + 0.5)
+    let i = floor((10.9n + 2n*k - time[0])/step + 0.5)
     if (found eq 0) and (w[i] gt half)
       let found = k
       let level_up = -3 + 0.5*(k - 1)
@@ -201,7 +183,7 @@ foreach out FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 F
   let found = 0
   let k = 14
   while k le 25
-    let i = floor((2n + 2n*k - time[0])/step + 0.5)
+    let i = floor((10.9n + 2n*k - time[0])/step + 0.5)
     if (found eq 0) and (w[i] lt half)
       let found = k
       let level_down = 3 - 0.5*(k - 14)

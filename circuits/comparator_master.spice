@@ -8,11 +8,12 @@
 
 .subckt comparator_master VCCA VSS NBIAS CKP CKN INP INN OUTP OUTN
 
-* loads, 150 uA x 2 kohm = 0.3 V swing
-* Run at 2 kohm and three units, so the track time constant with the four-way
-* inputs and the slaves' neutralising devices stays at 103 ps at typical.
-xr_loadp    VCCA OUTP VSS       rppd w=1u l=7.45u
-xr_loadn    VCCA OUTN VSS       rppd w=1u l=7.45u
+* loads, 150 uA x 1 kohm = 0.15 V swing
+* Run at 1 kohm, so that the drawn outputs with about 60 fF of wiring recover
+* from the last decision within the track half. At 2 kohm the recovery time
+* constant on the extraction was 300 ps and left 3 mV of hysteresis.
+xr_loadp    VCCA OUTP VSS       rppd w=1u l=3.58u
+xr_loadn    VCCA OUTN VSS       rppd w=1u l=3.58u
 
 * input pair, four separate instances per device for the matching budget
 xq_inp1     OUTN INP  track VSS npn13G2 selft=0

@@ -392,7 +392,8 @@ comparator 15 no longer switched inside the window. The row is now folded
 and brings every master output to 62 to 72 fF. The hysteresis bench on that
 extraction reads 3 mV at typical (``signoff sim`` of the array's
 configuration). The time-constant estimate asks for about 45 fF, which needs
-master tracks of about half their length, and the row stays open.
+master tracks of about half their length, and the row stayed open until
+note 28.
 
 The clock spine of 1 um of Metal4 fed from one end read 44.8 ohm end to end,
 which with the 1.34 pF of CKP gives about 27 ps of skew. It is now 8 um wide,
@@ -456,5 +457,126 @@ of the static bench over the 30 seeds reads 0.726 LSB at seed 22 and 0.226 to
 all seeds, 6.0 mV, which the smaller tap slope of 14.5 mV per LSB makes
 0.41 LSB, and the offset run reads offsets in 2 mV steps. More master input
 instances would cut the offsets but add to the tap load that sets the
-aperture spread, so the row stays open with this record.
+aperture spread, so the row stays open with this record. With the 1 kohm
+master loads of note 28 the static bench over the 30 seeds reads 0.752 LSB at
+seed 7 and four seeds above 0.7 LSB (``signoff sim``). Which of the halved
+track gain, the smaller load resistors or the latch pair carries the
+difference was not separated.
 
+
+28. Hysteresis of the extracted columns, closed
+-----------------------------------------------
+
+Note 24 left the extracted columns at 3 mV, with the master outputs still
+recovering from the last decision at the latch edge. The master loads are now
+1 kohm instead of 2 kohm (rppd l = 3.58 um), at the same 150 uA, so the track
+time constant and the latched swing are halved. A copy of the hysteresis deck
+that saved the master outputs on the extraction read them 50 ps before the
+latch edge within 0.3 mV of each other from both directions at typical.
+
+That extraction still read 1.5 mV on comparators 4, 9 and 15, and comparator 0
+did not switch inside the window. Its master switched 2.5 mV above zero and
+master 15 1.25 mV below, although 50 ps before the edge their outputs matched
+the other masters'. The extracted couplings showed one-sided loads of 1.5 to
+3 fF from switching nets onto one output of a pair. The upper vote's N track
+ran two slots from the lower voting pair's tail, and the lower vote's P track
+two slots from the clock of the next column. The slots of a slice are now
+arranged so that each of the three vote pairs has its two tracks two slots
+apart with nothing between, and a quiet track or empty slots on both sides,
+with a VSS shield track between the votes and the slave outputs. The largest
+one-sided coupling of a master output to a switching net fell from 3.1 fF to
+0.65 fF, to the slave outputs, where each neutralising device's emitter strap
+adds to the side opposite its voting device.
+
+The halved load also lowers the masters' Miller load on the ring taps. The
+aperture bench on the schematic read 0.441, 0.494 and 0.398 LSB at typical,
+slow_cold and fast_hot, against 0.637, 0.680 and 0.580 before
+(``signoff sim``), and the static bench at typical the same DNL and INL as
+before.
+
+29. Hysteresis bench read the slow corner a sample late
+-------------------------------------------------------
+
+After note 28 the extracted columns read 1 mV at slow_cold on every
+comparator. The saved masters switched at +0.25 mV going up and -0.25 mV
+going down, but the bench read each output on the falling clock edge, 1 ns
+after the latch edge, where the slow corner's outputs were not yet through the
+converter. Both switching levels then came out one step late, and the figure
+one step wide. The bench now reads each sample just before the next latch
+edge, where the slave still holds it.
+
+On the extraction the bench then stopped twice. At typical the transient
+stopped at 40.09 ns with a timestep too small in a converter follower, and
+ran through with the step capped at 20 ps. With the layout of note 30 the
+operating point itself failed at typical and slow_cold, and with 820 ohm
+master loads at typical and fast_hot, on singular nodes of the slaves and of
+the npn13G2 thermal nodes, which the extraction carries because the drawn
+devices take the model's default selft = 1. The bench now ramps its supplies
+from zero and starts with uic, as the capture bench does, with forty bias
+units that settle the tails within the ramp, and its staircase starts four
+periods later.
+
+30. Drawn columns in the converter, trial
+-----------------------------------------
+
+A copy of the converter's configuration that took the drawn fine_columns and
+their register load from the layout ran the sine, static, aperture, capture
+and averaging benches on the extraction (``signoff sim``, one corner each
+unless stated). The extraction made four changes to the drawing, and three
+failures remain.
+
+- The sine at typical read 2 LSB, against 1 LSB for the same circuits on the
+  schematic. The static offset run read every comparator offset 2 mV high,
+  one ramp step. FINE rose 1.3 ns after its sampling edge, after the encoder's
+  capture edge at 1.26 ns. Its converter's HOLD node carried 36 fF of wiring,
+  9 fF of it to LEVEL on the next track, and fell over 700 ps. HOLD now runs
+  away from LEVEL, and the converter's NMOS group stands above its PMOS pair,
+  which brings HOLD to 17 fF. The static bench at typical on that extraction
+  read the schematic's DNL and INL (0.116 and 0.326 LSB).
+- The ring taps carried 37 fF each, 11 fF of it to the input pair's emitters
+  and 5.5 fF to the latch pair's emitters on the N side only. With the master
+  tails and emitters moved to the far end of the track field they carry 16 fF.
+- CKP carried 1.35 pF of wiring, 572 fF of it to CKN on the next track of
+  every slice and 230 fF to the slave outputs, and the spine's edges took
+  340 ps. With CKP and CKN three slots apart it carries 847 fF, 177 fF of it
+  to CKN.
+- aperture_error read 0.893, 0.872 and 0.874 LSB at typical through these
+  changes, and 0.793 LSB with 820 ohm master loads. Each master's track output
+  carries about 55 fF of wiring, which doubles its time constant. The input
+  pair leaves its linear range sooner on a steeper tap, so the output's zero
+  crossing comes sooner, and the mid-scale transitions, on the steepest taps,
+  lead the median delay by up to 17 ps.
+- The capture bench read a setup margin of 198 ps at typical and 83 ps at
+  slow_cold, against 765 and 776 ps on the schematic with the spine's
+  estimate of note 31. FINE8 on a two-to-one
+  vote crossed 1.0 ns after its sampling edge against 0.5 ns on the schematic.
+  The spine's edges take 200 ps against 80 ps, the slave output settles on
+  the vote with about 200 ps against 75 ps, and LEVEL and HOLD still take
+  100 ps more each.
+- The averaging bench stopped with a timestep too small at typical (37 ns)
+  and fast_hot (5 ns).
+
+The converter's configuration keeps the schematic of fine_columns for this
+version. Note 31 gives the spine's wire estimate.
+
+31. Spine estimate from the extraction
+-------------------------------------
+
+With the fine spine's wire estimate in the clock buffer raised from 150 fF to
+900 fF, the extraction's 847 fF with its coupling to CKN, the capture bench
+read setup margins of 765, 776 and 732 ps and hold margins of 1106, 1115 and
+1102 ps at typical, slow_cold and fast_hot, and the sine 1 LSB at typical and
+slow_cold (``signoff sim``, schematic). The sine, ramp, wake and 750 MS/s
+runs at fast_hot stopped between 15 and 29 ns with a timestep too small, and
+7 of 30 offset runs under mismatch stopped the same way. Each stop fell on a
+rising edge of the fine spine. The runs named the reference core's diode or a
+device of the clock receiver, but a copy of the sine deck that saved the
+reference's nodes showed them steady to the microvolt at the stop, and the
+same deck with 150 fF ran past it. abstol at 100 pA carried the sine deck
+past its stop and not the ramp deck, and a shunt of 0.1 fF on every node
+(cshunt = 1e-16) carried a 16 ns ramp deck past its stop, but with both the
+four full runs stopped again on earlier or later edges. chgtol = 1e-13
+stopped the ramp deck sooner. The estimate stays at 150 fF and the options
+as they were. The fine clock buffer's followers sink 1.5 mA each into about
+1.6 pF of drawn spine and clock devices, and they are to be sized for it
+when the converter takes the drawn columns.

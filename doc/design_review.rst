@@ -122,9 +122,12 @@ list says otherwise.
        masters with the sign of the old decision, so every comparator
        switches about 6 mV late in both directions and DNL reads 1.1 LSB.
      - serious
-     - An off npn13G2 beside each voting device cancels the coupling, and the
-       master runs at 2 kohm and 150 uA to keep its track time constant.
-     - hysteresis (hysteresis), static (dnl, inl)
+     - An off npn13G2 beside each voting device cancels the coupling. The
+       master runs at 1 kohm and 150 uA so that its drawn outputs recover
+       within the track half, and the drawn slices keep each pair of master
+       tracks clear of switching nets on both sides (design note 28).
+     - hysteresis (hysteresis) on the schematic and on the extracted columns
+       in the array's configuration, static (dnl, inl)
    * - 13
      - The sine misses at fast_hot by 4 LSB of aperture spread and one
        18 LSB merge error, with interpolator delays of 73 to 152 ps against
@@ -162,6 +165,7 @@ list says otherwise.
        reference loop bench finds the zero-current state at slow_cold.
      - moderate
      - The master and converter are leaf cells of their own, the averaging
-       and hysteresis benches set the held slave states, and the reference
-       core runs at slow_cold with no nodeset.
+       bench sets the held slave states, the hysteresis bench ramps its
+       supplies from zero, and the reference core runs at slow_cold with no
+       nodeset.
      - static at 30 seeds (dnl_mismatch), averaging, ref_loop

@@ -17,15 +17,15 @@ comparators), ``fine_slave`` and ``cml_converter`` (its own leaf cell, shared
 with the coarse comparators and the encoder clock) and joined
 in ``fine_comparator``.
 
-The master is a two-level CML latch with rppd loads of 2 kohm and a tail of
-three units (150 uA). The input pair sits at collector level and the clock
-pair below it takes CKP and CKN directly from the emitter followers of the
-clock buffer. It tracks while CKP is low and latches on the rising edge of
-CKP - CKN. Each input device is four separate npn13G2 instances in parallel,
-as the matching budget asks. The four-way inputs and the neutralising devices
-of the slaves load the master outputs, and the lower load resistance keeps
-the track time constant at 103 ps, against 113 ps for the single-instance
-master with 3 kohm loads.
+The master is a two-level CML latch with rppd loads of 1 kohm and a tail of
+three units (150 uA), for a latched swing of 0.15 V. The input pair sits at
+collector level and the clock pair below it takes CKP and CKN directly from
+the emitter followers of the clock buffer. It tracks while CKP is low and
+latches on the rising edge of CKP - CKN. Each input device is four separate
+npn13G2 instances in parallel, as the matching budget asks. The loads are
+1 kohm so that the drawn outputs, with about 55 fF of wiring each, recover
+from the last decision within the track half (design note 28). The 0.15 V
+swing still steers each voting pair of the slaves fully.
 
 The slave has a tail of three units split into equal thirds by three clock
 devices on CKP. Each third feeds a pair driven by master p - 1, p or p + 1,
@@ -183,14 +183,18 @@ each master against three slaves that change state together. Their kicks add,
 so the bench bounds the converter, where only one of the three slaves of a
 master changes state at its transition. The input is fed as half of the
 level on each side about VCCA - 0.3 V through 270 ohm, the source resistance
-of the ring. Clock, bias and output loads are those of the averaging bench.
-The level steps up from -130 mV through a window from -2.75 to +2.75 mV in
-0.5 mV steps, one step per clock period, then jumps to +130 mV and steps down
-through the same window. The steps sit 0.25 mV off zero, because a master
-with no input at all regenerates from a balance that the 50 ps step cannot
-follow at fast_hot. Each output is read on the falling clock edge, and a
-switching level lies halfway between the last level before the output
-changes and the first level after it. The figure is the largest difference
+of the ring. Clock and output loads are those of the averaging bench. The
+supplies ramp from zero in 2 ns and the run starts with uic, because the
+operating point of the extracted columns failed at two of three corners
+(design note 29). Forty diode-connected unit tails set the bias line within
+the ramp. After four periods at -130 mV the level steps up through a window
+from -2.75 to +2.75 mV in 0.5 mV steps, one step per clock period, then jumps
+to +130 mV and steps down through the same window. The steps sit 0.25 mV off
+zero, because a master with no input at all regenerates from a balance that
+the 50 ps step cannot follow at fast_hot. Each output is read just before the
+next latch edge, where its slave still holds the sample, and a switching
+level lies halfway between the last level before the output changes and the
+first level after it. The figure is the largest difference
 between the rising and the falling switching level over the sixteen
 comparators. A comparator that does not switch inside a window gives no
 figure.
@@ -224,13 +228,13 @@ PCells, wired by hand-placed shapes. Figure 1 shows metals, active and wells.
 6.1 Floor plan
 --------------
 
-Eighteen slices stand side by side at a pitch of 30.56 um, the low dummy, the
+Eighteen slices stand side by side at a pitch of 34.83 um, the low dummy, the
 sixteen comparators and the high dummy. The row is folded, so column 1 + 2k
 holds comparator k and column 2 + 2k comparator 15 - k, and comparators 0 and
 8 stand at the ends. Every other slice is mirrored about its vertical axis,
 so neighbours face each other with their track fields or with their device
-columns. The drawn cell ``fine_columns`` is 551.4 um wide and 609.9 um tall,
-and LVS gives an area of 336,298 um2.
+columns. The drawn cell ``fine_columns`` is 627.0 um wide and 602.2 um tall,
+and LVS gives an area of 377,550 um2.
 
 Each slice holds, from the bottom up, the input ties of the dummies, the
 bottom rails (VSS and VCCA), the master, the averaging band, the slave's
@@ -243,12 +247,16 @@ top rails (VSS, VCCA, NBIAS, VDDD and PD).
 A slice is one column of devices, 6.7 um wide to hold an npn13G2, and a field
 of vertical Metal3 tracks beside it, one track per net. Every device pin runs
 on a horizontal Metal2 stub to its net's track and meets it with a Via2,
-crossing the other tracks without a via. Fixed slots serve the nets of the
-whole slice, and local slots are shared by master, slave and converter nets
-that never meet in height. The script refuses a layout where two nets of one
-slot come closer than 0.5 um. Every master output track has an empty slot on
-each side, and no slave tail runs beside a master track. Tracks are 0.3 um
-wide at a pitch of 0.7 um, VSS and VCCA 1 um.
+crossing the other tracks without a via. Nets that never meet in height share
+a slot, and the script refuses a layout where two nets of one slot come
+closer than 0.5 um. Each of the three pairs of master outputs that reach the
+votes has its two tracks two slots apart with nothing between, and a quiet
+track or empty slots on both sides, with a VSS shield track between the votes
+and the slave outputs. The master inputs have only empty slots beside them,
+with VCCA and NBIAS beyond, and the master's tails and emitters stand at the
+far end of the field. CKP and CKN stand three slots apart, and the
+converter's HOLD away from its LEVEL (design notes 28 and 30). Tracks are
+0.3 um wide at a pitch of 0.7 um, VSS and VCCA 1 um.
 
 The eight master input devices stand in one column in the order P N N P P N N
 P, centred on its middle, between the clock pair below and the regeneration
@@ -279,10 +287,10 @@ track crosses it.
 CKP and CKN run as Metal4 spines 8 um wide, cut into one labelled segment per
 column (CKP0 to CKP17, CKN0 to CKN17), so that the extraction keeps a node
 per column. The layout script writes ``fine_array`` with a resistor ladder of
-the same width between the segments, fed in the middle: 0.336 ohm per column
+the same width between the segments, fed in the middle: 0.382 ohm per column
 pitch at 88 mohm per square of Metal4, and 0.6 ohm for the fifteen Via3 of
 each column. Fed from the middle, the script's Elmore estimate from the feed
-to the ends is 0.9 ps at the 1.34 pF of CKP, against 27 ps for the first
+to the ends is 1.0 ps at the 1.34 pF of CKP, against 27 ps for the first
 spine of 1 um fed from one end. The sine bench measures the skew through the
 ladder (section 6.5).
 
@@ -301,45 +309,37 @@ converter leaves it unused.
 The array's configuration matches ``fine_columns`` by LVS against its
 schematic and simulates the hysteresis bench of section 5 on its extracted
 netlist. The register load of the benches is drawn as its own cell beside the
-array. The table below lists what the CI run of this version gave.
+array. The table below lists what ``signoff run --only drc,lvs`` and
+``signoff sim`` of the array's configuration gave for this version.
 
 =========================== =====================================================================
 Check                       Result
 =========================== =====================================================================
 DRC, KLayout deck           no violation in fine_columns and fine_output_load
-LVS                         1012 devices and 89 ports match
-Area                        336,298 um2
-Planted missing via         caught by LVS
-Hysteresis                  3, 3.5 and 2.5 mV at typical, slow_cold, fast_hot
-CPU time                    DRC 65 s, LVS 58 s, extraction 58 s, hysteresis 6.7 to 7.1 min a run
+LVS                         fine_columns and fine_output_load match
+Area                        377,550 um2
+Hysteresis                  0.5, 0 and 0.5 mV at typical, slow_cold, fast_hot
 =========================== =====================================================================
 
-The extraction gives each master output 62 to 72 fF of wiring, counting the
-coupling to the opposite output twice, of which 28 to 36 fF go to VSS and 7
-to 9 fF to the other side of the same master. Before the row was folded,
-masters 0 and 15 carried 99 to 102 fF with their wrap rows across the array.
-
-The extracted array misses the limit of 1 mV. Copies of the typical run
-separated the causes. The schematic without selft=0 on the array's devices
-reads 0 mV, and the extraction with selft=0 added to every npn13G2 still
-reads 4.5 mV, so self-heating is not the cause. The saved outputs of master 7
-at +0.25 mV input read -11.3 mV at the latch edge when approached from below
-and +11.7 mV from above. The master is still recovering from its previous
-decision, with a time constant of about 300 ps against 103 ps on the
-schematic, and no kick shows at the edge. The time-constant estimate asks for
-about 45 fF on every master output. The operating point of two of four
-earlier extractions failed under KLU, where the sparse solver found it at
-twice the time. KLU finds it for this extraction at all three corners.
+The extraction gives each master output 54 to 69 fF of wiring, counting the
+coupling to the opposite output twice. Every comparator switched within
+0.25 mV of zero in both directions at slow_cold, and at typical and fast_hot
+the rising level sat at or one step below the falling one. That is the sign
+of a kick against the last decision, which the neutralising devices' emitter
+straps leave on the slave outputs' side (design note 28).
 
 7. Open items
 =============
 
-The extracted array misses the hysteresis limit (section 6.5), because the
-master outputs carry 62 to 72 fF of wiring against the 45 fF that their load
-resistance can recover from in half a period. Halving the length of the
-master tracks, or a master that recovers faster at the same power, are the
-next steps. The converter's configuration still simulates the schematic of
-``fine_columns``.
+The converter's configuration still simulates the schematic of
+``fine_columns``. The clock buffer keeps a spine estimate of 150 fF, where the
+drawn spine extracts to 847 fF, until the fine buffer is sized for it (design
+note 31). A trial with the extracted columns in the converter (design note
+30) read aperture_error 0.87 LSB against 0.75, capture setup margins of 198
+and 83 ps against 200 ps at typical and slow_cold, and stopped the averaging
+bench. The slave outputs' wiring, the spine's edges and the converter's LEVEL
+and HOLD are the next steps, with the masters' output wiring for the aperture
+spread.
 
 The array has not been run with mismatch, and the hysteresis has not been
 run with a single slave changing state per master, as in the converter.

@@ -104,6 +104,13 @@ shorter run or a looser tolerance saves time there.
   point to 11.2 ns, where it was ended. The cause is not found, so the
   tolerance stays at 1e-4. trtol = 20 at reltol = 1e-4 saved nothing (23.9
   CPU-minutes for 190 ns).
+- In the next version a 14 ns copy of the fast_hot sine deck at 3e-4 stopped
+  at 13.01 ns in the same diode with rshunt = 1e12, itl4 = 50, maxord = 2 or a
+  co-simulation delay of 300 ps, and at 11.02 ns with trap integration. It ran
+  through with xtrtol = 2 or without xtrtol, which ngspice otherwise sets to 1
+  for the co-simulation's XSPICE device. Those runs took 40.4 and 40.9 s
+  against 43.6 s at 1e-4 with xtrtol = 7, so the looser tolerance would save
+  about 7 percent there and stays out.
 
 The matched devices, now separate parallel instances, raised the npn13G2
 count of the whole converter from 669 to 1,433, which took back much of what

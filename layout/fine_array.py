@@ -69,32 +69,32 @@ def via(cell, name, x, y):
 # ------------------------------------------------------------------------------
 # Tracks of a slice
 # ------------------------------------------------------------------------------
-# Fixed tracks serve the whole slice. Local slots L0 to L9 are shared by nets
-# that never meet in height: master, slave and converter take turns. Every
-# master output has an empty slot on either side, or VDDD, which runs only
-# beside the converter, since each femtofarad on a master output slows its
-# recovery from the last decision (None is an empty slot).
-FIXED = ["VSS", None, "MASTERP", "VDDD", None, "MASTERN", None, "VCCA", "slavep", "OUT", "slaven",
-         "NBIAS", "CKP", "CKN"]
-LOCAL = {"L0": ["mtail", "bufferp"],
-         "L1": ["INP", "LOWP", "buffern"],
-         "L2": ["mtrack", "stail", "buffer"],
-         "L3": ["INN", "LOWN", "gaten"],
-         "L4": ["mlatch", "slatch", "gatep"],
-         "L5": ["UPP", "pbias"],
-         "L6": ["common"],
-         "L7": ["UPN", "level"],
-         "L8": ["hold"],
-         "L9": ["lower", "loadout"],
-         "L10": ["middle"],
-         "L11": ["upper"]}
+# Nets that never meet in height share a slot: master, votes, slave and
+# converter take turns. Each pair of master outputs in the votes (own, lower
+# and upper master) has its two tracks two slots apart with nothing between,
+# and a quiet track or empty slots on either side. A clock, tail or slave output
+# two slots from one side of a pair and not the other gave that master an
+# offset and hysteresis of up to 2.5 mV on the extraction. The master inputs
+# keep their tails and emitters at the far end of the field, which had put
+# 17 fF of switching nodes on each ring tap, and HOLD keeps away from LEVEL,
+# whose 9 fF beside it slowed the rising output by half a nanosecond. CKP and
+# CKN stand three slots apart and away from the slave outputs. Side by side
+# over the whole row they coupled 570 fF, which the opposite swing doubles,
+# and slowed the spine's edges to 340 ps.
+SLOTS = [["VSS"], [], ["MASTERP"], ["VDDD"], ["MASTERN"], [], ["VCCA"],
+         ["bufferp"], ["INP", "LOWP", "buffern"], ["stail", "buffer"],
+         ["INN", "LOWN", "gaten"], ["slatch", "gatep"], ["NBIAS"],
+         ["pbias"], ["UPP", "common"], ["level"], ["UPN"], ["loadout"], ["SHIELD"], ["hold"],
+         ["slavep"], ["OUT"], ["slaven"], [], ["CKP"], [], [], ["CKN"], [], ["mtail", "lower"],
+         ["mtrack", "middle"], ["mlatch", "upper"]]
+WIDE = ("VSS", "VCCA")
 
 TRACK_X = {}
 x = TRACK_X0
-for slot in FIXED + list(LOCAL):
-    width = WIDE_WIDTH if slot in ("VSS", "VCCA") else TRACK_WIDTH
+for slot, nets in enumerate(SLOTS):
+    width = WIDE_WIDTH if nets and nets[0] in WIDE else TRACK_WIDTH
     x += width / 2
-    for net in LOCAL.get(slot, [slot] if slot else []):
+    for net in nets:
         TRACK_X[net] = (x, width, slot)
     x += width / 2 + TRACK_PITCH - TRACK_WIDTH
 SLICE_WIDTH = x + EDGE
@@ -246,7 +246,7 @@ def master_groups():
     tail = [mos("nmosHV", "30u", "0.5u", 3, "mtail", "NBIAS", "VSS")]
     core = ([npn("mtrack", "CKN", "mtail"), npn("mlatch", "CKP", "mtail")] + inputs +
             [npn("MASTERP", "MASTERN", "mlatch"), npn("MASTERN", "MASTERP", "mlatch"),
-             rppd("7.45u", "VCCA", "MASTERP"), rppd("7.45u", "VCCA", "MASTERN")])
+             rppd("3.58u", "VCCA", "MASTERP"), rppd("3.58u", "VCCA", "MASTERN")])
     return [(tail, "p", "VSS"), (core, "p", "VSS")]
 
 
@@ -271,7 +271,8 @@ def slave_groups():
 # CML-to-CMOS converter
 # ------------------------------------------------------------------------------
 # The output load rows stay empty in a real slice and hold the register load
-# in a dummy.
+# in a dummy. The NMOS group stands above the PMOS pair, so that HOLD runs
+# only from the level NMOS at its top to the logic above it.
 LOAD_PMOS = mos("pmos", "1u", "0.13u", 1, "loadout", "OUT", "VDDD")
 LOAD_NMOS = mos("nmos", "0.5u", "0.13u", 1, "loadout", "OUT", "VSS")
 
@@ -296,7 +297,7 @@ def converter_groups(load):
                ("row", 2.6, LOAD_PMOS if load else None)]
     logic_n = [mos("nmos", "1u", "0.13u", 1, "OUT", "hold", "VSS"),
                ("row", 2.0, LOAD_NMOS if load else None)]
-    return [(bipolar, "p", "VSS"), (nmos, "p", "VSS"), (pmos, "n", "VCCA"),
+    return [(bipolar, "p", "VSS"), (pmos, "n", "VCCA"), (nmos, "p", "VSS"),
             (logic_p, "n", "VDDD"), (logic_n, "p", "VSS")]
 
 
@@ -369,6 +370,7 @@ def slice_cell(name, load):
     for net, y_rail, width in placed:
         lo, hi = reach.get(net, (y_rail, y_rail))
         reach[net] = (min(lo, y_rail - width / 2 + 0.5), max(hi, y_rail + width / 2 - 0.5))
+    stubs += [("SHIELD", y) for y in reach["VSS"]]
     reach.update({net: (band_y, band_y) for net in ("MASTERP", "MASTERN")})
     reach.update({net: (band_top, band_top) for net in ("LOWP", "LOWN", "UPP", "UPN")})
     reach.update({"INP": (0.0, 0.0), "INN": (0.0, 0.0), "OUT": (top, top)})
@@ -481,7 +483,8 @@ def array():
         if net != "PD":
             for column in range(SLICES + 2):
                 for row in range(-count, count + 1):
-                    via(top_cell, "Via3", track_x(column, net), y + 0.5 * row)
+                    for track in (net, "SHIELD") if net == "VSS" else (net,):
+                        via(top_cell, "Via3", track_x(column, track), y + 0.5 * row)
 
     # dummy inputs on the end taps
     for dummy_column, column in ((0, 1), (SLICES + 1, SLICES)):
