@@ -76,3 +76,8 @@ crossings.
 The aperture error misses its 0.75 LSB at every crossing, as it does at the
 three corners of the limits. The reference, the coarse skew and the static
 linearity meet their rows at every corner.
+
+These runs were made before the master loads went to 1 kohm (design note 28)
+and before the hysteresis bench started from a supply ramp and read before
+the next latch edge (design note 29). They have not been run again for this
+version.

@@ -459,7 +459,8 @@ all seeds, 6.0 mV, which the smaller tap slope of 14.5 mV per LSB makes
 instances would cut the offsets but add to the tap load that sets the
 aperture spread, so the row stays open with this record. With the 1 kohm
 master loads of note 28 the static bench over the 30 seeds reads 0.752 LSB at
-seed 7 and four seeds above 0.7 LSB (``signoff sim``). Which of the halved
+seed 7 and four seeds above 0.7 LSB (``signoff sim`` and the CI run of that
+version alike). Which of the halved
 track gain, the smaller load resistors or the latch pair carries the
 difference was not separated.
 

@@ -140,7 +140,7 @@ and releases them when the transient starts. A 1 Tohm shunt on every node
 lets that operating point converge at fast_passive_slow (design note 23).
 
 The table below lists the CI run of this version on the schematic, with the
-mirrored converter level of design note 22. The slave figure counts the
+1 kohm master loads of design note 28. The slave figure counts the
 transitions of the cyclic code with the inverted wrap and gives the count
 furthest from 1. The master figure counts the same on the latched master
 outputs and shows that the offset does produce a bubble. The delay is the
@@ -152,8 +152,8 @@ Figure                       typical   slow_cold fast_hot
 ============================ ========= ========= =========
 slave_transitions            1         1         1
 master_transitions           3         3         3
-delay_ps                     432       469       442
-Minutes of the run in CI     5.5       4.8       4.0
+delay_ps                     435       471       450
+Minutes of the run in CI     3.9       3.7       3.4
 ============================ ========= ========= =========
 
 The two-to-one vote switched FINE8 at every corner, with the delays above. A
@@ -171,9 +171,9 @@ the operating point itself failed on a singular matrix. The held start
 removes the balanced latches, and the bench now runs through at fast_hot with
 its 50 ps step.
 
-With the planted fault, slave 0 takes master 15 without the inversion. In the
-CI run the patched bench failed the averaging row at every corner, and by
-``signoff sim`` it read 3 slave transitions at all three corners.
+With the planted fault, slave 0 takes master 15 without the inversion, in the
+schematic and in the layout script alike. In the CI run the patched bench
+read 3 slave transitions at all three corners and failed the averaging row.
 
 5. Hysteresis bench
 ===================
@@ -205,7 +205,7 @@ The table below lists the CI run of this version on the schematic.
 Figure                      typical   slow_cold fast_hot
 =========================== ========= ========= =========
 hysteresis_mv               0         0         0
-Minutes of the run in CI    1.7       1.7       1.7
+Minutes of the run in CI    2.6       2.7       2.3
 =========================== ========= ========= =========
 
 Every comparator switched between -0.25 and +0.25 mV in both directions. The
@@ -309,16 +309,18 @@ converter leaves it unused.
 The array's configuration matches ``fine_columns`` by LVS against its
 schematic and simulates the hysteresis bench of section 5 on its extracted
 netlist. The register load of the benches is drawn as its own cell beside the
-array. The table below lists what ``signoff run --only drc,lvs`` and
-``signoff sim`` of the array's configuration gave for this version.
+array. The table below lists what the CI run of this version gave, which
+ended SIGNOFF PASS for the array.
 
 =========================== =====================================================================
 Check                       Result
 =========================== =====================================================================
 DRC, KLayout deck           no violation in fine_columns and fine_output_load
-LVS                         fine_columns and fine_output_load match
+LVS                         985 devices after merging and 89 ports match
 Area                        377,550 um2
+Planted missing via         caught by LVS
 Hysteresis                  0.5, 0 and 0.5 mV at typical, slow_cold, fast_hot
+CPU time                    DRC 50 s, LVS 38 s, extraction 38 s, hysteresis 4.6 to 5.0 min a run
 =========================== =====================================================================
 
 The extraction gives each master output 54 to 69 fF of wiring, counting the

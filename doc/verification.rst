@@ -31,38 +31,37 @@ signoff/nectar.toml is set from these times with room for a slower machine.
 ============== ==== ======================== =============== ==========
 Bench          Runs Minutes a run            Total minutes   ``minutes``
 ============== ==== ======================== =============== ==========
-sine           3    20.9 to 23.8             65.6            45
-sine750        3    18.7 to 18.9             56.4            45
-function       3    17.9 to 20.1             55.9            45
-vce            3    9.4 to 11.2              30.6            25
-wake           3    6.2 to 6.7               19.3            20
-sleep          1    2.0                      2.0             10
-static         33   1.6 to 2.7               75.5            8
-averaging      3    4.0 to 5.5               14.2            12
-aperture       3    2.9 to 3.8               10.3            10
-hysteresis     3    1.7                      5.0             6
-capture        3    1.2 to 1.4               3.9             5
-encoder_flow   1    2.8                      2.8             20
-ref_start      6    0.3 to 0.4               1.8             default
+sine           3    20.2 to 22.9             64.1            45
+sine750        3    18.5 to 18.8             55.9            45
+function       3    18.7 to 19.8             57.6            45
+vce            3    8.7 to 10.0              27.8            25
+wake           3    6.7 to 7.0               20.3            20
+sleep          1    1.8                      1.8             10
+static         33   1.8 to 2.7               71.7            8
+averaging      3    3.4 to 3.9               11.1            12
+aperture       3    3.4 to 3.6               10.6            10
+hysteresis     3    2.3 to 2.7               7.5             10
+capture        3    1.1 to 1.2               3.5             5
+encoder_flow   1    2.9                      2.9             20
+ref_start      6    0.2 to 0.3               1.5             default
 ref_loop       3    under 0.1                0.2             default
-encoder_bench  1    under 0.1                under 0.1       default
+encoder_bench  1    0.1                      0.1             default
 encoder_reset  1    under 0.1                under 0.1       default
 ============== ==== ======================== =============== ==========
 
 The planted faults rerun the averaging bench at three corners and the
-encoder bench once, 3.9 minutes in all. The array's configuration took 65 s
-for DRC, 58 s for LVS and 58 s for the extraction, 20.7 minutes for the
-hysteresis bench at its three corners on the extracted columns (6.7 to 7.1
-minutes a run) and 45 s for its planted fault, side by side with the
+encoder bench once, 3.0 minutes in all. The array's configuration took 50 s
+for DRC, 38 s for LVS and 38 s for the extraction, 14.4 minutes for the
+hysteresis bench at its three corners on the extracted columns (4.6 to 5.0
+minutes a run) and 55 s for its planted fault, side by side with the
 converter's configuration.
 
-The whole run took 56 minutes of wall time and 352 CPU-minutes, inside the
+The whole run took 54 minutes of wall time and 343 CPU-minutes, inside the
 60-minute target and over the 30-minute aim. The fifteen whole-converter runs
-of function, sine, sine750, wake and vce take 228 of the 344 minutes of the
-converter's rows, and the 33 static runs 76. The three sine750 runs started
-last, about 32 minutes into the run, and set its end. An earlier CI run of
-this version, before the averaging bench took its clamps back (design note
-23), took 54 minutes and read the same figures.
+of function, sine, sine750, wake and vce take 226 of the 337 minutes of the
+converter's rows, and the 33 static runs 72. The three sine750 runs started
+last among the whole-converter runs, about 32 minutes into the converter's
+rows, and ended them at 51 minutes.
 
 3. Where the time went
 ----------------------

@@ -85,7 +85,9 @@ transistors and the encoder co-simulated in Icarus, in the `signoff run` of
 the continuous-integration script on a clean clone of this version. The fine
 array is drawn, matched and extracted in its own configuration, which gives
 the rows marked extracted. The converter benches still simulate the schematic
-of the drawn columns, with the resistance of the drawn clock spine. The
+of the drawn columns, with the resistance of the drawn clock spine and a
+spine wire estimate of 150 fF where the drawing extracts to 847 fF
+(doc/design_notes.rst, note 31). The
 behavioural model is not built. A dash means that the run gave no figure,
 and signoff/pending says why.
 
@@ -93,7 +95,7 @@ and signoff/pending says why.
 |-----|-------|---------|-----------|----------|-------|
 | DNL, static | 0.5 LSB | 0.116 | 0.111 | 0.204 | met |
 | INL, static | 0.75 LSB | 0.326 | 0.282 | 0.487 | met |
-| DNL over 30 mismatch seeds | 0.7 LSB | 0.726 worst of 30 | | | open |
+| DNL over 30 mismatch seeds | 0.7 LSB | 0.752 worst of 30 | | | open |
 | Code error, 64-sample ramp at 500 MS/s | 1 LSB | 1 | 1 | 1 | met |
 | Code error, 242 MHz sine at 500 MS/s | 1.5 LSB | 1 | 1 | 1 | met |
 | Total power at 500 MS/s | 160 mW | 156.7 | | | met |
@@ -109,7 +111,7 @@ and signoff/pending says why.
 | Encoder setup slack, slow and fast corners | 0 ns | 0.202 | | | met |
 | Encoder hold slack, slow and fast corners | 0 ns | 0.117 | | | met |
 | Encoder routing violations | 0 | 0 | | | met |
-| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 2 | 2 | 1 | open, stretch |
+| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 1 | 1 | 1 | met, stretch |
 | Model ENOB, model agreement | 5.3 bit, 0.3 LSB | | | | not built |
 
 The project adds rows of its own for the causes of earlier misses. They are
@@ -118,31 +120,31 @@ listed in the table below from the same runs.
 | Project row | Limit | typical | slow_cold | fast_hot | State |
 |-------------|-------|---------|-----------|----------|-------|
 | Fine comparator hysteresis | 1 mV | 0 | 0 | 0 | met |
-| Aperture error on the 242 MHz sine | 0.75 LSB | 0.637 | 0.680 | 0.580 | met |
-| Coarse to median fine delay | 100 ps | 43.4 | 35.8 | 55.2 | met |
-| Capture setup margin | 200 ps | 792 | 803 | 762 | met |
-| Capture hold margin | 200 ps | 1077 | 1085 | 1074 | met |
-| Clock skew between comparator columns | 3 ps | 0.2 | 0.2 | 0.2 | met |
+| Aperture error on the 242 MHz sine | 0.75 LSB | 0.441 | 0.494 | 0.398 | met |
+| Coarse to median fine delay | 100 ps | 43.3 | 37.3 | 52.8 | met |
+| Capture setup margin | 200 ps | 788 | 799 | 754 | met |
+| Capture hold margin | 200 ps | 1080 | 1087 | 1077 | met |
+| Clock skew between comparator columns | 3 ps | 0.2 | 0.3 | 0.3 | met |
 | Logic-supply current in power-down | 20 uA | | | 1.17 | met |
 | Converter outputs from their rail in power-down | 50 mV | | | 0.02 | met |
-| Hysteresis, extracted fine columns | 1 mV | 3 | 3.5 | 2.5 | open |
+| Hysteresis, extracted fine columns | 1 mV | 0.5 | 0 | 0.5 | met, extracted |
 
 The total power of 156.7 mW is 154.0 mW from VCCA, 0.76 mW from VDDD and
-1.94 mW of encoder power from OpenSTA on its synthesised netlist with the
+1.92 mW of encoder power from OpenSTA on its synthesised netlist with the
 activity of the same run. The reference start-up figure is the worse of its
 two temperatures at each corner. The clock skew is measured through the
 spine's resistance on the schematic of the columns, so it holds the spine's
 resistance against the devices' load but not against the wiring's. The fine
 columns pass the kit's DRC with no error and match their schematic by LVS,
-with 1012 devices and 89 ports, and the planted missing via is caught. The
-drawn cell measures 551.4 by 609.9 um, 0.336 mm2 (fine_columns.area_um2 from
-the LVS item). The rest of the macro is estimated at about 0.45 mm2 by
-scaling the columns' area per npn13G2 (550 um2, with their MOS, resistors and
-wiring) to the 821 npn13G2 outside them, where the whole converter holds
-1,433 and the columns 612. That estimate is not drawn, so it carries the
-columns' density and no more. The continuous-integration run took 56 minutes
-on 8 cores (352 CPU-minutes), and doc/verification.rst gives the time of
-each bench.
+985 devices after netgen merges parallel ones, with 89 ports, and the planted
+missing via is caught. The drawn cell measures 627.0 by 602.2 um, 0.378 mm2
+(fine_columns.area_um2 from the LVS item). The rest of the macro is estimated
+at about 0.51 mm2 by scaling the columns' area per npn13G2 (617 um2, with
+their MOS, resistors and wiring) to the 821 npn13G2 outside them, where the
+whole converter holds 1,433 and the columns 612. That estimate is not
+drawn, so it carries the columns' density and no more. The
+continuous-integration run took 54 minutes on 8 cores (343 CPU-minutes), and
+doc/verification.rst gives the time of each bench.
 
 ## 4. Build and test
 
