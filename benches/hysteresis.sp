@@ -6,7 +6,7 @@ Fine array hysteresis with a slow staircase
 * +-2.75 mV in 0.5 mV steps from 130 mV below and then down through it from
 * 130 mV above, one step per clock period. The steps sit 0.25 mV off zero,
 * because a master with no input at all regenerates from a balance that the
-* fast_hot step of 50 ps cannot follow. Each master thus drives three slaves
+* fast_hot run's steps cannot follow. Each master thus drives three slaves
 * that change state together, so their kicks add and the bench bounds the
 * converter, where only one of the three changes.
 

@@ -476,7 +476,8 @@ that saved the master outputs on the extraction read them 50 ps before the
 latch edge within 0.3 mV of each other from both directions at typical.
 
 That extraction still read 1.5 mV on comparators 4, 9 and 15, and comparator 0
-did not switch inside the window. Its master switched 2.5 mV above zero and
+did not switch inside the window (``signoff sim`` of the array's configuration
+at typical). Its master switched 2.5 mV above zero and
 master 15 1.25 mV below, although 50 ps before the edge their outputs matched
 the other masters'. The extracted couplings showed one-sided loads of 1.5 to
 3 fF from switching nets onto one output of a pair. The upper vote's N track
@@ -499,7 +500,7 @@ before.
 -------------------------------------------------------
 
 After note 28 the extracted columns read 1 mV at slow_cold on every
-comparator. The saved masters switched at +0.25 mV going up and -0.25 mV
+comparator (``signoff sim`` of the array's configuration). The saved masters switched at +0.25 mV going up and -0.25 mV
 going down, but the bench read each output on the falling clock edge, 1 ns
 after the latch edge, where the slow corner's outputs were not yet through the
 converter. Both switching levels then came out one step late, and the figure

@@ -191,7 +191,7 @@ the ramp. After four periods at -130 mV the level steps up through a window
 from -2.75 to +2.75 mV in 0.5 mV steps, one step per clock period, then jumps
 to +130 mV and steps down through the same window. The steps sit 0.25 mV off
 zero, because a master with no input at all regenerates from a balance that
-the 50 ps step cannot follow at fast_hot. Each output is read just before the
+the run's steps cannot follow at fast_hot. Each output is read just before the
 next latch edge, where its slave still holds the sample, and a switching
 level lies halfway between the last level before the output changes and the
 first level after it. The figure is the largest difference

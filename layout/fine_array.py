@@ -77,7 +77,7 @@ def via(cell, name, x, y):
 # offset and hysteresis of up to 2.5 mV on the extraction. The master inputs
 # keep their tails and emitters at the far end of the field, which had put
 # 17 fF of switching nodes on each ring tap, and HOLD keeps away from LEVEL,
-# whose 9 fF beside it slowed the rising output by half a nanosecond. CKP and
+# whose 9 fF beside it let HOLD take 700 ps to fall. CKP and
 # CKN stand three slots apart and away from the slave outputs. Side by side
 # over the whole row they coupled 570 fF, which the opposite swing doubles,
 # and slowed the spine's edges to 340 ps.
