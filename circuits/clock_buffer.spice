@@ -57,12 +57,8 @@ xbf  VCCA VSS NBIAS RP RN CKFP CKFN clock_cml sink=30
 xbc  VCCA VSS NBIAS RP RN CKCP CKCN clock_cml sink=10
 xbe  VCCA VSS NBIAS RP RN CKEP CKEN clock_stage
 
-* spine wire estimates
-* The drawn columns extract to 847 fF of wiring on CKP, 177 fF of it to CKN.
-* Keep 150 fF until the fine buffer is sized for that load. With 900 fF every
-* fast_hot converter run stopped on a spine edge (design note 31).
-cwf1 CKFP VSS 150f   ; wire estimate, spine along the fine array
-cwf2 CKFN VSS 150f   ; wire estimate, spine along the fine array
+* coarse spine wire estimates
+* The fine spine is drawn and comes with the extraction of the fine columns.
 cwc1 CKCP VSS 60f    ; wire estimate, six coarse comparators
 cwc2 CKCN VSS 60f    ; wire estimate, six coarse comparators
 
