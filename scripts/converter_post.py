@@ -109,9 +109,12 @@ def sine_figures(run, vddd, start, samples_in_record, cycles, latency):
             raise measure.MeasurementError("a sample of the record has no code")
         return measure.sine_code_error(aligned[record], cycles)
 
-    error = score(align(samples, readouts, codes, latency))
+    aligned = align(samples, readouts, codes, latency)
+    error = score(aligned)
+    sinad_db = measure.sinad(aligned[record] + 0.5, cycles)
     begin, end = samples[record][0], samples[record][-1]
-    figures = {"code_error_lsb": error, "record_ns": (begin * 1e9, end * 1e9)}
+    figures = {"code_error_lsb": error, "sinad_db": sinad_db, "enob": measure.effective_bits(sinad_db),
+               "record_ns": (begin * 1e9, end * 1e9)}
     figures["icca_ma"] = -1e3 * average(run["time"], run["icca"], begin, end)
     figures["iddd_ma"] = -1e3 * average(run["time"], run["iddd"], begin, end)
     return figures

@@ -144,6 +144,27 @@ def enob(samples, cycles_per_record):
     return (sinad - 1.76) / 6.02
 
 
+def sinad(samples, cycles_per_record):
+    """SINAD in dB from a three-parameter fit at the known frequency."""
+    y = _finite_array(samples, "samples")
+    if y.size < 8:
+        raise MeasurementError("samples: a fit needs at least 8 samples")
+    n = np.arange(y.size)
+    w = 2 * math.pi * cycles_per_record / y.size
+    basis = np.column_stack([np.cos(w * n), np.sin(w * n), np.ones_like(y)])
+    coefficients = np.linalg.lstsq(basis, y, rcond=None)[0]
+    residual = y - basis @ coefficients
+    amplitude = math.hypot(coefficients[0], coefficients[1])
+    noise = math.sqrt(np.mean(residual ** 2))
+    if noise <= 1e-9 * amplitude:
+        raise MeasurementError("samples: no residual, so no SINAD")
+    return 20 * math.log10(amplitude / math.sqrt(2) / noise)
+
+
+def effective_bits(sinad_db):
+    return (sinad_db - 1.76) / 6.02
+
+
 # ------------------------------------------------------------------------------
 # Codes from bit waveforms
 # ------------------------------------------------------------------------------

@@ -79,6 +79,14 @@ class Sine(unittest.TestCase):
         self.assertLessEqual(figures["code_error_lsb"], 1)
         self.assertAlmostEqual(figures["icca_ma"], 50.0, places=6)
         self.assertAlmostEqual(figures["iddd_ma"], 2.0, places=6)
+        self.assertGreater(figures["enob"], 5.5)
+        self.assertAlmostEqual(figures["enob"], (figures["sinad_db"] - 1.76) / 6.02, places=9)
+
+    def test_wrong_code_lowers_sinad(self):
+        clean = post.sine_figures(synthetic_run(self.sine), VDDD, 10e-9, 64, 31, 3)["sinad_db"]
+        for step in (3, -3):
+            run = synthetic_run(self.sine, codes_of=lambda n, code: min(max(code + step, 0), 63) if n == 20 else code)
+            self.assertLess(post.sine_figures(run, VDDD, 10e-9, 64, 31, 3)["sinad_db"], clean - 2)
 
     def test_wrong_code(self):
         run = synthetic_run(self.sine, codes_of=lambda n, code: min(code + 3, 63) if n == 20 else code)

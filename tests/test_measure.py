@@ -135,6 +135,25 @@ class SineFit(unittest.TestCase):
         halved = np.floor(x / 2)
         self.assertAlmostEqual(measure.enob(halved, 1021), 5.0, delta=0.1)
 
+    def test_sinad_known_residual(self):
+        # An alternating residual is orthogonal to the sine and the offset
+        residual = 0.5 * (-1.0) ** np.arange(self.samples)
+        expected = 20 * math.log10(20.0 / math.sqrt(2) / 0.5)
+        self.assertAlmostEqual(measure.sinad(self.sine() + residual, self.cycles), expected, places=6)
+        halved = measure.sinad(self.sine(amplitude=10.0) + residual, self.cycles)
+        self.assertAlmostEqual(halved, expected - 20 * math.log10(2), places=6)
+
+    def test_sinad_of_ideal_quantizer(self):
+        n = np.arange(4096)
+        x = 32 * np.sin(2 * math.pi * 1021 * n / 4096 + 0.3) + 32
+        codes = np.clip(np.floor(x), 0, 63) + 0.5
+        self.assertAlmostEqual(measure.effective_bits(measure.sinad(codes, 1021)), 6.0, delta=0.1)
+
+    def test_sinad_garbled_input_fails(self):
+        for samples in ([1.0, 2.0], ["x"] * 64, [float("nan")] * 64, self.sine()):
+            with self.assertRaises(measure.MeasurementError):
+                measure.sinad(samples, self.cycles)
+
     def test_garbled_input_fails(self):
         with self.assertRaises(measure.MeasurementError):
             measure.sine_fit([1.0, 2.0], self.cycles)
