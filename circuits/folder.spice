@@ -101,29 +101,30 @@ xmfp EP NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=12 as=3p ad=3p ps=20.6u pd=20.
 xmfn EN NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=12 as=3p ad=3p ps=20.6u pd=20.6u   ; 12 units, 0.6 mA
 
 * post-amplifier input pair, eight instances per device
-* Current, degeneration and load are scaled by three against the first cut,
-* for the same gain and level at a third of the output impedance, because the
-* ring with the masters' track inputs sets the largest time constant of the
-* front end.
-xqapa  CA   EP   SA  VSS npn13G2 Nx=1 selft=0   ; 0.9 mA per side, 112 uA per instance
-xqapb  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
-xqapc  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
-xqapd  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
-xqape  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
-xqapf  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
-xqapg  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
-xqaph  CA   EP   SA  VSS npn13G2 Nx=1 selft=0
-xqana  CB   EN   SB  VSS npn13G2 Nx=1 selft=0   ; matched to xqap
-xqanb  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
-xqanc  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
-xqand  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
-xqane  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
-xqanf  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
-xqang  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
-xqanh  CB   EN   SB  VSS npn13G2 Nx=1 selft=0
-xrdg SA SB VSS rsil w=3u l=11u           ; 27 ohm, gain near 3 to the folder taps of the ring
-xmsa SA NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=18 as=3p ad=3p ps=20.6u pd=20.6u   ; 18 units, 0.9 mA
-xmsb SB NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=18 as=3p ad=3p ps=20.6u pd=20.6u   ; 18 units, 0.9 mA
+* Current and load are scaled by three against the first cut, for the same
+* level at a third of the output impedance, because the ring with the masters'
+* track inputs sets the largest time constant of the front end. The pair is
+* not degenerated. Each master's offset weighs against the taps' slope, which
+* the bare pair raises from 13.7 to 18.9 mV per LSB at typical, with the same
+* DC linearity at all three corners (design note 32).
+xqapa  CA   EP   S   VSS npn13G2 Nx=1 selft=0   ; 0.9 mA per side, 112 uA per instance
+xqapb  CA   EP   S   VSS npn13G2 Nx=1 selft=0
+xqapc  CA   EP   S   VSS npn13G2 Nx=1 selft=0
+xqapd  CA   EP   S   VSS npn13G2 Nx=1 selft=0
+xqape  CA   EP   S   VSS npn13G2 Nx=1 selft=0
+xqapf  CA   EP   S   VSS npn13G2 Nx=1 selft=0
+xqapg  CA   EP   S   VSS npn13G2 Nx=1 selft=0
+xqaph  CA   EP   S   VSS npn13G2 Nx=1 selft=0
+xqana  CB   EN   S   VSS npn13G2 Nx=1 selft=0   ; matched to xqap
+xqanb  CB   EN   S   VSS npn13G2 Nx=1 selft=0
+xqanc  CB   EN   S   VSS npn13G2 Nx=1 selft=0
+xqand  CB   EN   S   VSS npn13G2 Nx=1 selft=0
+xqane  CB   EN   S   VSS npn13G2 Nx=1 selft=0
+xqanf  CB   EN   S   VSS npn13G2 Nx=1 selft=0
+xqang  CB   EN   S   VSS npn13G2 Nx=1 selft=0
+xqanh  CB   EN   S   VSS npn13G2 Nx=1 selft=0
+xmsa S  NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=18 as=3p ad=3p ps=20.6u pd=20.6u   ; 18 units, 0.9 mA
+xmsb S  NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=18 as=3p ad=3p ps=20.6u pd=20.6u   ; 18 units, 0.9 mA
 
 * cascodes
 * The input pair's emitter sits two Vbe below VCCA, so without the cascode its

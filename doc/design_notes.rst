@@ -582,3 +582,31 @@ stopped the ramp deck sooner. The estimate stays at 150 fF and the options
 as they were. The fine clock buffer's followers sink 1.5 mA each into about
 1.6 pF of drawn spine and clock devices, and they are to be sized for it
 when the converter takes the drawn columns.
+
+
+32. Tap slope against the master offsets
+----------------------------------------
+
+With each master's own offset read (note 33), the masters carry most of the
+DNL over the mismatch seeds, because their offsets weigh against the slope of
+the taps at their crossings, and the 45 ohm ring of note 26 left that slope
+at 13.7 mV per LSB at typical (median of the 63 transitions in the static
+bench's DC sweep). The plan had counted on about 3.5 times the input LSB of
+12.5 mV. DC sweeps of the front end with the kit's per-instance draw left on
+in one group of devices at a time, over 30 seeds at typical (doc/budgets.rst),
+read the post-amplifier's input pair and the folder's followers at the same
+weight as the CDP devices, and the post-amplifier's tails, loads and
+degeneration at a fifth of it.
+
+The post-amplifier's 27 ohm degeneration is removed, and its two tails share
+one emitter node. The same sweeps at the three corners give a tap slope of
+18.9, 25.6 and 10.4 mV per LSB at typical, slow_cold and fast_hot, against
+13.7, 19.0 and 7.5 before, with the same DNL and INL within 0.01 LSB. The
+front end's own share of the DNL over 30 seeds rose from 0.097 to 0.107 LSB
+of sigma, within what two sets of 30 draws differ by, since the CDP,
+follower and post-amplifier groups read the same apart. The aperture bench on
+the extracted columns read 0.842, 0.857 and 0.871 LSB at typical, slow_cold
+and fast_hot, against 0.874, 0.913 and 0.882 before (``signoff sim``), so the
+steeper taps do not cost aperture. The sweeps ran outside CI, from the
+static bench's sweep deck with ``mm_ok = 0`` on every device outside the
+group.
