@@ -125,12 +125,18 @@ x14         VCCA VDDD VSS NBIAS PD CKP4 CKN4 SP14 SN14
 x15         VCCA VDDD VSS NBIAS PD CKP2 CKN2 SP15 SN15
 +           MASTER14P MASTER14N MASTER15P MASTER15N MASTER0N MASTER0P FINE15 fine_comparator
 
-* dummies, inputs on the end taps, own master on all three votes
-* The ends of the folded row are comparators 0 and 8.
-xdummylow   VCCA VDDD VSS NBIAS PD CKP0 CKN0 SP0 SN0
+* dummies, drawn but unbiased
+* Every tail and bias gate of a dummy sits on VSS, so the edge comparators keep
+* their surroundings without a dummy's current or its load on taps S0 and S8.
+* Tie the inputs to VCCA, because the emitters of an unbiased pair float up to
+* one small Vbe under its bases. At 2.75 V every npn13G2 of the dummy then
+* stays under 1.1 V collector-emitter and 0.3 V base-emitter, where inputs on
+* VSS reverse-bias the input pair's base-emitter junctions to 1.5 V, next to
+* the 1.6 V limit.
+xdummylow   VCCA VDDD VSS VSS PD CKP0 CKN0 VCCA VCCA
 +           dummylowp dummylown dummylowp dummylown dummylowp dummylown dummylowout fine_comparator
 xdummylowload VDDD VSS dummylowout fine_output_load
-xdummyhigh  VCCA VDDD VSS NBIAS PD CKP17 CKN17 SP8 SN8
+xdummyhigh  VCCA VDDD VSS VSS PD CKP17 CKN17 VCCA VCCA
 +           dummyhighp dummyhighn dummyhighp dummyhighn dummyhighp dummyhighn dummyhighout fine_comparator
 xdummyhighload VDDD VSS dummyhighout fine_output_load
 .ends fine_columns

@@ -314,7 +314,7 @@ BOTTOM_RAILS = [("VSS", RAIL_WIDTH), ("VCCA", RAIL_WIDTH)]
 SPINE_RAILS  = [("VSS", RAIL_WIDTH), ("CKP", SPINE_WIDTH), ("CKN", SPINE_WIDTH), ("VSS", RAIL_WIDTH)]
 TOP_RAILS    = [("VSS", RAIL_WIDTH), ("VCCA", RAIL_WIDTH), ("NBIAS", RAIL_WIDTH),
                 ("VDDD", RAIL_WIDTH), ("PD", CLOCK_WIDTH)]
-INPUT_TIE_Y  = {"INP": 1.0, "INN": 2.0}
+PIN_SPACE    = 2.8      # input pins under the bottom rails
 
 
 def rails(placed, names, y):
@@ -349,7 +349,7 @@ def slice_cell(name, load):
     cell = layout.create_cell(name)
     stubs = []
     placed = []
-    y = rails(placed, BOTTOM_RAILS, max(INPUT_TIE_Y.values()) + 0.8)
+    y = rails(placed, BOTTOM_RAILS, PIN_SPACE)
     for devices, tap, net in master_groups():
         y = group(cell, stubs, y, devices, tap, net)
     band_y = y + 0.4
@@ -481,18 +481,26 @@ def array():
             box(top_cell, "Metal4", 0, y - rail_width / 2, width, y + rail_width / 2)
             label(top_cell, "Metal4", net, 1.0, y)
         if net != "PD":
-            for column in range(SLICES + 2):
+            for column in range(1, SLICES + 1) if net == "NBIAS" else range(SLICES + 2):
                 for row in range(-count, count + 1):
                     for track in (net, "SHIELD") if net == "VSS" else (net,):
                         via(top_cell, "Via3", track_x(column, track), y + 0.5 * row)
 
-    # dummy inputs on the end taps
-    for dummy_column, column in ((0, 1), (SLICES + 1, SLICES)):
-        for net, y in INPUT_TIE_Y.items():
-            xs = [track_x(dummy_column, net), track_x(column, net)]
-            box(top_cell, "Metal4", min(xs) - 0.2, y - 0.2, max(xs) + 0.2, y + 0.2)
-            for x in xs:
-                via(top_cell, "Via3", x, y)
+    # dummies unbiased, inputs on VCCA
+    # A dummy's NBIAS track drops to the VSS rail under the NBIAS rail, and its
+    # input tracks rise to the bottom VCCA rail that they cross.
+    rail_y = {}
+    for net, y, rail_width in placed:
+        rail_y.setdefault(net, []).append((y, rail_width))
+    nbias_y = rail_y["NBIAS"][0][0]
+    ties = [("INP",   min(rail_y["VCCA"])),
+            ("INN",   min(rail_y["VCCA"])),
+            ("NBIAS", max(rail for rail in rail_y["VSS"] if rail[0] < nbias_y))]
+    for column in (0, SLICES + 1):
+        for track, (y, rail_width) in ties:
+            count = int((rail_width / 2 - 0.2) / 0.5)
+            for row in range(-count, count + 1):
+                via(top_cell, "Via3", track_x(column, track), y + 0.5 * row)
 
     # input and output pins
     for p in range(SLICES):
