@@ -194,8 +194,13 @@ xload15     VDDD 0 FINE15 fine_output_load
 .ic v(xdut.x13.slavep)={held_high} v(xdut.x13.slaven)={held_low}
 .ic v(xdut.x14.slavep)={held_high} v(xdut.x14.slaven)={held_low}
 .ic v(xdut.x15.slavep)={held_high} v(xdut.x15.slaven)={held_low}
-.ic v(xdut.xdummylow.slavep)={held_low} v(xdut.xdummylow.slaven)={held_high}
-.ic v(xdut.xdummyhigh.slavep)={held_low} v(xdut.xdummyhigh.slaven)={held_high}
+
+* dummy slaves at their unbiased rest level
+* Clamp both outputs of each dummy slave at VCCA, where its unloaded rppd
+* loads hold them. Left free, the operating point at fast_hot failed on the
+* thermal nodes of the extracted dummies' npn13G2, which carry no current.
+.ic v(xdut.xdummylow.slavep)={vdd} v(xdut.xdummylow.slaven)={vdd}
+.ic v(xdut.xdummyhigh.slavep)={vdd} v(xdut.xdummyhigh.slaven)={vdd}
 
 * ------------------------------------------------------------------------------
 * Run and count
@@ -204,13 +209,18 @@ xload15     VDDD 0 FINE15 fine_output_load
 * the slaves hold it. Masters are read from their latched CML outputs 0.9 ns
 * after the sampling edge. A FINE level between 30 % and 70 % of VDDD counts
 * as undecided.
+*
+* Cap the step at 20 ps. The extracted npn13G2 keep the model's thermal node
+* (selft = 1), and with steps of 50 ps the run stopped with a timestep too
+* small 66 ps after a rising clock edge, on a voting device that a slave
+* turning transparent leaves with almost no current (design note 32).
 .control
 set num_threads=1
 save v(VDDD) v(CKP) v(CKN)
 save v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6) v(FINE7) v(FINE8) v(FINE9) v(FINE10) v(FINE11) v(FINE12) v(FINE13) v(FINE14) v(FINE15)
 save v(xdut.MASTER0P) v(xdut.MASTER0N) v(xdut.MASTER1P) v(xdut.MASTER1N) v(xdut.MASTER2P) v(xdut.MASTER2N) v(xdut.MASTER3P) v(xdut.MASTER3N) v(xdut.MASTER4P) v(xdut.MASTER4N) v(xdut.MASTER5P) v(xdut.MASTER5N) v(xdut.MASTER6P) v(xdut.MASTER6N) v(xdut.MASTER7P) v(xdut.MASTER7N)
 save v(xdut.MASTER8P) v(xdut.MASTER8N) v(xdut.MASTER9P) v(xdut.MASTER9N) v(xdut.MASTER10P) v(xdut.MASTER10N) v(xdut.MASTER11P) v(xdut.MASTER11N) v(xdut.MASTER12P) v(xdut.MASTER12N) v(xdut.MASTER13P) v(xdut.MASTER13N) v(xdut.MASTER14P) v(xdut.MASTER14N) v(xdut.MASTER15P) v(xdut.MASTER15N)
-tran 50p 93n
+tran 50p 93n 0 20p
 
 let stop = time[length(time) - 1]
 if stop lt 92.9n
