@@ -130,7 +130,7 @@ x15         VCCA VDDD VSS NBIAS PD CKP2 CKN2 SP15 SN15
 * their surroundings without a dummy's current or its load on taps S0 and S8.
 * Tie the inputs to VCCA, because the emitters of an unbiased pair float up to
 * one small Vbe under its bases. At 2.75 V every npn13G2 of the dummy then
-* stays under 1.1 V collector-emitter and 0.3 V base-emitter, where inputs on
+* stays under 1.1 V collector-emitter and 0.35 V base-emitter, where inputs on
 * VSS reverse-bias the input pair's base-emitter junctions to 1.5 V, next to
 * the 1.6 V limit.
 xdummylow   VCCA VDDD VSS VSS PD CKP0 CKN0 VCCA VCCA

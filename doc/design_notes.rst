@@ -582,3 +582,105 @@ stopped the ramp deck sooner. The estimate stays at 150 fF and the options
 as they were. The fine clock buffer's followers sink 1.5 mA each into about
 1.6 pF of drawn spine and clock devices, and they are to be sized for it
 when the converter takes the drawn columns.
+
+32. Averaging bench on the extracted columns
+--------------------------------------------
+
+With the converter's configuration on the drawn columns, the averaging bench
+stopped with a timestep too small at typical, at 37.07 ns in an input device
+of master 13 with the biased dummies, and at 39.07 ns in a voting device of
+slave 6 with the unbiased dummies of note 33 (``signoff sim``, extracted). A
+copy of the deck that saved slave 6, its three masters and the thermal nodes
+of its devices showed the second stop 66 ps after the rising clock edge at
+39 ns, where the slave turns transparent. Its off voting device carried
+50 nA, the edge had pushed its collector 19 mV above VCCA, and its thermal
+node stood 0.025 K above the ambient. Both stops fell on a device that the
+clock edge leaves with almost no current. The extracted npn13G2 take the
+model's default selft = 1 and keep their thermal nodes, which the schematic
+removes with selft = 0. In a copy with selft = 0 added to all 612 extracted
+npn13G2, the deck ran through on its 50 ps step and read 1 slave transition,
+3 master transitions and a delay of 1017 ps. With the thermal nodes kept and
+the step capped at 20 ps it read the same counts and 1022 ps. The bench now
+caps its step at 20 ps, as the hysteresis bench does, and simulates the
+extraction's self-heating as drawn.
+
+At fast_hot the capped bench then failed its operating point. The thermal
+limiting function of the model received NaN, gmin stepping met a singular
+matrix on an output of the low dummy's slave, and source stepping and the
+transient operating point failed as well. The unbiased dummies carry no
+current, so each of their emitter nodes is held only by junction leakage.
+In copies of the deck the operating point converged with selft = 0 on the
+extraction, and with the thermal nodes kept once both outputs of each dummy
+slave were clamped at VCCA, where their unloaded rppd loads hold them. The
+bench now clamps them there with .ic, as it clamps the real slaves in their
+held states, and releases them when the transient starts.
+
+The table below lists the bench on the extraction with both changes
+(``signoff sim``, one run per corner, with at most one other run beside it).
+
+============================ ========= ========= =========
+Figure                       typical   slow_cold fast_hot
+============================ ========= ========= =========
+slave_transitions            1         1         1
+master_transitions           3         3         3
+undecided_reads              0         1         0
+delay_ps                     1022      1166      1056
+CPU minutes of the run       4.8       5.7       5.0
+============================ ========= ========= =========
+
+With the averaging_wrap fault applied to a copy of the tree and the layout
+drawn again, the bench read 3 slave transitions at fast_hot and missed the
+row (5.2 CPU minutes). The delays are more than twice those of the schematic
+(435 to 471 ps). At slow_cold FINE15 stood at 0.73 V of 1.08 V when it was
+read, 1.3 ns after its sampling edge, at -1.5 LSB on the way down, where
+comparator 15 takes 0.5 LSB on a two-to-one vote (a copy of the deck that
+printed every undecided read). That is the capture margin of the extracted
+array, which the capture row judges.
+
+33. Dummy columns drew a comparator's current each
+--------------------------------------------------
+
+The two dummy comparators at the ends of the folded row each drew a full
+comparator's current, about 0.9 mA of VCCA, and put a second master input
+on taps S0 and S8, so those two taps carried a second master's input bias
+and capacitance. The dummies are now drawn as before but unbiased.
+Every tail and bias gate of a dummy sits on VSS in place of NBIAS, both its
+inputs sit on VCCA, its slave still votes on its own master and its output
+still drives a register load. In the drawing each dummy's NBIAS track drops
+to the top VSS rail in place of the NBIAS rail, and its input tracks rise by
+Via3 to the bottom VCCA rail in place of the Metal4 ties to the end taps.
+
+An unbiased pair leaves its emitters floating one small Vbe under its bases.
+A copy of one comparator and one dummy on the schematic at fast_hot (2.75 V,
+125 C), with the averaging bench's clock, was run with the dummy's inputs on
+VCCA, VDDD and VSS. The table below gives the dummy master's nodes.
+
+========================== ============ ============ ============
+Node (V)                   Inputs VCCA  Inputs VDDD  Inputs VSS
+========================== ============ ============ ============
+Input pair emitters        2.53 to 2.56 1.47 to 1.50 1.46 to 1.50
+Clock pair emitters        1.64         1.50 to 1.51 1.50
+Outputs                    2.59 to 2.67 2.55 to 2.67 2.55 to 2.67
+========================== ============ ============ ============
+
+On VCCA the largest collector-emitter voltage of a dummy npn13G2 is 1.04 V,
+on the master's hold device, against 1.23 V on the same device of the live
+comparator beside it, and no base-emitter junction sits more than 0.35 V
+from zero. On VSS the input pair's base-emitter junctions stand reverse-biased by
+1.50 V, next to the model's vbe_max of 1.6 V, and on VDDD the input pair
+carries 1.2 V from collector to emitter. ngspice's limit check (warn = 1)
+flagged no npn13G2 in any of the three runs. The dummy's HV NMOS see up to
+2.74 V from drain to source with their gates on VSS, on the converter's bias
+reference, under the 3.0 V of the HV MOS cards. Those cards also give a drain-bulk limit of
+1.6 V, which ngspice does not check on the PSP models. The live converter's
+PMOS pair already exceeds it at every corner, with its drain on VSS and its
+bulk on VCCA, and the dummy's NMOS drains reach 2.74 V against 2.08 V on
+the live ones.
+
+LVS of the new drawing matched 1012 devices and 89 ports, the hysteresis
+bench on its extraction read 0.5, 0 and 0.5 mV at typical, slow_cold and
+fast_hot as before, and the missing-via fault was caught (``signoff run`` of
+the array's configuration, SIGNOFF PASS). A 20 ns bench of the extracted
+columns at typical, outside the repository, drew 14.39 mA of VCCA against
+16.19 mA with the biased dummies, so the change frees 1.80 mA, or 4.5 mW at
+2.5 V.

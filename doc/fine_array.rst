@@ -61,10 +61,16 @@ FINE[p] sits low.
 
 The drawn row is folded, so comparators 0 and 8 stand at its ends and every
 averaging neighbour, the wrap from 15 to 0 included, lies at most two columns
-away. One dummy comparator sits at each end of the row. Its inputs are tied to
-those of its neighbour (SP0, SN0 or SP8, SN8), its slave takes its own master
-on all three votes, and its output drives the same register load as a real
-output. The wire loads come from the extracted layout of section 6, so the
+away. One dummy comparator sits at each end of the row, drawn as a real slice
+but unbiased, so that the edge comparators keep the surroundings of the
+others. Its tail and bias gates sit on VSS in place of NBIAS and both its
+inputs on VCCA, so it draws no current and loads no tap. Its slave takes its
+own master on all three votes, and its output drives the same register load
+as a real output. On VCCA the emitters of its input pair float just under the
+bases, and at 2.75 V no npn13G2 of the dummy sees more than 1.1 V from
+collector to emitter. Inputs on VSS would reverse-bias the input pair's
+base-emitter junctions to 1.5 V, next to the model's limit of 1.6 V (design
+note 33). The wire loads come from the extracted layout of section 6, so the
 schematic carries no wire estimates.
 
 The drawn leaf is ``fine_columns`` in circuits/fine_columns.spice, with one
@@ -117,8 +123,23 @@ Input bias, tracking, high side (nA) 125       107       122
 The table was taken with a master tail of two units and the first converter,
 and has not been rerun since. The third unit adds 50 uA to each comparator and
 raises the input bias by half, and the rebuilt converter draws about 100 uA
-more from VCCA. The input bias flows only while the master tracks, and the
-dummies double it on SP0, SN0, SP8 and SN8.
+more from VCCA. The input bias flows only while the master tracks. The
+dummies take none, so every tap carries one master input.
+
+A 20 ns run of the extracted columns at typical, with the averaging bench's
+clock and bias and the fold position held at 7.5 LSB, drew the VCCA currents
+below. It was a bench of its own run with ``signoff sim`` outside the
+repository, and it reads the mean over the last 10 ns.
+
+================================ ============== ================
+Quantity                         Biased dummies Unbiased dummies
+================================ ============== ================
+VCCA current of the columns (mA) 16.19          14.39
+CPU minutes of the run           1.35           1.21
+================================ ============== ================
+
+The unbiased dummies free 1.80 mA, or 0.90 mA for each dummy, which is 4.5 mW
+at 2.5 V.
 
 4. Averaging bench
 ==================
@@ -137,26 +158,35 @@ slaves hold, where the encoder captures them.
 Every slave starts latched in the state of the first position. The bench
 sets its outputs by ``.ic``, so the operating point is found with them held,
 and releases them when the transient starts. A 1 Tohm shunt on every node
-lets that operating point converge at fast_passive_slow (design note 23).
+lets that operating point converge at fast_passive_slow (design note 23). The
+unbiased dummy slaves start with both outputs at VCCA, where they rest, and
+the step is capped at 20 ps. The extracted npn13G2 keep the model's thermal
+node, and without these two the bench stopped on the extraction at typical
+and failed its operating point at fast_hot (design note 32).
 
-The table below lists the CI run of this version on the schematic, with the
-1 kohm master loads of design note 28. The slave figure counts the
+The bench simulates the extracted columns. The table below lists its runs on
+this version with ``signoff sim``, outside CI. The slave figure counts the
 transitions of the cyclic code with the inverted wrap and gives the count
 furthest from 1. The master figure counts the same on the latched master
 outputs and shows that the offset does produce a bubble. The delay is the
 later of a rising and a falling edge of FINE8 after the rising clock edge, on
-a 0.5 LSB input with a two-to-one vote.
+a 0.5 LSB input with a two-to-one vote. An undecided read is an output
+between 30 and 70 percent of VDDD when it is read.
 
 ============================ ========= ========= =========
 Figure                       typical   slow_cold fast_hot
 ============================ ========= ========= =========
 slave_transitions            1         1         1
 master_transitions           3         3         3
-delay_ps                     435       471       450
-Minutes of the run in CI     3.9       3.7       3.4
+undecided_reads              0         1         0
+delay_ps                     1022      1166      1056
+CPU minutes of the run       4.8       5.7       5.0
 ============================ ========= ========= =========
 
-The two-to-one vote switched FINE8 at every corner, with the delays above. A
+The two-to-one vote switched FINE8 at every corner, with the delays above,
+which are more than twice the 435 to 471 ps of the schematic's last CI run.
+At slow_cold one read still fell inside the undecided band, so the extracted
+array leaves the encoder's capture little margin there (design note 32). A
 6 ns run of the hysteresis deck read the held swing of slave 8 at the end of a
 hold period as 373 mV at typical, 368 mV at slow_cold and 371 mV at fast_hot.
 
@@ -172,8 +202,11 @@ removes the balanced latches, and the bench now runs through at fast_hot with
 its 50 ps step.
 
 With the planted fault, slave 0 takes master 15 without the inversion, in the
-schematic and in the layout script alike. In the CI run the patched bench
-read 3 slave transitions at all three corners and failed the averaging row.
+schematic and in the layout script alike. On the schematic the patched bench
+read 3 slave transitions at all three corners in the last CI run. On the
+extraction it read 3 at fast_hot and missed the averaging row (``signoff
+sim`` on a patched copy, 5.2 CPU minutes), and it was not run at the other
+two corners.
 
 5. Hysteresis bench
 ===================
@@ -234,12 +267,14 @@ holds comparator k and column 2 + 2k comparator 15 - k, and comparators 0 and
 8 stand at the ends. Every other slice is mirrored about its vertical axis,
 so neighbours face each other with their track fields or with their device
 columns. The drawn cell ``fine_columns`` is 627.0 um wide and 602.2 um tall,
-and LVS gives an area of 377,550 um2.
+and LVS gives an area of 377,555 um2.
 
-Each slice holds, from the bottom up, the input ties of the dummies, the
-bottom rails (VSS and VCCA), the master, the averaging band, the slave's
-voting devices, the clock spine, the rest of the slave, the converter and the
-top rails (VSS, VCCA, NBIAS, VDDD and PD).
+Each slice holds, from the bottom up, the input pins, the bottom rails (VSS
+and VCCA), the master, the averaging band, the slave's voting devices, the
+clock spine, the rest of the slave, the converter and the top rails (VSS,
+VCCA, NBIAS, VDDD and PD). The dummy slices are drawn as the others. Their
+NBIAS track takes Via3 to the top VSS rail in place of the NBIAS rail, and
+their input tracks take Via3 to the bottom VCCA rail.
 
 6.2 Slice
 ---------
@@ -309,18 +344,21 @@ converter leaves it unused.
 The array's configuration matches ``fine_columns`` by LVS against its
 schematic and simulates the hysteresis bench of section 5 on its extracted
 netlist. The register load of the benches is drawn as its own cell beside the
-array. The table below lists what the CI run of this version gave, which
-ended SIGNOFF PASS for the array.
+array. The table below lists what ``signoff run`` of the array's
+configuration gave on this version with the unbiased dummies, outside CI,
+which ended SIGNOFF PASS for the array. Its times are wall times, with DRC and
+two hysteresis runs side by side.
 
 =========================== =====================================================================
 Check                       Result
 =========================== =====================================================================
 DRC, KLayout deck           no violation in fine_columns and fine_output_load
-LVS                         985 devices after merging and 89 ports match
-Area                        377,550 um2
+LVS                         1012 devices after merging and 89 ports match
+Area                        377,555 um2
+Wiring                      11,875 fF in fine_columns
 Planted missing via         caught by LVS
 Hysteresis                  0.5, 0 and 0.5 mV at typical, slow_cold, fast_hot
-CPU time                    DRC 50 s, LVS 38 s, extraction 38 s, hysteresis 4.6 to 5.0 min a run
+Run time                    DRC 452 s, LVS 30 s, extraction 29 s, hysteresis 2.8, 4.7 and 4.1 min
 =========================== =====================================================================
 
 The extraction gives each master output 54 to 69 fF of wiring, counting the
@@ -333,15 +371,14 @@ straps leave on the slave outputs' side (design note 28).
 7. Open items
 =============
 
-The converter's configuration still simulates the schematic of
-``fine_columns``. The clock buffer keeps a spine estimate of 150 fF, where the
-drawn spine extracts to 847 fF, until the fine buffer is sized for it (design
-note 31). A trial with the extracted columns in the converter (design note
-30) read aperture_error 0.87 LSB against 0.75, capture setup margins of 198
-and 83 ps against 200 ps at typical and slow_cold, and stopped the averaging
-bench. The slave outputs' wiring, the spine's edges and the converter's LEVEL
-and HOLD are the next steps, with the masters' output wiring for the aperture
-spread.
+The converter's configuration simulates the extraction of ``fine_columns``,
+and the clock buffer carries no fine spine estimate. A trial with the
+extracted columns in the converter (design note 30) read aperture_error
+0.87 LSB against 0.75 and capture setup margins of 198 and 83 ps against
+200 ps at typical and slow_cold. It also stopped the averaging bench, which
+now runs on the extraction (design note 32). The slave outputs' wiring, the
+spine's edges and the converter's LEVEL and HOLD are the next steps, with the
+masters' output wiring for the aperture spread.
 
 The array has not been run with mismatch, and the hysteresis has not been
 run with a single slave changing state per master, as in the converter.
