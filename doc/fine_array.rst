@@ -126,20 +126,22 @@ raises the input bias by half, and the rebuilt converter draws about 100 uA
 more from VCCA. The input bias flows only while the master tracks. The
 dummies take none, so every tap carries one master input.
 
-A 20 ns run of the extracted columns at typical, with the averaging bench's
+Short runs of the extracted columns, 20 ns each with the averaging bench's
 clock and bias and the fold position held at 7.5 LSB, drew the VCCA currents
-below. It was a bench of its own run with ``signoff sim`` outside the
-repository, and it reads the mean over the last 10 ns.
+below. They used a bench of their own, run with ``signoff sim`` outside the
+repository, which reads the mean over the last 10 ns.
 
-================================ ============== ================
-Quantity                         Biased dummies Unbiased dummies
-================================ ============== ================
-VCCA current of the columns (mA) 16.19          14.39
-CPU minutes of the run           1.35           1.21
-================================ ============== ================
+=================================== ========= =========
+Quantity                            typical   fast_hot
+=================================== ========= =========
+VCCA current, biased dummies (mA)   16.19     17.15
+VCCA current, unbiased dummies (mA) 14.39     15.25
+CPU minutes, biased dummies         1.35      1.29
+CPU minutes, unbiased dummies       1.21      1.27
+=================================== ========= =========
 
-The unbiased dummies free 1.80 mA, or 0.90 mA for each dummy, which is 4.5 mW
-at 2.5 V.
+The unbiased dummies free 1.80 mA at typical, 0.90 mA for each dummy, which
+is 4.5 mW at 2.5 V.
 
 4. Averaging bench
 ==================
@@ -346,8 +348,9 @@ schematic and simulates the hysteresis bench of section 5 on its extracted
 netlist. The register load of the benches is drawn as its own cell beside the
 array. The table below lists what ``signoff run`` of the array's
 configuration gave on this version with the unbiased dummies, outside CI,
-which ended SIGNOFF PASS for the array. Its times are wall times, with DRC and
-two hysteresis runs side by side.
+which ended SIGNOFF PASS for the array. It ran two checks side by side
+(``-j 2``) and took 6.6 minutes and 9.9 CPU minutes in all. The times below
+are wall times.
 
 =========================== =====================================================================
 Check                       Result
@@ -358,7 +361,7 @@ Area                        377,555 um2
 Wiring                      11,875 fF in fine_columns
 Planted missing via         caught by LVS
 Hysteresis                  0.5, 0 and 0.5 mV at typical, slow_cold, fast_hot
-Run time                    DRC 452 s, LVS 30 s, extraction 29 s, hysteresis 2.8, 4.7 and 4.1 min
+Run time                    DRC 42 s, LVS 42 s, extraction 42 s, hysteresis 2.7 min a run
 =========================== =====================================================================
 
 The extraction gives each master output 54 to 69 fF of wiring, counting the
