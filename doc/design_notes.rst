@@ -629,8 +629,8 @@ CPU minutes of the run       4.8       5.7       5.0
 ============================ ========= ========= =========
 
 With the averaging_wrap fault applied to a copy of the tree and the layout
-drawn again, the bench read 3 slave transitions at fast_hot and missed the
-row (5.2 CPU minutes). The delays are more than twice those of the schematic
+drawn again, the bench read 3 slave transitions at typical, slow_cold and
+fast_hot and missed the row at each (4.6, 5.0 and 5.2 CPU minutes). The delays are more than twice those of the schematic
 (435 to 471 ps). At slow_cold FINE15 stood at 0.73 V of 1.08 V when it was
 read, 1.3 ns after its sampling edge, at -1.5 LSB on the way down, where
 comparator 15 takes 0.5 LSB on a two-to-one vote (a copy of the deck that

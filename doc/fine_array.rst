@@ -206,9 +206,9 @@ its 50 ps step.
 With the planted fault, slave 0 takes master 15 without the inversion, in the
 schematic and in the layout script alike. On the schematic the patched bench
 read 3 slave transitions at all three corners in the last CI run. On the
-extraction it read 3 at fast_hot and missed the averaging row (``signoff
-sim`` on a patched copy, 5.2 CPU minutes), and it was not run at the other
-two corners.
+extraction it read 3 at typical, slow_cold and fast_hot and missed the
+averaging row at each (``signoff sim`` on a patched copy, 4.6, 5.0 and
+5.2 CPU minutes).
 
 5. Hysteresis bench
 ===================
