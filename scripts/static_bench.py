@@ -17,17 +17,25 @@ set norefvalue
 osdi {pdk}/libs.tech/ngspice/osdi/psp103.osdi
 osdi {pdk}/libs.tech/ngspice/osdi/r3_cmc.osdi
 """
-COMPARATORS = 16
-COLUMNS = COMPARATORS + 2
-SWEEP_STEP_V = 0.0025
-RAMP_V = 0.012
-RAMP_CYCLES = 12
-CLOCK_S = 2e-9
+COMPARATORS   = 16
+COLUMNS       = COMPARATORS + 2
+SWEEP_STEP_V  = 0.0025
+CLOCK_S       = 2e-9
+OFFSETS_FILE  = "static_master_offsets.txt"
 
-# Start the ramp at 10 ns, where the bench bias and the clock have settled. It
-# steps 2 mV a cycle over three times the largest offset of the mismatch
-# draws, as the offset transient costs most of the bench's time.
-SETTLE_CYCLES = 5
+# Step the ramp 2 mV a period over +-20 mV, twice the largest own offset of a
+# master in the mismatch draws. The offset transient costs most of the
+# bench's time, so resolution is paid in simulated periods.
+RAMP_V        = 0.020
+RAMP_CYCLES   = 20
+
+# Start the ramp at 6 ns. The bias line and the latched levels of the masters
+# have settled within 0.2 mV by the last edge before it, at 5.1 ns.
+SETTLE_CYCLES = 3
+
+# Read each master 700 ps after its latch edge, regenerated and still latched
+READ_DELAY_S  = 0.7e-9
+DECIDED_V     = 0.03
 
 
 class BenchError(RuntimeError):
@@ -90,7 +98,7 @@ def offset_deck():
     # Every comparator sees one slow ramp through the ring's source resistance.
     start = SETTLE_CYCLES * CLOCK_S
     stop = start + RAMP_CYCLES * CLOCK_S
-    lines = common_lines("static: clocked offsets of the fine comparators", ramped=True)
+    lines = common_lines("static: clocked offsets of the fine masters", ramped=True)
     lines += [f"vramp ramp 0 pwl(0 {-RAMP_V} {start} {-RAMP_V} {stop} {RAMP_V})",
               "bsp sp_s 0 v = (v(vcca) - 0.3 + v(ramp)/2)*v(vcca)/{vdd}",
               "bsn sn_s 0 v = (v(vcca) - 0.3 - v(ramp)/2)*v(vcca)/{vdd}"]
@@ -118,12 +126,15 @@ def offset_deck():
               "+ fine_columns"]
     for p in range(COMPARATORS):
         lines.append(f"cfine{p} fine{p} 0 5f")
+
+    # End half a period after the ramp, once the last latch edge is read
+    masters = [f"v(xfine.master{p}p) v(xfine.master{p}n)" for p in range(COMPARATORS)]
     lines += [".control",
               "set num_threads=1",
-              "save v(ramp) v(clkp) v(clkn) v(encclk) " + " ".join(f"v(fine{p})" for p in range(COMPARATORS)),
-              f"tran 50p {stop + 2 * CLOCK_S} uic",
-              "wrdata static_offsets.txt v(clkp)-v(clkn) v(ramp) v(encclk) "
-              + " ".join(f"v(fine{p})" for p in range(COMPARATORS)),
+              "save v(ramp) v(ckfp) v(ckfn) " + " ".join(masters),
+              f"tran 50p {stop + CLOCK_S / 2} uic",
+              "wrdata static_offsets.txt v(ckfp)-v(ckfn) v(ramp) "
+              + " ".join(f"v(xfine.master{p}p)-v(xfine.master{p}n)" for p in range(COMPARATORS)),
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -143,45 +154,67 @@ def run(folder, name, text):
 # ------------------------------------------------------------------------------
 # Measurements
 # ------------------------------------------------------------------------------
-def comparator_offsets(path, vddd):
-    """Ramp level at each comparator's first rise, read as the encoder reads."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * (COMPARATORS + 3):
-        raise BenchError(f"{path}: expected {COMPARATORS + 3} vectors")
-    time, clock, ramp, encoder_clock = data[:, 0], data[:, 1], data[:, 3], data[:, 5]
-    outputs = data[:, 7::2]
+def read_vectors(path, count):
+    """Time and the vectors of a wrdata file, which pairs every vector with time."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise BenchError(f"{path}: unreadable ({error})")
+    if data.shape[1] != 2 * count or data.shape[0] < 2:
+        raise BenchError(f"{path}: expected {count} vectors")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: holds a value that is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0) or np.any(data[:, 2::2] != time[:, None]):
+        raise BenchError(f"{path}: time does not rise, or differs between vectors")
+    return time, data[:, 1::2]
 
-    # sampling edges, and the encoder's capture edges on the falling encoder clock
-    edges = time[np.nonzero((clock[:-1] <= 0) & (clock[1:] > 0))[0] + 1]
-    half = 0.5 * vddd
-    reads = time[np.nonzero((encoder_clock[:-1] >= half) & (encoder_clock[1:] < half))[0] + 1]
-    reads = reads[reads > SETTLE_CYCLES * CLOCK_S]
-    if edges.size < RAMP_CYCLES or reads.size < RAMP_CYCLES:
-        raise BenchError(f"{path}: too few clock or encoder clock edges")
 
-    # each capture reads the sample taken at the last edge a quarter period before it
-    sampled = edges[np.searchsorted(edges, reads - CLOCK_S / 4, side="right") - 1]
-    levels = np.interp(sampled, time, ramp)
+def rising_edges(time, wave):
+    below = np.nonzero((wave[:-1] <= 0) & (wave[1:] > 0))[0]
+    return time[below] - wave[below] * (time[below + 1] - time[below]) / (wave[below + 1] - wave[below])
+
+
+def master_offsets(path):
+    """Ramp level between each master's last low and first high decision."""
+    time, vectors = read_vectors(path, COMPARATORS + 2)
+    clock, ramp, masters = vectors[:, 0], vectors[:, 1], vectors[:, 2:]
+
+    # latch edges from the last one before the ramp
+    start = SETTLE_CYCLES * CLOCK_S
+    edges = rising_edges(time, clock)
+    edges = edges[edges > start - CLOCK_S][:RAMP_CYCLES + 1]
+    if edges.size < RAMP_CYCLES + 1 or edges[-1] + READ_DELAY_S > time[-1]:
+        raise BenchError(f"{path}: too few latch edges")
+    levels = np.interp(edges, time, ramp)
+    reads = edges + READ_DELAY_S
+
     offsets = []
     for p in range(COMPARATORS):
-        decisions = np.interp(reads, time, outputs[:, p]) > half
-        if decisions[0] or not decisions[-1]:
-            raise BenchError(f"comparator {p}: the ramp does not cover its offset")
-        last_low = np.nonzero(~decisions)[0][-1]
+        decisions = np.interp(reads, time, masters[:, p])
+        high = decisions > 0
+        if high[0] or not high[-1]:
+            raise BenchError(f"master {p}: the ramp does not cover its offset")
+        last_low = np.nonzero(~high)[0][-1]
+
+        # only the step that crosses the offset may leave a master undecided
+        undecided = np.nonzero(np.abs(decisions) < DECIDED_V)[0]
+        if np.any((undecided < last_low) | (undecided > last_low + 1)):
+            raise BenchError(f"master {p}: undecided {READ_DELAY_S * 1e12:.0f} ps after a latch edge")
         offsets.append(0.5 * (levels[last_low] + levels[last_low + 1]))
     return np.array(offsets)
 
 
-def transitions(path, offsets):
-    """Transition k from comparator k mod 16, at its crossing nearest k."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * COMPARATORS:
-        raise BenchError(f"{path}: expected {COMPARATORS} vectors")
-    volts = data[:, 0]
-    crossings = [measure.zero_crossings(volts, data[:, 2 * p + 1] - offsets[p]) / measure.LSB_V + 32
+def master_transitions(path, offsets):
+    """T_k for k = 0 to 64, comparator k mod 16 at its crossing nearest k."""
+    offsets = np.asarray(offsets, dtype=float)
+    if offsets.shape != (COMPARATORS,) or not np.all(np.isfinite(offsets)):
+        raise BenchError(f"offsets: expected {COMPARATORS} finite values")
+    volts, taps = read_vectors(path, COMPARATORS)
+    crossings = [measure.zero_crossings(volts, taps[:, p] - offsets[p]) / measure.LSB_V + measure.CODES // 2
                  for p in range(COMPARATORS)]
     levels = []
-    for k in range(1, measure.CODES):
+    for k in range(measure.CODES + 1):
         near = crossings[k % COMPARATORS]
         near = near[np.abs(near - k) < COMPARATORS / 2]
         if near.size != 1:
@@ -190,16 +223,29 @@ def transitions(path, offsets):
     return np.array(levels)
 
 
+def transitions(path, offsets):
+    """Transition k at the median of T_k and its neighbours, as slave k mod 16 votes."""
+    masters = master_transitions(path, offsets)
+    return np.array([np.median(masters[k - 1:k + 2]) for k in range(1, measure.CODES)])
+
+
+def write_offsets(path, offsets):
+    with open(path, "w") as handle:
+        handle.write("# master  offset_mv\n")
+        for p, offset in enumerate(offsets):
+            handle.write(f"{p:8d}  {1e3 * offset:9.3f}\n")
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
-    vddd = float(os.environ["SIGNOFF_VDDD"])
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:
         handle.write(SPICEINIT.format(pdk=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")))
 
     run(folder, "static_sweep", sweep_deck())
     run(folder, "static_offsets", offset_deck())
 
-    offsets = comparator_offsets(os.path.join(folder, "static_offsets.txt"), vddd)
+    offsets = master_offsets(os.path.join(folder, "static_offsets.txt"))
+    write_offsets(os.path.join(folder, OFFSETS_FILE), offsets)
     levels = transitions(os.path.join(folder, "static_sweep.txt"), offsets)
     dnl, inl = measure.linearity(levels)
     print(f"offset_max_mv = {1e3 * np.max(np.abs(offsets)):.4f}")

@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_static_bench.py        Known answers for offsets and transitions
+# test_static_bench.py        Known answers for master offsets and transitions
 # ==============================================================================
 import os
 import sys
@@ -12,7 +12,9 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import nectar_measure as measure  # noqa: E402
 import static_bench as bench  # noqa: E402
 
-VDDD = 1.2
+SWING_V = 0.15
+TRACK_GAIN = 2.7
+TAP_V = 0.01
 
 
 def write_columns(path, time, vectors):
@@ -22,83 +24,198 @@ def write_columns(path, time, vectors):
     np.savetxt(path, np.column_stack(columns))
 
 
+# ------------------------------------------------------------------------------
+# Master offsets
+# ------------------------------------------------------------------------------
 class Offsets(unittest.TestCase):
-    def clocked_run(self, offsets):
+    def clocked_run(self, offsets, stop_cycles=0):
+        """Clock, ramp and master outputs of the offset deck, 50 ps after the source's edges."""
         step = 10e-12
-        stop = (bench.SETTLE_CYCLES + bench.RAMP_CYCLES + 2) * bench.CLOCK_S
-        time = np.arange(0, stop, step)
-        phase = np.mod(time, bench.CLOCK_S)
-        clock = np.where(phase >= bench.CLOCK_S / 2, 0.2, -0.2)
-        # the encoder clock trails the clock by 0.8 ns, as the converter does
-        encoder_clock = np.where(np.mod(time - 0.8e-9, bench.CLOCK_S) >= bench.CLOCK_S / 2, VDDD, 0.0)
         start = bench.SETTLE_CYCLES * bench.CLOCK_S
-        ramp = np.interp(time, [0, start, start + bench.RAMP_CYCLES * bench.CLOCK_S],
-                         [-bench.RAMP_V, -bench.RAMP_V, bench.RAMP_V])
-        # a decision appears 0.8 ns after its edge and holds until the next one
-        edges = time[np.nonzero((clock[:-1] < 0) & (clock[1:] > 0))[0] + 1]
-        index = np.searchsorted(edges + 0.8e-9, time, side="right") - 1
-        held = np.where(index >= 0, np.interp(edges[index.clip(0)], time, ramp), -bench.RAMP_V)
-        outputs = [np.where(held > offset, VDDD, 0.0) for offset in offsets]
-        return time, [clock, ramp, encoder_clock] + outputs
+        stop = start + bench.RAMP_CYCLES * bench.CLOCK_S
+        time = np.arange(0, stop + bench.CLOCK_S / 2 - stop_cycles * bench.CLOCK_S, step)
+        phase = np.mod(time - 50e-12, bench.CLOCK_S)
+        clock = np.where(phase >= bench.CLOCK_S / 2, 0.3, -0.3)
+        ramp = np.interp(time, [0, start, stop], [-bench.RAMP_V, -bench.RAMP_V, bench.RAMP_V])
+
+        # latched sign of the level at the last edge, or the tracked input
+        edges = bench.rising_edges(time, clock)
+        index = np.searchsorted(edges, time, side="right") - 1
+        latched = (clock > 0) & (index >= 0)
+        held = np.interp(edges[index.clip(0)], time, ramp)
+        outputs = []
+        for offset in offsets:
+            tracked = np.clip(TRACK_GAIN * (ramp - offset), -SWING_V, SWING_V)
+            outputs.append(np.where(latched, SWING_V * np.sign(held - offset), tracked))
+        return time, [clock, ramp] + outputs
+
+    def offsets_of(self, offsets, **run):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "offsets.txt")
+            time, vectors = self.clocked_run(offsets, **run)
+            write_columns(path, time, vectors)
+            return bench.master_offsets(path)
 
     def test_known_offsets_both_signs(self):
-        offsets = np.linspace(-0.008, 0.008, bench.COMPARATORS)[::-1]
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "offsets.txt")
-            time, vectors = self.clocked_run(offsets)
-            write_columns(path, time, vectors)
-            found = bench.comparator_offsets(path, VDDD)
+        offsets = np.linspace(-0.012, 0.015, bench.COMPARATORS)[::-1]
+        found = self.offsets_of(offsets)
         resolution = 2 * bench.RAMP_V / bench.RAMP_CYCLES
-        self.assertLess(np.max(np.abs(found - offsets)), resolution)
-        self.assertGreater(found[0], found[-1])
+        self.assertLessEqual(resolution, 0.002)
+        self.assertLess(np.max(np.abs(found - offsets)), resolution / 2 + 1e-4)
+        self.assertGreater(found[0], 0.013)
+        self.assertLess(found[-1], -0.010)
 
-    def test_uncovered_offset_fails(self):
+    def test_offset_beyond_ramp_fails(self):
         offsets = np.zeros(bench.COMPARATORS)
-        offsets[3] = 2 * bench.RAMP_V
+        offsets[3] = 1.2 * bench.RAMP_V
+        with self.assertRaises(bench.BenchError):
+            self.offsets_of(offsets)
+        offsets[3] = -1.2 * bench.RAMP_V
+        with self.assertRaises(bench.BenchError):
+            self.offsets_of(offsets)
+
+    def test_short_run_fails(self):
+        with self.assertRaises(bench.BenchError):
+            self.offsets_of(np.zeros(bench.COMPARATORS), stop_cycles=2)
+
+    def test_missing_master_fails(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "offsets.txt")
-            time, vectors = self.clocked_run(offsets)
+            time, vectors = self.clocked_run(np.zeros(bench.COMPARATORS))
+            write_columns(path, time, vectors[:-1])
+            with self.assertRaises(bench.BenchError):
+                bench.master_offsets(path)
+
+    def test_garbled_master_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "offsets.txt")
+            time, vectors = self.clocked_run(np.zeros(bench.COMPARATORS))
+            vectors[2 + 7] = 0.01 * vectors[2 + 7]
             write_columns(path, time, vectors)
             with self.assertRaises(bench.BenchError):
-                bench.comparator_offsets(path, VDDD)
+                bench.master_offsets(path)
 
-    def test_garbled_file_fails(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "offsets.txt")
-            write_columns(path, np.arange(10.0), [np.zeros(10)] * 4)
+            vectors[2 + 7] = np.full(time.size, np.nan)
+            write_columns(path, time, vectors)
             with self.assertRaises(bench.BenchError):
-                bench.comparator_offsets(path, VDDD)
+                bench.master_offsets(path)
+
+            with open(path, "w") as handle:
+                handle.write("0 0 0\nno numbers here\n")
+            with self.assertRaises(bench.BenchError):
+                bench.master_offsets(path)
+
+    def test_read_in_track_fails(self):
+        # Read on the falling edge, every master is still near its input
+        original = bench.READ_DELAY_S
+        bench.READ_DELAY_S = original + bench.CLOCK_S / 2
+        try:
+            with self.assertRaises(bench.BenchError):
+                self.offsets_of(np.zeros(bench.COMPARATORS), stop_cycles=-1)
+        finally:
+            bench.READ_DELAY_S = original
+
+
+# ------------------------------------------------------------------------------
+# Transitions, median of three masters
+# ------------------------------------------------------------------------------
+def offset_of_shift(lsb):
+    """Master offset that moves its even-fold crossing by lsb in the sweep below."""
+    return TAP_V * np.sin(np.pi * lsb / bench.COMPARATORS)
 
 
 class Transitions(unittest.TestCase):
-    def sweep(self, shift_lsb=0.0):
+    def levels(self, shifts=None, vectors=None):
         volts = np.arange(-0.55, 0.55 + 1e-9, 0.0025)
         k = volts / measure.LSB_V + 32
-        signals = []
-        for p in range(bench.COMPARATORS):
-            position = k - p - (shift_lsb if p == 5 else 0.0)
-            signals.append(0.01 * np.sin(np.pi * position / 16))
-        return volts, signals
+        taps = [TAP_V * np.sin(np.pi * (k - p) / bench.COMPARATORS) for p in range(bench.COMPARATORS)]
+        offsets = np.zeros(bench.COMPARATORS)
+        for p, lsb in (shifts or {}).items():
+            offsets[p] = offset_of_shift(lsb)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "sweep.txt")
+            write_columns(path, volts, taps[:vectors])
+            return bench.transitions(path, offsets)
 
     def test_ideal_transitions(self):
-        with tempfile.TemporaryDirectory() as folder:
-            path = os.path.join(folder, "sweep.txt")
-            volts, signals = self.sweep()
-            write_columns(path, volts, signals)
-            levels = bench.transitions(path, np.zeros(bench.COMPARATORS))
+        levels = self.levels()
+        self.assertEqual(levels.size, measure.CODES - 1)
         self.assertLess(np.max(np.abs(levels - np.arange(1, 64))), 0.01)
 
-    def test_offset_moves_its_transitions(self):
+    def test_own_offset_inside_its_neighbours(self):
+        # comparator 5 rises in even folds and falls in odd ones
+        levels = self.levels({5: 0.5})
+        self.assertAlmostEqual(levels[5 - 1], 5.5, delta=0.02)
+        self.assertAlmostEqual(levels[21 - 1], 20.5, delta=0.02)
+        self.assertAlmostEqual(levels[4 - 1], 4.0, delta=0.02)
+        self.assertAlmostEqual(levels[6 - 1], 6.0, delta=0.02)
+        levels = self.levels({5: -0.5})
+        self.assertAlmostEqual(levels[5 - 1], 4.5, delta=0.02)
+        self.assertAlmostEqual(levels[21 - 1], 21.5, delta=0.02)
+
+    def test_offset_beyond_one_lsb_is_bounded(self):
+        levels = self.levels({5: 1.5})
+        self.assertAlmostEqual(levels[4 - 1], 4.0, delta=0.02)
+        self.assertAlmostEqual(levels[5 - 1], 6.0, delta=0.02)
+        self.assertAlmostEqual(levels[6 - 1], 6.5, delta=0.02)
+        self.assertAlmostEqual(levels[19 - 1], 19.0, delta=0.02)
+        self.assertAlmostEqual(levels[20 - 1], 19.5, delta=0.02)
+        self.assertAlmostEqual(levels[21 - 1], 20.0, delta=0.02)
+        self.assertTrue(np.all(np.diff(levels) > 0))
+
+    def test_unequal_offsets_both_orders(self):
+        levels = self.levels({4: 0.9, 5: -0.4})
+        self.assertAlmostEqual(levels[4 - 1], 4.6, delta=0.02)
+        self.assertAlmostEqual(levels[5 - 1], 4.9, delta=0.02)
+        self.assertAlmostEqual(levels[6 - 1], 6.0, delta=0.02)
+        levels = self.levels({5: 0.4, 6: -0.9})
+        self.assertAlmostEqual(levels[4 - 1], 4.0, delta=0.02)
+        self.assertAlmostEqual(levels[5 - 1], 5.1, delta=0.02)
+        self.assertAlmostEqual(levels[6 - 1], 5.4, delta=0.02)
+
+    def test_ends_take_comparator_zero(self):
+        levels = self.levels({0: 1.5})
+        self.assertAlmostEqual(levels[1 - 1], 1.5, delta=0.02)
+        levels = self.levels({0: -1.5})
+        self.assertAlmostEqual(levels[63 - 1], 62.5, delta=0.02)
+        self.assertAlmostEqual(levels[1 - 1], 1.0, delta=0.02)
+
+    def test_known_linearity(self):
+        dnl, inl = measure.linearity(self.levels({5: 0.5}))
+        self.assertAlmostEqual(abs(measure.worst(dnl)), 0.5, delta=0.03)
+        self.assertAlmostEqual(abs(measure.worst(inl)), 0.5, delta=0.03)
+
+    def test_missing_comparator_fails(self):
+        with self.assertRaises(bench.BenchError):
+            self.levels(vectors=bench.COMPARATORS - 1)
+
+    def test_garbled_offsets_fail(self):
         with tempfile.TemporaryDirectory() as folder:
             path = os.path.join(folder, "sweep.txt")
-            volts, signals = self.sweep()
-            write_columns(path, volts, signals)
+            volts = np.arange(-0.55, 0.55 + 1e-9, 0.0025)
+            write_columns(path, volts, [np.sin(volts + p) for p in range(bench.COMPARATORS)])
+            with self.assertRaises(bench.BenchError):
+                bench.transitions(path, np.zeros(bench.COMPARATORS - 1))
             offsets = np.zeros(bench.COMPARATORS)
-            offsets[5] = 0.01 * np.sin(np.pi * 0.25 / 16)
-            levels = bench.transitions(path, offsets)
-        # comparator 5 rises in even folds and falls in odd ones
-        self.assertAlmostEqual(levels[4] - 5, 0.25, delta=0.02)
-        self.assertAlmostEqual(levels[20] - 21, -0.25, delta=0.02)
+            offsets[2] = np.nan
+            with self.assertRaises(bench.BenchError):
+                bench.transitions(path, offsets)
+
+
+# ------------------------------------------------------------------------------
+# Offsets file
+# ------------------------------------------------------------------------------
+class OffsetsFile(unittest.TestCase):
+    def test_written_in_millivolts_in_order(self):
+        offsets = np.array([0.0042, -0.0105] + [0.0] * (bench.COMPARATORS - 2))
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, bench.OFFSETS_FILE)
+            bench.write_offsets(path, offsets)
+            table = np.loadtxt(path, ndmin=2)
+        self.assertEqual(table.shape, (bench.COMPARATORS, 2))
+        self.assertEqual(list(table[:2, 0]), [0, 1])
+        self.assertAlmostEqual(table[0, 1], 4.2, places=3)
+        self.assertAlmostEqual(table[1, 1], -10.5, places=3)
 
 
 if __name__ == "__main__":
