@@ -128,49 +128,72 @@ xload15    VDDD 0 FINE15 fine_output_load
 * ------------------------------------------------------------------------------
 * Run and read
 * ------------------------------------------------------------------------------
-* Sample k is read at 10.9 ns + k 2 ns, just before the next latch edge, where
-* the slave still holds it. Read on the falling clock edge instead, the slow
-* corner's outputs were not yet through the converter and every level came out
-* one step late in both directions. A switching level lies halfway between the
-* last level before the output changes and the first level after it. A
-* comparator that does not switch inside a window, or switches on its first
-* step, gives no figure.
+* Sample k is read on the master outputs at 9.7 ns + k 2 ns, 700 ps after its
+* latch edge, where the master has regenerated and still holds it. A master's
+* decision does not depend on its neighbours, where a slave's follows the
+* majority of three. A switching level lies halfway between the last level
+* before the decision changes and the first level after it.
 .control
 set num_threads=1
-save v(VDDD) v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6) v(FINE7) v(FINE8) v(FINE9) v(FINE10) v(FINE11) v(FINE12) v(FINE13) v(FINE14) v(FINE15)
+save v(xdut.master0p) v(xdut.master0n) v(xdut.master1p) v(xdut.master1n) v(xdut.master2p) v(xdut.master2n) v(xdut.master3p) v(xdut.master3n)
+save v(xdut.master4p) v(xdut.master4n) v(xdut.master5p) v(xdut.master5n) v(xdut.master6p) v(xdut.master6n) v(xdut.master7p) v(xdut.master7n)
+save v(xdut.master8p) v(xdut.master8n) v(xdut.master9p) v(xdut.master9n) v(xdut.master10p) v(xdut.master10n) v(xdut.master11p) v(xdut.master11n)
+save v(xdut.master12p) v(xdut.master12n) v(xdut.master13p) v(xdut.master13n) v(xdut.master14p) v(xdut.master14n) v(xdut.master15p) v(xdut.master15n)
 * Cap the step at 20 ps. With the 50 ps default the extracted columns at
 * typical stopped at 40.09 ns on a timestep too small in a converter follower.
-tran 50p 61.1n 0 20p uic
+tran 50p 59.8n 0 20p uic
 
 let stop = time[length(time) - 1]
-if stop lt 61n
+if stop lt 59.75n
   echo hysteresis: transient stopped early, no figures
   quit 1
 end
 
-* outputs on a uniform grid
-linearize v(VDDD) v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6) v(FINE7) v(FINE8) v(FINE9) v(FINE10) v(FINE11) v(FINE12) v(FINE13) v(FINE14) v(FINE15)
+* master decisions on a uniform grid
+let master0 = v(xdut.master0p) - v(xdut.master0n)
+let master1 = v(xdut.master1p) - v(xdut.master1n)
+let master2 = v(xdut.master2p) - v(xdut.master2n)
+let master3 = v(xdut.master3p) - v(xdut.master3n)
+let master4 = v(xdut.master4p) - v(xdut.master4n)
+let master5 = v(xdut.master5p) - v(xdut.master5n)
+let master6 = v(xdut.master6p) - v(xdut.master6n)
+let master7 = v(xdut.master7p) - v(xdut.master7n)
+let master8 = v(xdut.master8p) - v(xdut.master8n)
+let master9 = v(xdut.master9p) - v(xdut.master9n)
+let master10 = v(xdut.master10p) - v(xdut.master10n)
+let master11 = v(xdut.master11p) - v(xdut.master11n)
+let master12 = v(xdut.master12p) - v(xdut.master12n)
+let master13 = v(xdut.master13p) - v(xdut.master13n)
+let master14 = v(xdut.master14p) - v(xdut.master14n)
+let master15 = v(xdut.master15p) - v(xdut.master15n)
+linearize master0 master1 master2 master3 master4 master5 master6 master7 master8 master9 master10 master11 master12 master13 master14 master15
 let step = time[1] - time[0]
-let half = v(VDDD)[length(time) - 1]/2
 
+* Count the masters that switch, because a missing vector makes every test
+* below false without stopping the run, where a count of failures stays 0.
 let worst = 0
-let failed = 0
-foreach out FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
-  let w = v($out)
+let switched = 0
+foreach out master0 master1 master2 master3 master4 master5 master6 master7 master8 master9 master10 master11 master12 master13 master14 master15
+  let w = 0
+  let w = $out
 
-  * presets, low at sample 0 and high at sample 13
-  let i = floor((10.9n - time[0])/step + 0.5)
-  let failed = failed + (w[i] gt half)
-  let i = floor((36.9n - time[0])/step + 0.5)
-  let failed = failed + (w[i] lt half)
+  * a whole vector, decided low at sample 0 and high at sample 13
+  let preset = 0
+  let i = floor((9.7n - time[0])/step + 0.5)
+  let j = floor((35.7n - time[0])/step + 0.5)
+  if length(w) eq length(time)
+    if (w[i] lt -30m) and (w[j] gt 30m)
+      let preset = 1
+    end
+  end
 
   * rising window, samples 1 to 12
   let level_up = 0
   let found = 0
   let k = 1
   while k le 12
-    let i = floor((10.9n + 2n*k - time[0])/step + 0.5)
-    if (found eq 0) and (w[i] gt half)
+    let i = floor((9.7n + 2n*k - time[0])/step + 0.5)
+    if (found eq 0) and (w[i] gt 0)
       let found = k
       let level_up = -3 + 0.5*(k - 1)
     end
@@ -183,8 +206,8 @@ foreach out FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 F
   let found = 0
   let k = 14
   while k le 25
-    let i = floor((10.9n + 2n*k - time[0])/step + 0.5)
-    if (found eq 0) and (w[i] lt half)
+    let i = floor((9.7n + 2n*k - time[0])/step + 0.5)
+    if (found eq 0) and (w[i] lt 0)
       let found = k
       let level_down = 3 - 0.5*(k - 14)
     end
@@ -192,20 +215,20 @@ foreach out FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 F
   end
   let found_down = found
 
-  if (found_up ge 2) and (found_down ge 15)
+  if (preset eq 1) and (found_up ge 2) and (found_down ge 15)
+    let switched = switched + 1
     let width = abs(level_up - level_down)
     if width gt worst
       let worst = width
     end
     echo $out switches at $&level_up mV going up and $&level_down mV going down
   else
-    let failed = failed + 1
     echo $out does not switch inside a window
   end
 end
 
-if failed gt 0
-  echo hysteresis: a comparator did not switch inside a window, no figure
+if switched lt 16
+  echo hysteresis: a master did not switch inside a window, no figure
   quit 1
 end
 echo hysteresis_mv = $&worst
