@@ -33,7 +33,8 @@ RAMP_CYCLES   = 20
 # have settled within 0.2 mV by the last edge before it, at 5.1 ns.
 SETTLE_CYCLES = 3
 
-# Read each master 700 ps after its latch edge, regenerated and still latched
+# Read each master 700 ps after its latch edge, regenerated and still latched.
+# Under a fifth of its 150 mV swing it counts as undecided.
 READ_DELAY_S  = 0.7e-9
 DECIDED_V     = 0.03
 
@@ -127,7 +128,8 @@ def offset_deck():
     for p in range(COMPARATORS):
         lines.append(f"cfine{p} fine{p} 0 5f")
 
-    # End half a period after the ramp, once the last latch edge is read
+    # Save the masters and the clock at the columns. End half a period after
+    # the ramp, once the last latch edge is read.
     masters = [f"v(xfine.master{p}p) v(xfine.master{p}n)" for p in range(COMPARATORS)]
     lines += [".control",
               "set num_threads=1",
