@@ -23,8 +23,8 @@ SWEEP_STEP_V  = 0.0025
 CLOCK_S       = 2e-9
 OFFSETS_FILE  = "static_master_offsets.txt"
 
-# Step the ramp 2 mV a period over +-20 mV, twice the largest own offset of a
-# master in the mismatch draws. The offset transient costs most of the
+# Step the ramp 2 mV a period over +-20 mV, beyond the largest own offset of
+# the 30 mismatch draws, 12.1 mV. The offset transient costs most of the
 # bench's time, so resolution is paid in simulated periods.
 RAMP_V        = 0.020
 RAMP_CYCLES   = 20
