@@ -582,3 +582,58 @@ stopped the ramp deck sooner. The estimate stays at 150 fF and the options
 as they were. The fine clock buffer's followers sink 1.5 mA each into about
 1.6 pF of drawn spine and clock devices, and they are to be sized for it
 when the converter takes the drawn columns.
+
+32. Offset bench read the median of three masters
+-------------------------------------------------
+
+The static bench's offset run gave every comparator the same ramp and read
+the converter outputs. A slave follows the majority of masters p - 1, p and
+p + 1, so on a common ramp each output switched at the median of the three
+masters' offsets, not at comparator p's own. In the converter, at comparator
+p's transition, the neighbouring masters stand about one LSB either side of
+their zero, so slave p follows master p alone, and the majority overrules it
+only where its offset passes a neighbour's transition. The bench therefore
+read too small a dnl_mismatch.
+
+The offset run now saves every master's differential output and reads each
+master's decision 700 ps after its latch edges, on one ramp from -20 to
++20 mV in 2 mV steps (Fine Array, section 5.2). Master transition T_k is the
+crossing of comparator k mod 16 nearest k in the DC sweep, moved by that
+comparator's own offset, and the converter's transition k is the median of
+T_k-1, T_k and T_k+1. Holding the neighbours at one LSB in the offset run was
+not taken, because a neighbour whose own offset passes the hold votes the
+wrong way, and the held pattern reverses in odd folds. The hysteresis bench
+reads the masters the same way.
+
+The table below gives the figures of both readings. The extracted netlist
+lists its devices in another order than the schematic, and the kit draws the
+mismatch of each instance on its own, so a seed need not draw the same values
+on both, and the 30-seed runs compare by their spread.
+
+=============================== ========== ===================== =============== ===============
+Run                             Netlist    Reading               Worst DNL (LSB) Worst INL (LSB)
+=============================== ========== ===================== =============== ===============
+Review of 720606d, 30 seeds     schematic  slave outputs         0.752           2.10
+Review of 720606d, 30 seeds     schematic  own offsets, median   1.212           1.87
+static_before_typ, no mismatch  extracted  slave outputs         0.116           0.326
+static_typ, no mismatch         extracted  own offsets, median   0.126           0.333
+static_30, 30 seeds             extracted  own offsets, median   1.122           1.842
+=============================== ========== ===================== =============== ===============
+
+The CI run of that version read the same 0.752 LSB, at seed 7 with four seeds
+above 0.7 LSB. The runs named static_before_typ, static_typ and static_30 are
+``signoff sim`` runs of the static bench at typical. In static_30 the worst
+DNL is 1.122 LSB at seed 24 and the worst INL 1.842 LSB at seed 2, and 20 of
+the 30 seeds read more than 0.7 LSB of DNL. The own offsets of its 480 masters
+have a sigma of 3.14 mV and reach 12.06 mV, against a sigma of 3.0 mV in the
+review. With the master offsets set to zero, the same DC sweeps read a worst
+DNL of 0.337 LSB, so the masters carry most of the row.
+
+The offset run covers 45 ns instead of 38 ns. Its two decks took 2.2 to 4.8
+minutes a run in static_30, 3.8 on average, two at a time on a shared machine,
+and 3.5 minutes in static_before_typ. The 31 runs of static_30 took 117
+CPU-minutes in all. The ramp starts at 6 ns instead of
+10 ns, where the masters have settled, and the run ends half a period after
+the ramp instead of two periods. A hand copy of the offset run with a largest
+step of 100 ps in place of 50 ps took 5.1 CPU-minutes for 47 ns, against 3.3
+for 51 ns with 50 ps, so the step stays.

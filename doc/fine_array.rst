@@ -175,8 +175,17 @@ With the planted fault, slave 0 takes master 15 without the inversion, in the
 schematic and in the layout script alike. In the CI run the patched bench
 read 3 slave transitions at all three corners and failed the averaging row.
 
-5. Hysteresis bench
-===================
+5. Hysteresis and offset benches
+================================
+
+Both benches read the masters, because a master's decision does not depend
+on its neighbours while a slave follows the majority of three. Each master's
+differential output is read 700 ps after its latch edge, where it has
+regenerated to its full swing of 0.15 V and still holds, before the track half
+starts 1 ns after the edge.
+
+5.1 Hysteresis bench
+--------------------
 
 The hysteresis bench drives every comparator with the same input, which sets
 each master against three slaves that change state together. Their kicks add,
@@ -191,29 +200,70 @@ the ramp. After four periods at -130 mV the level steps up through a window
 from -2.75 to +2.75 mV in 0.5 mV steps, one step per clock period, then jumps
 to +130 mV and steps down through the same window. The steps sit 0.25 mV off
 zero, because a master with no input at all regenerates from a balance that
-the run's steps cannot follow at fast_hot. Each output is read just before the
-next latch edge, where its slave still holds the sample, and a switching
-level lies halfway between the last level before the output changes and the
-first level after it. The figure is the largest difference
-between the rising and the falling switching level over the sixteen
-comparators. A comparator that does not switch inside a window gives no
-figure.
+the run's steps cannot follow at fast_hot. A switching level lies halfway
+between the last level before a master's decision changes and the first
+level after it. The figure is the largest difference between the rising and
+the falling switching level over the sixteen masters. The bench gives no
+figure unless every master is decided low at -130 mV and high at +130 mV and
+switches inside both windows, so a missing master output gives none either.
 
-The table below lists the CI run of this version on the schematic.
+The table below lists the runs of this version that read the masters, one
+``signoff sim`` at typical in each configuration, both on the extracted
+columns. slow_cold and fast_hot were not run with this reading.
 
-=========================== ========= ========= =========
-Figure                      typical   slow_cold fast_hot
-=========================== ========= ========= =========
-hysteresis_mv               0         0         0
-Minutes of the run in CI    2.6       2.7       2.3
-=========================== ========= ========= =========
+=========================== ================== ==================
+Figure                      converter, typical array, typical
+=========================== ================== ==================
+hysteresis_mv               0.5                0.5
+Minutes of the ngspice run  2.1                2.5
+=========================== ================== ==================
 
-Every comparator switched between -0.25 and +0.25 mV in both directions. The
-steps resolve 0.5 mV, so a figure of 0 means a hysteresis below 0.5 mV. The
-master and slave without the neutralising devices gave no figure in this
-bench at typical, because no comparator switched inside the window. In a copy
-of the bench with a window of +-11.5 mV in 1 mV steps, all sixteen switched at
+Both runs read the same levels. Fourteen masters switched at 0 mV going up and at 0.5 mV going
+down, master 0 at 0.5 and 0 mV and master 15 at 0 and -0.5 mV. The steps
+resolve 0.5 mV, so a figure of 0.5 means a hysteresis of at most 1 mV. The
+CI run of the previous version, which read the slave outputs, gave 0.5, 0 and
+0.5 mV at typical, slow_cold and fast_hot on the extraction. The master and
+slave without the neutralising devices gave no figure in this bench at
+typical, because no comparator switched inside the window. In a copy of the
+bench with a window of +-11.5 mV in 1 mV steps, all sixteen switched at
 +6 mV going up and -6 mV going down, a hysteresis of 12 mV.
+
+5.2 Offset run of the static bench
+----------------------------------
+
+The static bench takes the front end's DC sweep and adds each master's own
+offset to its crossings. Its offset run drives every comparator from one ramp
+through 270 ohm, from -20 to +20 mV in 2 mV steps, one step per clock period
+from 6 ns, with the fine array on the clock buffer's outputs. Each master's
+offset is the ramp level halfway between its last low and its first high
+decision. A master read under 30 mV away from the step that crosses its
+offset, one whose decisions do not cover the ramp, or a missing output stops
+the bench. The bench writes the sixteen offsets into static_master_offsets.txt
+in its run folder.
+
+Master transition T_k is the crossing of comparator k mod 16 nearest k,
+moved by that comparator's offset, for k from 0 to 64. Comparator 0's
+crossings near 0 and 64 serve as T_0 and T_64. At transition k, slave k mod 16
+votes with the masters of transitions k - 1, k and k + 1, so the converter's
+transition k is the median of T_k-1, T_k and T_k+1. The median bounds a master whose own
+offset passes a neighbour's transition, as the slave's vote does.
+
+The table below lists the ``signoff sim`` runs of the static bench at typical
+with this reading, on the extracted columns. The run without mismatch judges
+the dnl and inl rows, and the 30 seeds judge the dnl_mismatch row.
+
+================================== ================ ====================
+Figure                             no mismatch      30 seeds
+================================== ================ ====================
+dnl_lsb                            0.126            worst 1.122, seed 24
+inl_lsb                            0.333            worst 1.842, seed 2
+offset_max_mv                      0.077            worst 12.06, seed 3
+Minutes of the two decks           4.3              2.2 to 4.8
+================================== ================ ====================
+
+Twenty of the 30 seeds read more than 0.7 LSB of DNL. The own offsets of the
+480 masters of the 30 seeds have a sigma of 3.14 mV. Design note 32 compares
+these figures with those of the former reading, which took the slave outputs.
 
 6. Layout
 =========
