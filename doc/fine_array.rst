@@ -208,25 +208,31 @@ figure unless every master is decided low at -130 mV and high at +130 mV and
 switches inside both windows, so a missing master output gives none either.
 
 The table below lists the runs of this version that read the masters, one
-``signoff sim`` at typical in each configuration, both on the extracted
-columns. slow_cold and fast_hot were not run with this reading.
+``signoff sim`` at each corner in each configuration, both on the extracted
+columns, with the minutes of each ngspice run.
 
-=========================== ================== ==================
-Figure                      converter, typical array, typical
-=========================== ================== ==================
-hysteresis_mv               0.5                0.5
-Minutes of the ngspice run  2.1                2.5
-=========================== ================== ==================
+=================================== ========= ========= =========
+Figure                              typical   slow_cold fast_hot
+=================================== ========= ========= =========
+hysteresis_mv, converter            0.5       0         1
+hysteresis_mv, array                0.5       0         1
+Minutes, converter configuration    2.1       2.7       2.3
+Minutes, array configuration        2.5       2.3       2.6
+=================================== ========= ========= =========
 
-Both runs read the same levels. Fourteen masters switched at 0 mV going up and at 0.5 mV going
-down, master 0 at 0.5 and 0 mV and master 15 at 0 and -0.5 mV. The steps
-resolve 0.5 mV, so a figure of 0.5 means a hysteresis of at most 1 mV. The
-CI run of the previous version, which read the slave outputs, gave 0.5, 0 and
-0.5 mV at typical, slow_cold and fast_hot on the extraction. The master and
-slave without the neutralising devices gave no figure in this bench at
-typical, because no comparator switched inside the window. In a copy of the
-bench with a window of +-11.5 mV in 1 mV steps, all sixteen switched at
-+6 mV going up and -6 mV going down, a hysteresis of 12 mV.
+Both configurations read the same levels at each corner. At slow_cold every
+master switched at 0 mV in both directions. At typical and fast_hot fourteen
+masters switched at 0 mV going up and at 0.5 mV going down. Masters 0 and 15,
+whose outputs the wrap's inverted votes take, read 0.5 and 0 mV and 0 and
+-0.5 mV at typical, and 1 and 0 mV and 0.5 and -0.5 mV at fast_hot, which
+makes the figure of 1 mV there, on the row's limit. The steps resolve 0.5 mV,
+so a figure of 1 means a hysteresis from 0.5 to 1.5 mV. The CI run of the
+previous version read 0.5, 0 and 0.5 mV at typical, slow_cold and fast_hot on
+the extraction from the slave outputs, which follow the majority of three
+masters. The master and slave without the neutralising devices gave no figure
+in this bench at typical, because no comparator switched inside the window.
+In a copy of the bench with a window of +-11.5 mV in 1 mV steps, all sixteen
+switched at +6 mV going up and -6 mV going down, a hysteresis of 12 mV.
 
 5.2 Offset run of the static bench
 ----------------------------------
