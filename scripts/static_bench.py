@@ -1,5 +1,5 @@
 # ==============================================================================
-# static_bench.py        Static linearity from DC sweep and comparator offsets
+# static_bench.py        Static linearity from DC sweep and master offsets
 # ==============================================================================
 import os
 import subprocess
