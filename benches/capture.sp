@@ -129,15 +129,14 @@ r_sn15      tn15 SN15 {source_ohm}
 * ------------------------------------------------------------------------------
 * Clock buffer, array and encoder loads
 * ------------------------------------------------------------------------------
+.include $ROOT/circuits/fine_array.spice
+
 xclock      VCCA VDDD 0 NBIAS PD CLKP CLKN CKFP CKFN CKCP CKCN ENCCLK clock_buffer
-* every column on the bench clock, without the spine
-xdut        VCCA VDDD 0 NBIAS PD
-+ CKFP CKFP CKFP CKFP CKFP CKFP CKFP CKFP CKFP CKFP CKFP CKFP CKFP CKFP CKFP CKFP CKFP CKFP
-+ CKFN CKFN CKFN CKFN CKFN CKFN CKFN CKFN CKFN CKFN CKFN CKFN CKFN CKFN CKFN CKFN CKFN CKFN
+xdut        VCCA VDDD 0 NBIAS PD CKFP CKFN
 + SP0 SN0 SP1 SN1 SP2 SN2 SP3 SN3 SP4 SN4 SP5 SN5 SP6 SN6 SP7 SN7
 + SP8 SN8 SP9 SN9 SP10 SN10 SP11 SN11 SP12 SN12 SP13 SN13 SP14 SN14 SP15 SN15
 + FINE0 FINE1 FINE2 FINE3 FINE4 FINE5 FINE6 FINE7 FINE8 FINE9 FINE10 FINE11 FINE12 FINE13 FINE14 FINE15
-+ fine_columns
++ fine_array
 xload0      VDDD 0 FINE0 fine_output_load
 xload1      VDDD 0 FINE1 fine_output_load
 xload2      VDDD 0 FINE2 fine_output_load
@@ -166,7 +165,8 @@ xloadclock  VDDD 0 ENCCLK fine_output_load
 * its figure unprinted.
 .control
 set num_threads=1
-save v(VDDD) v(ENCCLK) v(CKFP) v(CKFN) v(xdut.x8.slavep) v(xdut.x8.slaven)
+save v(VDDD) v(ENCCLK) v(CKFP) v(CKFN) v(xdut.xcolumns.x8_slavep) v(xdut.xcolumns.x8_slaven)
+save v(xdut.CKP17) v(xdut.CKN17)
 save v(FINE0) v(FINE1) v(FINE2) v(FINE3) v(FINE4) v(FINE5) v(FINE6) v(FINE7)
 save v(FINE8) v(FINE9) v(FINE10) v(FINE11) v(FINE12) v(FINE13) v(FINE14) v(FINE15)
 tran 20p 21n uic
@@ -187,9 +187,9 @@ meas tran clock_low  min v(ENCCLK) from=8n
 meas tran clock_high max v(ENCCLK) from=8n
 
 * delays of FINE8, which switches on a two-to-one vote, from the clock and
-* from its slave output
+* from its slave output, named as in the extraction of the columns
 let clock       = v(CKFP) - v(CKFN)
-let slave       = v(xdut.x8.slavep) - v(xdut.x8.slaven)
+let slave       = v(xdut.xcolumns.x8_slavep) - v(xdut.xcolumns.x8_slaven)
 let fine_rise   = -1
 let fine_fall   = -1
 let edge_before_rise  = -1
@@ -204,6 +204,30 @@ meas tran edge_before_rise when clock=0 rise=last from=$&rise_from to=$&fine_ris
 meas tran edge_before_fall when clock=0 rise=last from=$&fall_from to=$&fine_fall
 meas tran slave_rise when slave=0 rise=last from=$&rise_from to=$&fine_rise
 meas tran slave_fall when slave=0 fall=last from=$&fall_from to=$&fine_fall
+
+* spine fall at column 17, the far end, from 80 to 20 percent of its swing
+* The slower side counts. CKN falls at the latch edge and CKP one half
+* period later.
+let spine_fall = -1
+let fall_found = 0
+foreach side CKP17 CKN17
+  let far_high  = -1
+  let far_low   = -1
+  let fall_from = -1
+  let fall_to   = -1
+  meas tran far_high max v(xdut.$side) from=8n
+  meas tran far_low  min v(xdut.$side) from=8n
+  let upper = far_low + 0.8*(far_high - far_low)
+  let lower = far_low + 0.2*(far_high - far_low)
+  meas tran fall_from when v(xdut.$side)=$&upper fall=1 from=10n
+  meas tran fall_to   when v(xdut.$side)=$&lower fall=1 from=$&fall_from
+  if (far_high gt far_low + 0.1) and (fall_from gt 0) and (fall_to gt fall_from)
+    let fall_found = fall_found + 1
+    if fall_to - fall_from gt spine_fall
+      let spine_fall = fall_to - fall_from
+    end
+  end
+end
 
 let setup  = 1
 let hold   = 1
@@ -259,6 +283,10 @@ end
 if (fine_fall gt 0) and (slave_fall gt 0)
   let converter_fall_ps = 1e12*(fine_fall - slave_fall)
   echo converter_fall_ps = $&converter_fall_ps
+end
+if fall_found eq 2
+  let spine_fall_ps = 1e12*spine_fall
+  echo spine_fall_ps = $&spine_fall_ps
 end
 echo encclk_low_v = $&clock_low
 echo encclk_high_v = $&clock_high
