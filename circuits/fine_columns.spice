@@ -52,16 +52,110 @@ xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=3
 .ends fine_slave
 
 * ------------------------------------------------------------------------------
+* Master latch of the array
+* ------------------------------------------------------------------------------
+* comparator_master at 200 uA into 500 ohm, a 0.1 V swing, because
+* each drawn output carries 55 to 72 fF of wiring. At 150 uA into 1 kohm the
+* track time constant on the extraction left aperture_error at 0.87 to
+* 0.91 LSB. The coarse comparators keep comparator_master.
+.subckt fine_master VCCA VSS NBIAS CKP CKN INP INN OUTP OUTN
+
+* loads, 200 uA x 500 ohm = 0.1 V swing
+xr_loadp    VCCA OUTP VSS       rppd w=1u l=1.66u
+xr_loadn    VCCA OUTN VSS       rppd w=1u l=1.66u
+
+* input pair, four separate instances per device for the matching budget
+xq_inp1     OUTN INP  track VSS npn13G2 selft=0
+xq_inp2     OUTN INP  track VSS npn13G2 selft=0
+xq_inp3     OUTN INP  track VSS npn13G2 selft=0
+xq_inp4     OUTN INP  track VSS npn13G2 selft=0
+xq_inn1     OUTP INN  track VSS npn13G2 selft=0
+xq_inn2     OUTP INN  track VSS npn13G2 selft=0
+xq_inn3     OUTP INN  track VSS npn13G2 selft=0
+xq_inn4     OUTP INN  track VSS npn13G2 selft=0
+
+* regeneration pair
+xq_latchp   OUTP OUTN latch VSS npn13G2 selft=0
+xq_latchn   OUTN OUTP latch VSS npn13G2 selft=0
+
+* clock pair
+xq_track    track CKN tail  VSS npn13G2 selft=0
+xq_hold     latch CKP tail  VSS npn13G2 selft=0
+
+* tail, four units
+xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=4
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+.ends fine_master
+
+* ------------------------------------------------------------------------------
+* CML-to-CMOS converter of the array
+* ------------------------------------------------------------------------------
+* cml_converter with its VDDD level sized for the drawn wiring, 17 fF on LEVEL
+* and on HOLD and 10 fF on OUT, where cml_converter took 650 to 840 ps from
+* the slave output to OUT. The level nmos mirrors the diode two to one
+* against a pull-up twice as wide, and the output inverter is doubled.
+.subckt fine_converter VCCA VDDD VSS NBIAS PD INP INN OUT
+
+* buffer, 150 uA x 2.7 kohm = 0.4 V
+xr_bufferp  VCCA bufferp VSS    rppd w=1u l=10.2u
+xr_buffern  VCCA buffern VSS    rppd w=1u l=10.2u
+xq_bufferp  buffern INP buffer VSS npn13G2 selft=0
+xq_buffern  bufferp INN buffer VSS npn13G2 selft=0
+xm_buffer   buffer NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=3
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* emitter followers, 100 uA each into the pair gates
+xq_followp  VCCA bufferp gatep VSS npn13G2 selft=0
+xq_followm  VCCA buffern gaten VSS npn13G2 selft=0
+xm_sinkp    gatep NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=2
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm_sinkn    gaten NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=2
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+
+* pmos tail, one unit mirrored three times
+xm_biasref  pbias NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1
++ as=3.4p ad=3.4p ps=20.68u pd=20.68u
+xm_biasdiode pbias pbias VCCA VCCA sg13_hv_pmos w=40u l=0.5u ng=1
++ as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xm_tail     common pbias VCCA VCCA sg13_hv_pmos w=40u l=0.5u ng=1 m=3
++ as=13.6p ad=13.6p ps=80.68u pd=80.68u
+
+* steering pair
+xm_pairp    VSS gatep common VCCA sg13_hv_pmos w=16u l=0.45u ng=2
++ as=5.44p ad=2.72p ps=32.68u pd=16.68u
+xm_pairn    level gaten common VCCA sg13_hv_pmos w=16u l=0.45u ng=2
++ as=5.44p ad=2.72p ps=32.68u pd=16.68u
+
+* level diode and 10 uA bleed
+xm_leveldiode level level VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm_bleed    level NBIAS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
++ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* VDDD level, 180 to 290 uA against a pull-up of 80 to 150 uA
+xm_down     hold level VSS VSS  sg13_hv_nmos w=4u l=0.45u ng=2
++ as=1.36p ad=0.68p ps=8.68u pd=4.68u
+xm_up       hold VSS VDDD VDDD  sg13_lv_pmos w=1u l=0.25u ng=1
++ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* output, one register input and 10 fF of wire
+xm_outp     OUT hold VDDD VDDD  sg13_lv_pmos w=4u l=0.13u ng=2
++ as=1.36p ad=0.68p ps=8.68u pd=4.68u
+xm_outn     OUT hold VSS VSS    sg13_lv_nmos w=2u l=0.13u ng=2
++ as=0.68p ad=0.34p ps=4.68u pd=2.68u
+.ends fine_converter
+
+* ------------------------------------------------------------------------------
 * Comparator slice
 * ------------------------------------------------------------------------------
 * MASTERP/N leave the slice for the slaves on either side. LOWP/N and UPP/N
 * come from the masters below and above.
 .subckt fine_comparator VCCA VDDD VSS NBIAS PD CKP CKN INP INN
 + LOWP LOWN MASTERP MASTERN UPP UPN OUT
-xmaster     VCCA VSS NBIAS CKP CKN INP INN MASTERP MASTERN comparator_master
+xmaster     VCCA VSS NBIAS CKP CKN INP INN MASTERP MASTERN fine_master
 xslave      VCCA VSS NBIAS CKP CKN LOWP LOWN MASTERP MASTERN UPP UPN
 +           slavep slaven fine_slave
-xconverter  VCCA VDDD VSS NBIAS PD slavep slaven OUT cml_converter
+xconverter  VCCA VDDD VSS NBIAS PD slavep slaven OUT fine_converter
 .ends fine_comparator
 
 * ------------------------------------------------------------------------------

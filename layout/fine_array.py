@@ -243,10 +243,10 @@ def group(cell, stubs, y, devices, tap="p", net="VSS"):
 def master_groups():
     inputs = [npn("MASTERN", "INP", "mtrack") if side == "P" else npn("MASTERP", "INN", "mtrack")
               for side in "PNNPPNNP"]
-    tail = [mos("nmosHV", "30u", "0.5u", 3, "mtail", "NBIAS", "VSS")]
+    tail = [mos("nmosHV", "40u", "0.5u", 4, "mtail", "NBIAS", "VSS")]
     core = ([npn("mtrack", "CKN", "mtail"), npn("mlatch", "CKP", "mtail")] + inputs +
             [npn("MASTERP", "MASTERN", "mlatch"), npn("MASTERN", "MASTERP", "mlatch"),
-             rppd("3.58u", "VCCA", "MASTERP"), rppd("3.58u", "VCCA", "MASTERN")])
+             rppd("1.66u", "VCCA", "MASTERP"), rppd("1.66u", "VCCA", "MASTERN")])
     return [(tail, "p", "VSS"), (core, "p", "VSS")]
 
 
@@ -287,15 +287,15 @@ def converter_groups(load):
             mos("nmosHV", "10u", "0.5u", 1, "pbias", "NBIAS", "VSS"),
             mos("nmosHV", "2u", "0.45u", 1, "level", "level", "VSS"),
             mos("nmosHV", "2u", "0.5u", 1, "level", "NBIAS", "VSS"),
-            mos("nmosHV", "2u", "0.45u", 1, "hold", "level", "VSS")]
+            mos("nmosHV", "4u", "0.45u", 2, "hold", "level", "VSS")]
     pmos = [mos("pmosHV", "40u", "0.5u", 2, "pbias", "pbias", "VCCA"),
             mos("pmosHV", "120u", "0.5u", 6, "common", "pbias", "VCCA"),
             mos("pmosHV", "16u", "0.45u", 2, "VSS", "gatep", "common"),
             mos("pmosHV", "16u", "0.45u", 2, "level", "gaten", "common")]
-    logic_p = [mos("pmos", "0.5u", "0.25u", 1, "hold", "VSS", "VDDD"),
-               mos("pmos", "2u", "0.13u", 1, "OUT", "hold", "VDDD"),
+    logic_p = [mos("pmos", "1u", "0.25u", 1, "hold", "VSS", "VDDD"),
+               mos("pmos", "4u", "0.13u", 2, "OUT", "hold", "VDDD"),
                ("row", 2.6, LOAD_PMOS if load else None)]
-    logic_n = [mos("nmos", "1u", "0.13u", 1, "OUT", "hold", "VSS"),
+    logic_n = [mos("nmos", "2u", "0.13u", 2, "OUT", "hold", "VSS"),
                ("row", 2.0, LOAD_NMOS if load else None)]
     return [(bipolar, "p", "VSS"), (pmos, "n", "VCCA"), (nmos, "p", "VSS"),
             (logic_p, "n", "VDDD"), (logic_n, "p", "VSS")]
