@@ -49,8 +49,12 @@ r_clkn      clkn_s CLKN {clock_ohm}
 * ------------------------------------------------------------------------------
 * Fold position x, in LSB
 * ------------------------------------------------------------------------------
-* Steps 100 ps after each rising clock edge, while the masters hold.
-vfold       fold 0 pulse(7.5 23.5 {tclk/2+100p} 50p 50p {tclk-50p} {2*tclk})
+* Steps 300 ps after each rising clock edge, while the masters hold.
+* Step no sooner, because the drawn spine reaches the far columns with a
+* 160 ps fall. At 100 ps the clock pairs had not yet switched, and the step,
+* which sweeps a tap through its 0.2 V peak in 50 ps, overturned master 7
+* regenerating from its 0.5 LSB input.
+vfold       fold 0 pulse(7.5 23.5 {tclk/2+300p} 50p 50p {tclk-50p} {2*tclk})
 
 * ------------------------------------------------------------------------------
 * Interpolator model
