@@ -51,8 +51,12 @@ cwr1 RP VSS 30f   ; wire estimate, three buffers
 cwr2 RN VSS 30f   ; wire estimate, three buffers
 
 * fine, coarse and encoder buffers
-* The coarse spine carries six comparators and 60 fF, a third of the fine
-* spine's load, so a third of the follower current gives the same falling slew.
+* The fine followers sink 1.5 mA each into the drawn spine, about 1.6 pF with
+* its clock devices, and its far column falls from 80 to 20 percent in 155
+* to 162 ps. At 2.25 mA the fall took 120 ps and the capture margin did not
+* grow, because the followers' higher Vbe lowered the clock levels. The
+* coarse spine carries six comparators and 60 fF, so a third of the follower
+* current gives it a faster fall than the fine spine's.
 xbf  VCCA VSS NBIAS RP RN CKFP CKFN clock_cml sink=30
 xbc  VCCA VSS NBIAS RP RN CKCP CKCN clock_cml sink=10
 xbe  VCCA VSS NBIAS RP RN CKEP CKEN clock_stage
