@@ -3,8 +3,8 @@
 * ==============================================================================
 * OUT is high when INP is above INN. A two-to-one vote leaves only a third of
 * the slave swing, so an npn buffer restores 0.4 V before the pmos pair. The
-* fine and coarse comparators and the encoder clock use this one cell, so the
-* encoder clock is delayed as much as the data it captures.
+* coarse comparators and the encoder clock use this cell. The fine array takes
+* fine_converter, the same CML part with a level sized for its drawn wiring.
 *
 * PD is not used inside. NBIAS is 0 V in power-down, so every tail and the
 * bleed stop, LEVEL decays to a few hundred mV on its diode, the level nmos

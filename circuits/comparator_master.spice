@@ -4,7 +4,8 @@
 * Every npn13G2 carries selft=0, which removes the thermal node of the model.
 * Tracks while CKP is low and latches on the rising edge of CKP - CKN. The clock
 * comes from emitter followers of the clock buffer, so the clock-pair emitters
-* sit one Vbe under the clock high level.
+* sit one Vbe under the clock high level. The coarse comparators use this
+* cell, and the fine array takes fine_master, sized for its drawn wiring.
 
 .subckt comparator_master VCCA VSS NBIAS CKP CKN INP INN OUTP OUTN
 

@@ -582,3 +582,93 @@ stopped the ramp deck sooner. The estimate stays at 150 fF and the options
 as they were. The fine clock buffer's followers sink 1.5 mA each into about
 1.6 pF of drawn spine and clock devices, and they are to be sized for it
 when the converter takes the drawn columns.
+
+32. Converter level on the drawn wiring
+---------------------------------------
+
+On the extraction the capture bench read a setup margin of 198 ps at typical
+(``signoff sim``, extracted columns). The saved nodes of comparator 8 put its
+slave output through zero 274 to 326 ps after the clock edge and the pair
+gates 30 ps later, but FINE8 followed 600 ps after the gates, where the
+encoder clock's converter took 110 ps from its gates to its HOLD. LEVEL and
+HOLD each carry 17 fF of wiring and FINE8 10 fF. LEVEL swung between 0.2 and
+1.2 V on 150 uA, and the weak pull-up let HOLD rise only as LEVEL decayed on
+its diode, about 1 V/ns near threshold, so each edge of HOLD took 300 to
+420 ps and the inverter another 180 to 200 ps on that slow input.
+
+The fine comparators now take ``fine_converter``, a cell of the array in
+circuits/fine_columns.spice. Its CML part is cml_converter's. The level nmos
+mirrors the diode two to one (w = 4 um), the pull-up is twice as wide
+(w = 1 um) and the output inverter is doubled. The coarse comparators and the
+encoder clock keep cml_converter. Setup read 329 ps at typical and 239 ps at
+slow_cold with the masters of that time (``signoff sim``, extracted
+columns).
+
+Two other levels were tried and dropped, each on the same bench at typical.
+A push-pull level, a second diode on the other drain of the pair driving a
+pmos mirror onto HOLD, read 275 ps, because the new diode node carried 21 fF
+of wiring and rose as slowly as LEVEL. A 50 uA bleed with a three to one
+mirror sped the falling output by 90 ps and slowed the rising one by 240 ps,
+as the bleed took a third of the current that charges LEVEL.
+
+33. Spine fall of the fine clock buffer
+---------------------------------------
+
+The capture bench now drives the columns through ``fine_array``, the drawn
+spine with its ladder, and prints the fall of the far column (column 17) from
+80 to 20 percent of its swing as spine_fall_ps. With the followers at 30 sink
+units (1.5 mA each) it read 162 ps at typical and 155 ps at slow_cold. At 45
+units (2.25 mA each, 1.5 mA more from VCCA) it read 120 ps at typical, and
+the setup margin fell from 329 to 314 ps, because the followers' higher Vbe
+lowered both clock levels by 26 mV and the slave switched later. The
+followers stay at 30 units.
+
+34. Master loads for the aperture on the extraction
+---------------------------------------------------
+
+aperture_error read 0.874, 0.913 and 0.882 LSB at typical, slow_cold and
+fast_hot on the extraction (design review of issue 12). The worst
+transitions are 30 and 34 at mid-scale, where the sine is steepest, on masters
+14 and 2, and the next worst are on masters 6 and 10. Those four masters take
+the taps that the folders drive directly, and they lead the median delay by
+13 to 15 ps, against the interpolated taps. A lower master load shortens the
+track time constant on the wiring and lowers the master's Miller load on its
+tap, and the spread shrinks with it. The fine comparators now take
+``fine_master``, comparator_master with four tail units (200 uA) and loads of
+about 500 ohm (rppd l = 1.66 um), for a swing of 0.1 V. The coarse
+comparators keep comparator_master.
+
+Each step below was run on the extraction with ``signoff sim``.
+
+======================== ========= ========= ========= ===========
+Master tail and load     typical   slow_cold fast_hot  coarse_skew
+======================== ========= ========= ========= ===========
+150 uA, 1 kohm (review)  0.874     0.913     0.882     61 to 64 ps
+200 uA, 750 ohm          0.805     0.837     0.763     48 to 49 ps
+200 uA, 560 ohm          0.711     0.756     0.655     34 ps
+200 uA, 500 ohm          0.668     0.718     0.623     29 to 31 ps
+======================== ========= ========= ========= ===========
+
+The smaller swing slows the slaves' votes. With 560 ohm the capture setup
+margin at typical fell from 329 to 279 ps, and with 500 ohm it read 273 ps
+at typical and 227 ps at slow_cold. The extracted hysteresis of the array's
+configuration read 0.5, 1.0 and 1.0 mV at typical, slow_cold and fast_hot,
+against 0.5, 0 and 0.5 mV with the old masters, which leaves no margin under
+its 1 mV row.
+
+35. Capture bench stepped its input inside the latch edge
+---------------------------------------------------------
+
+With the masters of note 34 the capture bench lost FINE7 at typical, as the
+design review of issue 12 had seen at fast_hot. Master 7 tracked -25 mV from
+its 0.5 LSB input and regenerated positive. The saved nodes showed the fold
+step of the bench, 100 ps after the bench's clock edge, arriving while the
+far column's CKN was still falling and the track pair still conducted. The
+step sweeps tap 7 through its peak of +0.2 V within 50 ps, and the master took
+it. The same deck with every extracted npn13G2 set to selft = 0 failed the
+same way, so it is not the devices' self-heating. The bench now steps the
+fold 300 ps after the clock edge. A full-scale sine at 242 MHz moves a tap by
+at most 0.7 V/ns, against the bench step's 4 V/ns. With the masters of note
+34 every output then switched, and the bench read setup margins of 273, 227
+and 205 ps and hold margins of 1443, 1506 and 1417 ps at typical, slow_cold
+and fast_hot (``signoff sim``, extracted columns).

@@ -12,20 +12,21 @@ Fine Array
 The fine array latches the sixteen interpolated signals SP[p] - SN[p] into the
 cyclic thermometer code of the position inside a fold. Each comparator is a
 master latch, an averaging slave and a CML-to-CMOS converter, kept as the
-subcircuits ``comparator_master`` (its own leaf cell, shared with the coarse
-comparators), ``fine_slave`` and ``cml_converter`` (its own leaf cell, shared
-with the coarse comparators and the encoder clock) and joined
-in ``fine_comparator``.
+subcircuits ``fine_master``, ``fine_slave`` and ``fine_converter`` and joined
+in ``fine_comparator``, all in circuits/fine_columns.spice. The master and
+the converter are the array's own cells, sized for the drawn wiring. The
+coarse comparators keep ``comparator_master`` and ``cml_converter``, and the
+encoder clock keeps ``cml_converter``.
 
-The master is a two-level CML latch with rppd loads of 1 kohm and a tail of
-three units (150 uA), for a latched swing of 0.15 V. The input pair sits at
-collector level and the clock pair below it takes CKP and CKN directly from
-the emitter followers of the clock buffer. It tracks while CKP is low and
-latches on the rising edge of CKP - CKN. Each input device is four separate
-npn13G2 instances in parallel, as the matching budget asks. The loads are
-1 kohm so that the drawn outputs, with about 55 fF of wiring each, recover
-from the last decision within the track half (design note 28). The 0.15 V
-swing still steers each voting pair of the slaves fully.
+The master is a two-level CML latch with rppd loads of about 500 ohm and a
+tail of four units (200 uA), for a latched swing of 0.1 V. The input pair
+sits at collector level and the clock pair below it takes CKP and CKN
+directly from the emitter followers of the clock buffer. It tracks while CKP
+is low and latches on the rising edge of CKP - CKN. Each input device is four
+separate npn13G2 instances in parallel, as the matching budget asks. The
+drawn outputs carry 55 to 72 fF of wiring each, and the low load keeps their
+track time constant and the master's Miller load on its tap small enough for
+the aperture row (design notes 28 and 34).
 
 The slave has a tail of three units split into equal thirds by three clock
 devices on CKP. Each third feeds a pair driven by master p - 1, p or p + 1,
@@ -50,9 +51,11 @@ opposite sign.
 The converter restores full swing with an npn buffer of 0.4 V, because the
 HV PMOS pair cannot steer its current fully on 0.125 V. Emitter followers take
 the buffer output to the gates of the HV PMOS pair. One drain of the pair feeds
-a diode-connected HV NMOS, and a second HV NMOS mirrors that current one to
-one against a weak LV PMOS pull-up on VDDD, so the level follows the NMOS
-threshold at every corner. A 10 uA bleed from NBIAS empties the diode while
+a diode-connected HV NMOS, and a second HV NMOS mirrors that current two to
+one against an LV PMOS pull-up on VDDD, so the level follows the NMOS
+threshold at every corner. The mirror, the pull-up and the output inverter
+are twice those of ``cml_converter``, for the 17 fF of wiring on LEVEL and on
+HOLD (design note 32). A 10 uA bleed from NBIAS empties the diode while
 the pair is steered away. An LV inverter drives FINE[p], so no thin-oxide
 device sees VCCA. PD is a port of the cell but is not used inside. In
 power-down NBIAS is at 0 V, every tail and the bleed stop, the mirror carries
@@ -119,6 +122,25 @@ and has not been rerun since. The third unit adds 50 uA to each comparator and
 raises the input bias by half, and the rebuilt converter draws about 100 uA
 more from VCCA. The input bias flows only while the master tracks, and the
 dummies double it on SP0, SN0, SP8 and SN8.
+
+This version changes the currents in the table below, at 50 uA per tail unit
+at typical, counted from the unit count and not from a power run. The
+dummies draw the real comparators' currents while they stay biased.
+
+=========================== ============================ ================
+Device group                Change                       VCCA, typical
+=========================== ============================ ================
+Masters, 16 comparators     tail 3 to 4 units            +0.80 mA
+Masters, 2 dummies          tail 3 to 4 units            +0.10 mA
+Converters, VCCA part       unchanged                    0
+Fine clock followers        unchanged, 30 units each     0
+Total                                                    +0.90 mA
+=========================== ============================ ================
+
+At 2.5 V the total adds 2.25 mW to the 156.7 mW of typical power, against
+the limit of 160 mW. Each converter's pull-up is twice as wide and draws
+from VDDD while its HOLD is low, where cml_converter drew 40 to 75 uA. That
+VDDD current has not been measured.
 
 4. Averaging bench
 ==================
@@ -233,8 +255,8 @@ sixteen comparators and the high dummy. The row is folded, so column 1 + 2k
 holds comparator k and column 2 + 2k comparator 15 - k, and comparators 0 and
 8 stand at the ends. Every other slice is mirrored about its vertical axis,
 so neighbours face each other with their track fields or with their device
-columns. The drawn cell ``fine_columns`` is 627.0 um wide and 602.2 um tall,
-and LVS gives an area of 377,550 um2.
+columns. The drawn cell ``fine_columns`` is 627.0 um wide and 598.8 um tall,
+and LVS gives an area of 375,461 um2.
 
 Each slice holds, from the bottom up, the input ties of the dummies, the
 bottom rails (VSS and VCCA), the master, the averaging band, the slave's
@@ -309,39 +331,53 @@ converter leaves it unused.
 The array's configuration matches ``fine_columns`` by LVS against its
 schematic and simulates the hysteresis bench of section 5 on its extracted
 netlist. The register load of the benches is drawn as its own cell beside the
-array. The table below lists what the CI run of this version gave, which
-ended SIGNOFF PASS for the array.
+array. The table below lists what ``signoff run`` of the array's
+configuration gave on this drawing, on one core outside CI. It ended SIGNOFF
+PASS for the array.
 
 =========================== =====================================================================
 Check                       Result
 =========================== =====================================================================
 DRC, KLayout deck           no violation in fine_columns and fine_output_load
 LVS                         985 devices after merging and 89 ports match
-Area                        377,550 um2
+Area                        375,461 um2
 Planted missing via         caught by LVS
-Hysteresis                  0.5, 0 and 0.5 mV at typical, slow_cold, fast_hot
-CPU time                    DRC 50 s, LVS 38 s, extraction 38 s, hysteresis 4.6 to 5.0 min a run
+Wiring                      11,965 fF (fine_columns.wiring_fF)
+Hysteresis                  0.5, 1.0 and 1.0 mV at typical, slow_cold, fast_hot
+Time                        DRC 58 s, extraction and LVS 86 s, hysteresis 2.4 to 4.7 min a run
 =========================== =====================================================================
 
-The extraction gives each master output 54 to 69 fF of wiring, counting the
-coupling to the opposite output twice. Every comparator switched within
-0.25 mV of zero in both directions at slow_cold, and at typical and fast_hot
-the rising level sat at or one step below the falling one. That is the sign
-of a kick against the last decision, which the neutralising devices' emitter
-straps leave on the slave outputs' side (design note 28).
+The extraction gives each master output 54 to 72 fF of wiring, counting the
+coupling to the opposite output twice. The masters of 0.1 V swing (design
+note 34) sit at the limit of 1 mV. At slow_cold every comparator switched at
++0.5 mV going up and 0 mV going down, and comparator 15 at -0.5 mV going
+down. At fast_hot nine comparators switched at 0 mV going up and 1 mV going
+down, a kick against the last decision of the kind that design note 28
+describes, and comparator 15 at 1 mV going up and 0 mV going down. The masters of 0.15 V swing read 0.5, 0 and 0.5 mV.
 
 7. Open items
 =============
 
-The converter's configuration still simulates the schematic of
-``fine_columns``. The clock buffer keeps a spine estimate of 150 fF, where the
-drawn spine extracts to 847 fF, until the fine buffer is sized for it (design
-note 31). A trial with the extracted columns in the converter (design note
-30) read aperture_error 0.87 LSB against 0.75, capture setup margins of 198
-and 83 ps against 200 ps at typical and slow_cold, and stopped the averaging
-bench. The slave outputs' wiring, the spine's edges and the converter's LEVEL
-and HOLD are the next steps, with the masters' output wiring for the aperture
-spread.
+The converter's configuration simulates the extraction of ``fine_columns``.
+The capture and aperture benches of that configuration, run one corner at a
+time with ``signoff sim`` on the drawing of this version, gave the figures
+below.
+
+=================================== ========= ========= =========
+Figure                              typical   slow_cold fast_hot
+=================================== ========= ========= =========
+capture_setup (ps, at least 200)    273       227       205
+capture_hold (ps, at least 200)     1443      1506      1417
+spine_fall_ps, column 17            163       157       177
+aperture_error (LSB, at most 0.75)  0.668     0.718     0.623
+coarse_skew (ps, at most 100)       29.0      28.6      30.6
+=================================== ========= ========= =========
+
+The setup margin at fast_hot is the thinnest, and the extracted hysteresis
+sits at its limit of 1 mV at slow_cold and fast_hot (section 6.5). The fine
+clock buffer's followers stay at 1.5 mA each (design note 33). The averaging,
+static and whole-converter benches have not been run on this drawing, nor the
+layout picture of Figure 1 redrawn.
 
 The array has not been run with mismatch, and the hysteresis has not been
 run with a single slave changing state per master, as in the converter.
