@@ -93,7 +93,7 @@ xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=4
 * cml_converter with its VDDD level sized for the drawn wiring, 17 fF on LEVEL
 * and on HOLD and 10 fF on OUT, where cml_converter took 650 to 840 ps from
 * the slave output to OUT. The level nmos mirrors the diode two to one
-* against a pull-up twice as wide, and the output inverter is doubled.
+* against a pull-up 1.8 times as wide, and the output inverter is doubled.
 .subckt fine_converter VCCA VDDD VSS NBIAS PD INP INN OUT
 
 * buffer, 150 uA x 2.7 kohm = 0.4 V
@@ -132,11 +132,13 @@ xm_leveldiode level level VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 xm_bleed    level NBIAS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
-* VDDD level, 180 to 290 uA against a pull-up of 80 to 150 uA
+* VDDD level, pull-up 0.9 um against a mirror of twice the diode
+* A narrower pull-up speeds the rising output and slows the falling one. At
+* 0.75 um the falling output at slow_cold took 120 ps more.
 xm_down     hold level VSS VSS  sg13_hv_nmos w=4u l=0.45u ng=2
 + as=1.36p ad=0.68p ps=8.68u pd=4.68u
-xm_up       hold VSS VDDD VDDD  sg13_lv_pmos w=1u l=0.25u ng=1
-+ as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm_up       hold VSS VDDD VDDD  sg13_lv_pmos w=0.9u l=0.25u ng=1
++ as=0.31p ad=0.31p ps=2.48u pd=2.48u
 
 * output, one register input and 10 fF of wire
 xm_outp     OUT hold VDDD VDDD  sg13_lv_pmos w=4u l=0.13u ng=2

@@ -598,11 +598,28 @@ its diode, about 1 V/ns near threshold, so each edge of HOLD took 300 to
 
 The fine comparators now take ``fine_converter``, a cell of the array in
 circuits/fine_columns.spice. Its CML part is cml_converter's. The level nmos
-mirrors the diode two to one (w = 4 um), the pull-up is twice as wide
+mirrors the diode two to one (w = 4 um), the pull-up was made twice as wide
 (w = 1 um) and the output inverter is doubled. The coarse comparators and the
 encoder clock keep cml_converter. Setup read 329 ps at typical and 239 ps at
 slow_cold with the masters of that time (``signoff sim``, extracted
 columns).
+
+With the masters of note 34 the rising output was the later edge at every
+corner, 611, 680 and 647 ps from the slave output at typical, slow_cold and
+fast_hot, and fast_hot kept only 205 ps of setup. A narrower pull-up speeds
+the rising output and slows the falling one. The table below gives the
+capture bench on the extraction for three widths.
+
+============== ==================== ==================== ====================
+Pull-up width  typical              slow_cold            fast_hot
+============== ==================== ==================== ====================
+1 um           273 ps (611 / 520)   227 ps (680 / 627)   205 ps (647 / 464)
+0.9 um         287 ps (597 / 562)   238 ps (670 / 669)   235 ps (617 / 519)
+0.75 um        247 ps (578 / 639)   160 ps (656 / 749)   238 ps (580 / 619)
+============== ==================== ==================== ====================
+
+Each cell gives the setup margin and, in brackets, the rising and falling
+delay of FINE8 from its slave output. The pull-up is 0.9 um wide.
 
 Two other levels were tried and dropped, each on the same bench at typical.
 A push-pull level, a second diode on the other drain of the pair driving a

@@ -53,9 +53,9 @@ HV PMOS pair cannot steer its current fully on 0.125 V. Emitter followers take
 the buffer output to the gates of the HV PMOS pair. One drain of the pair feeds
 a diode-connected HV NMOS, and a second HV NMOS mirrors that current two to
 one against an LV PMOS pull-up on VDDD, so the level follows the NMOS
-threshold at every corner. The mirror, the pull-up and the output inverter
-are twice those of ``cml_converter``, for the 17 fF of wiring on LEVEL and on
-HOLD (design note 32). A 10 uA bleed from NBIAS empties the diode while
+threshold at every corner. The mirror and the output inverter are twice
+those of ``cml_converter`` and the pull-up 1.8 times, for the 17 fF of wiring
+on LEVEL and on HOLD (design note 32). A 10 uA bleed from NBIAS empties the diode while
 the pair is steered away. An LV inverter drives FINE[p], so no thin-oxide
 device sees VCCA. PD is a port of the cell but is not used inside. In
 power-down NBIAS is at 0 V, every tail and the bleed stop, the mirror carries
@@ -138,7 +138,7 @@ Total                                                    +0.90 mA
 =========================== ============================ ================
 
 At 2.5 V the total adds 2.25 mW to the 156.7 mW of typical power, against
-the limit of 160 mW. Each converter's pull-up is twice as wide and draws
+the limit of 160 mW. Each converter's pull-up is 1.8 times as wide and draws
 from VDDD while its HOLD is low, where cml_converter drew 40 to 75 uA. That
 VDDD current has not been measured.
 
@@ -366,16 +366,17 @@ below.
 =================================== ========= ========= =========
 Figure                              typical   slow_cold fast_hot
 =================================== ========= ========= =========
-capture_setup (ps, at least 200)    273       227       205
-capture_hold (ps, at least 200)     1443      1506      1417
+capture_setup (ps, at least 200)    287       238       235
+capture_hold (ps, at least 200)     1481      1547      1460
 spine_fall_ps, column 17            163       157       177
 aperture_error (LSB, at most 0.75)  0.668     0.718     0.623
 coarse_skew (ps, at most 100)       29.0      28.6      30.6
 =================================== ========= ========= =========
 
-The setup margin at fast_hot is the thinnest, and the extracted hysteresis
-sits at its limit of 1 mV at slow_cold and fast_hot (section 6.5). The fine
-clock buffer's followers stay at 1.5 mA each (design note 33). The averaging,
+The aperture runs had the converters' earlier pull-up of 1 um, which the
+aperture bench holds in power-down. The extracted hysteresis sits at its
+limit of 1 mV at slow_cold and fast_hot (section 6.5). The fine clock
+buffer's followers stay at 1.5 mA each (design note 33). The averaging,
 static and whole-converter benches have not been run on this drawing, nor the
 layout picture of Figure 1 redrawn.
 

@@ -292,7 +292,7 @@ def converter_groups(load):
             mos("pmosHV", "120u", "0.5u", 6, "common", "pbias", "VCCA"),
             mos("pmosHV", "16u", "0.45u", 2, "VSS", "gatep", "common"),
             mos("pmosHV", "16u", "0.45u", 2, "level", "gaten", "common")]
-    logic_p = [mos("pmos", "1u", "0.25u", 1, "hold", "VSS", "VDDD"),
+    logic_p = [mos("pmos", "0.9u", "0.25u", 1, "hold", "VSS", "VDDD"),
                mos("pmos", "4u", "0.13u", 2, "OUT", "hold", "VDDD"),
                ("row", 2.6, LOAD_PMOS if load else None)]
     logic_n = [mos("nmos", "2u", "0.13u", 2, "OUT", "hold", "VSS"),
