@@ -54,13 +54,13 @@ xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=3
 * ------------------------------------------------------------------------------
 * Master latch of the array
 * ------------------------------------------------------------------------------
-* comparator_master at 200 uA into 500 ohm, a 0.1 V swing, because
+* comparator_master at 200 uA into about 500 ohm, a 0.1 V swing, because
 * each drawn output carries 55 to 72 fF of wiring. At 150 uA into 1 kohm the
 * track time constant on the extraction left aperture_error at 0.87 to
 * 0.91 LSB. The coarse comparators keep comparator_master.
 .subckt fine_master VCCA VSS NBIAS CKP CKN INP INN OUTP OUTN
 
-* loads, 200 uA x 500 ohm = 0.1 V swing
+* loads, about 500 ohm, 0.1 V swing at 200 uA
 xr_loadp    VCCA OUTP VSS       rppd w=1u l=1.66u
 xr_loadn    VCCA OUTN VSS       rppd w=1u l=1.66u
 

@@ -255,8 +255,8 @@ sixteen comparators and the high dummy. The row is folded, so column 1 + 2k
 holds comparator k and column 2 + 2k comparator 15 - k, and comparators 0 and
 8 stand at the ends. Every other slice is mirrored about its vertical axis,
 so neighbours face each other with their track fields or with their device
-columns. The drawn cell ``fine_columns`` is 627.0 um wide and 598.8 um tall,
-and LVS gives an area of 375,461 um2.
+columns. The drawn cell ``fine_columns`` is 627.0 um wide and 598.7 um tall,
+and LVS gives an area of 375,398 um2.
 
 Each slice holds, from the bottom up, the input ties of the dummies, the
 bottom rails (VSS and VCCA), the master, the averaging band, the slave's
@@ -340,11 +340,11 @@ Check                       Result
 =========================== =====================================================================
 DRC, KLayout deck           no violation in fine_columns and fine_output_load
 LVS                         985 devices after merging and 89 ports match
-Area                        375,461 um2
+Area                        375,398 um2
 Planted missing via         caught by LVS
-Wiring                      11,965 fF (fine_columns.wiring_fF)
+Wiring                      11,966 fF (fine_columns.wiring_fF)
 Hysteresis                  0.5, 1.0 and 1.0 mV at typical, slow_cold, fast_hot
-Time                        DRC 58 s, extraction and LVS 86 s, hysteresis 2.4 to 4.7 min a run
+Time                        DRC 64 s, extraction and LVS 27 s, hysteresis 3.5 to 6.3 min a run
 =========================== =====================================================================
 
 The extraction gives each master output 54 to 72 fF of wiring, counting the
@@ -377,8 +377,10 @@ The aperture runs had the converters' earlier pull-up of 1 um, which the
 aperture bench holds in power-down. The extracted hysteresis sits at its
 limit of 1 mV at slow_cold and fast_hot (section 6.5). The fine clock
 buffer's followers stay at 1.5 mA each (design note 33). The averaging,
-static and whole-converter benches have not been run on this drawing, nor the
-layout picture of Figure 1 redrawn.
+static, ramp, wake, vce and 750 MS/s benches have not been run on this
+drawing, nor the layout picture of Figure 1 redrawn. The sine bench ran once,
+at slow_cold on the drawing with the 1 um pull-up, and read 1 LSB against the
+1.5 LSB row, where the design review of issue 12 had read 2 LSB.
 
 The array has not been run with mismatch, and the hysteresis has not been
 run with a single slave changing state per master, as in the converter.
