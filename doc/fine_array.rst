@@ -347,13 +347,14 @@ Hysteresis                  0.5, 1.0 and 1.0 mV at typical, slow_cold, fast_hot
 Time                        DRC 64 s, extraction and LVS 27 s, hysteresis 3.5 to 6.3 min a run
 =========================== =====================================================================
 
-The extraction gives each master output 54 to 72 fF of wiring, counting the
-coupling to the opposite output twice. The masters of 0.1 V swing (design
+The extraction of this run gives each master output 63 to 80 fF of wiring,
+counting the coupling to the opposite output twice. The masters of 0.1 V swing (design
 note 34) sit at the limit of 1 mV. At slow_cold every comparator switched at
 +0.5 mV going up and 0 mV going down, and comparator 15 at -0.5 mV going
 down. At fast_hot nine comparators switched at 0 mV going up and 1 mV going
 down, a kick against the last decision of the kind that design note 28
-describes, and comparator 15 at 1 mV going up and 0 mV going down. The masters of 0.15 V swing read 0.5, 0 and 0.5 mV.
+describes, and comparator 14 at 1 mV going up and 0 mV going down. The
+masters of 0.15 V swing read 0.5, 0 and 0.5 mV.
 
 7. Open items
 =============
