@@ -106,7 +106,7 @@ xmfn EN NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u m=12 as=3p ad=3p ps=20.6u pd=20.
 * track inputs sets the largest time constant of the front end. The pair is
 * not degenerated. Each master's offset weighs against the taps' slope, which
 * the bare pair raises from 13.7 to 18.9 mV per LSB at typical, with the same
-* DC linearity at all three corners (design note 32).
+* DC linearity at all three corners (design note 35).
 xqapa  CA   EP   S   VSS npn13G2 Nx=1 selft=0   ; 0.9 mA per side, 112 uA per instance
 xqapb  CA   EP   S   VSS npn13G2 Nx=1 selft=0
 xqapc  CA   EP   S   VSS npn13G2 Nx=1 selft=0
