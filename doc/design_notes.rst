@@ -562,7 +562,7 @@ The converter's configuration keeps the schematic of fine_columns for this
 version. Note 31 gives the spine's wire estimate.
 
 31. Spine estimate from the extraction
--------------------------------------
+--------------------------------------
 
 With the fine spine's wire estimate in the clock buffer raised from 150 fF to
 900 fF, the extraction's 847 fF with its coupling to CKN, the capture bench

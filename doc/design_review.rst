@@ -15,7 +15,11 @@ set of cases was found later by reading the plan and the specification. The
 plan was fixed after the first review, and the second set was taken with the
 first landing of transistors. A third set, findings 12 to 16, comes from
 reruns of four benches of the first landed converter and three diagnostic
-decks of its blocks, and was taken with the corner and mismatch work.
+decks of its blocks, and was taken with the corner and mismatch work. A
+fourth set, findings 17 to 27, comes from reruns of the converter with the
+drawn fine columns extracted, the offset bench with the masters' outputs
+saved, and a reading of that work with hand arithmetic. It was taken with the
+converter's move onto the extracted array.
 
 2. Findings
 -----------
@@ -169,3 +173,88 @@ list says otherwise.
        supplies from zero, and the reference core runs at slow_cold with no
        nodeset.
      - static at 30 seeds (dnl_mismatch), averaging, ref_loop
+   * - 17
+     - The offset bench gives every comparator the same ramp, so each slave
+       switches at the median of its three masters' offsets and not at its own
+       master's. The DNL over 30 seeds read 0.752 LSB where each master's own
+       offset gives about 1.2 LSB.
+     - serious
+     - The offset run reads every master's decision at its latch edges on one
+       ramp of plus and minus 20 mV, and each transition takes the median of
+       its master's and its two neighbours' transitions, as the slaves form it.
+     - static at 30 seeds (dnl_mismatch), unit tests of the static bench
+   * - 18
+     - The matching budget divided each master's offset by a gain of about 3.5
+       ahead of it, where the taps carry 13.7 to 14.5 mV per LSB, and it left
+       out the master's latch pair.
+     - serious
+     - A budget of every matched group in doc/budgets.rst, and the post-
+       amplifier without degeneration, which raises the taps' slope to 18.9 mV
+       per LSB. The row is still open.
+     - static at 30 seeds (dnl_mismatch)
+   * - 19
+     - With the extracted columns the sine reads 2 LSB at slow_cold, and its
+       SINAD falls to 29.8 dB, which the largest code error hides.
+     - serious
+     - The converter's configuration simulates the extracted columns in every
+       bench, the sine benches print SINAD and effective bits, and the capture
+       and aperture fixes of finding 20.
+     - sine, sine750
+   * - 20
+     - The extracted array is too slow for its capture. The setup margin is 83
+       ps at slow_cold, FINE7 misses a transition at fast_hot, and
+       aperture_error reads 0.87 to 0.91 LSB.
+     - serious
+     - The array has its own master (200 uA into about 500 ohm) and converter
+       (two-to-one level mirror, wider pull-up and inverter), and the capture
+       bench drives the columns through the spine and steps its input after the
+       far columns latch.
+     - capture (capture_setup, capture_hold), aperture (aperture_error,
+       coarse_skew)
+   * - 21
+     - The drawing's wiring comes from its shape. Every device of a slice
+       stands in one column beside 32 track slots, which gives 12.0 pF of
+       wiring and 55 to 72 fF on each master output.
+     - moderate
+     - Not fixed. The slice is not yet redrawn in several columns with local
+       wiring, and the master's load was lowered instead (finding 20).
+     - fine_columns.wiring_fF in the array's configuration, pending list
+   * - 22
+     - With power-down held 300 ns at slow_cold, wake-up might take longer than
+       after the bench's 5 ns power-down.
+     - minor
+     - None needed. The review's run read 17 ns, as the bench does.
+     - wake
+   * - 23
+     - Restoring the masters' gain and aiming at 0.6 LSB could not reach the
+       row by the budget's own arithmetic.
+     - serious
+     - The budget in doc/budgets.rst names the groups and the gain that the row
+       needs.
+     - static at 30 seeds (dnl_mismatch)
+   * - 24
+     - A larger master load raises the time constant that sets hysteresis and
+       aperture on the extraction.
+     - moderate
+     - The master's load went down, to about 500 ohm at 200 uA.
+     - hysteresis, aperture
+   * - 25
+     - Holding the neighbours at one LSB does not give a master's own offset,
+       because a neighbour whose offset passes the hold votes the wrong way and
+       the held pattern reverses in odd folds.
+     - moderate
+     - The offset run reads the masters themselves and forms the medians from
+       their own offsets (finding 17).
+     - static, unit tests of the static bench
+   * - 26
+     - Every run on the extraction puts CI near 70 minutes.
+     - moderate
+     - The times of each bench and the cuts tried are in doc/verification.rst.
+     - CI time in the verification notes
+   * - 27
+     - The current that the spine and the masters need has no source inside a
+       3.3 mW margin, except the dummy columns.
+     - moderate
+     - The dummy columns are drawn but unbiased, which frees 1.8 mA, and the
+       current table in doc/budgets.rst sums every change.
+     - sine (power)

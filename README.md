@@ -16,7 +16,8 @@ d_cosim.
 
 The differential input drives four folding blocks. Each block holds four
 coupled differential pairs (CDPs) and a dummy CDP 16 LSB beyond each end, and
-ends in a cascoded post-amplifier. A resistive ring interpolates by four
+ends in a cascoded post-amplifier without degeneration, whose gain sets the
+taps' slope against the comparators' offsets. A resistive ring interpolates by four
 between the blocks and gives sixteen signals, which sixteen master-slave CML
 comparators latch. Each slave takes the majority of three neighbouring masters
 (analog averaging), and the averaging wraps through the inverted master at
@@ -29,10 +30,12 @@ Every matched npn13G2 is built from separate parallel instances, because the
 kit draws one area mismatch per instance: four per CDP device and master input
 device, eight per folder follower and post-amplifier input device. The master
 latch and the CML-to-CMOS converter are leaf cells of their own, used by the
-fine comparators, the coarse comparators and the encoder clock, so the coarse
-and fine decisions and the encoder clock leave with the same delay. An off
+coarse comparators and the encoder clock. The fine array has its own master
+and converter, sized for the wiring of its drawn columns: the master runs at
+300 uA into 500 ohm and the converter's level mirror is two to one. An off
 npn13G2 beside each voting device of a slave cancels the charge that the
-slave's collapsing outputs would push back into the masters.
+slave's collapsing outputs would push back into the masters. The dummy
+columns at the ends of the array are drawn but unbiased.
 
 ```
  INP, INN ──┬─────────────────────────────────────────────┐
