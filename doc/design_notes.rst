@@ -876,3 +876,26 @@ at most 0.7 V/ns, against the bench step's 4 V/ns. With the masters of note
 34 every output then switched, and the bench read setup margins of 273, 227
 and 205 ps and hold margins of 1443, 1506 and 1417 ps at typical, slow_cold
 and fast_hot (``signoff sim``, extracted columns).
+
+
+40. Master offsets of the array's own master
+--------------------------------------------
+
+The masters of note 38, 200 uA into about 500 ohm, met the aperture and
+capture rows on the extraction, but the static bench over the 30 seeds then
+read a sigma of 5.74 mV over the masters' own offsets, against 3.14 mV for
+the 150 uA and 1 kohm masters of note 28. Two of the 30 seeds had a master
+outside the offset run's ramp of plus and minus 20 mV and gave no figure, and
+the other 28 read a worst DNL of 1.279 LSB (``signoff run`` of the merged
+tree, outside CI). Offset runs of four seeds with the kit's draw left on in
+one group of the master alone (doc/budgets.rst) read 5.51 mV for the latch
+pair, 1.91 mV for the input pair and 1.30 mV for the loads. The latch pair's
+Vbe difference of 3.66 mV acts at the master's outputs and reaches the input
+through the track gain, which fell from 2.9 to 1.9 with the load.
+
+The master now runs at 300 uA into the same 500 ohm, a 0.15 V swing and a
+track gain of 2.9, with the same time constant of its drawn outputs. Four
+seeds read a sigma of 3.28 mV over their 64 masters, and the aperture bench
+at slow_cold read 0.674 LSB against 0.718, the capture bench setup margins
+of 242 and 288 ps at slow_cold and fast_hot against 238 and 235 (``signoff
+sim``, extracted). The 16 masters draw 1.6 mA more, 4.0 mW at typical.

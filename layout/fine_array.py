@@ -243,7 +243,7 @@ def group(cell, stubs, y, devices, tap="p", net="VSS"):
 def master_groups():
     inputs = [npn("MASTERN", "INP", "mtrack") if side == "P" else npn("MASTERP", "INN", "mtrack")
               for side in "PNNPPNNP"]
-    tail = [mos("nmosHV", "40u", "0.5u", 4, "mtail", "NBIAS", "VSS")]
+    tail = [mos("nmosHV", "60u", "0.5u", 6, "mtail", "NBIAS", "VSS")]
     core = ([npn("mtrack", "CKN", "mtail"), npn("mlatch", "CKP", "mtail")] + inputs +
             [npn("MASTERP", "MASTERN", "mlatch"), npn("MASTERN", "MASTERP", "mlatch"),
              rppd("1.66u", "VCCA", "MASTERP"), rppd("1.66u", "VCCA", "MASTERN")])
