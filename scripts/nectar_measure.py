@@ -100,15 +100,21 @@ def zero_crossings(x, y):
 # ------------------------------------------------------------------------------
 # Sine fit
 # ------------------------------------------------------------------------------
-def sine_fit(samples, cycles_per_record, iterations=8):
-    """Four-parameter least-squares fit (IEEE 1057); returns a, b, c, w."""
+def _three_parameter_fit(samples, cycles_per_record):
+    """Samples, frequency, basis and coefficients of a fit at a known frequency."""
     y = _finite_array(samples, "samples")
     if y.size < 8:
         raise MeasurementError("samples: a fit needs at least 8 samples")
     n = np.arange(y.size)
     w = 2 * math.pi * cycles_per_record / y.size
     basis = np.column_stack([np.cos(w * n), np.sin(w * n), np.ones_like(y)])
-    a, b, c = np.linalg.lstsq(basis, y, rcond=None)[0]
+    return y, w, basis, np.linalg.lstsq(basis, y, rcond=None)[0]
+
+
+def sine_fit(samples, cycles_per_record, iterations=8):
+    """Four-parameter least-squares fit (IEEE 1057); returns a, b, c, w."""
+    y, w, _, (a, b, c) = _three_parameter_fit(samples, cycles_per_record)
+    n = np.arange(y.size)
     for _ in range(iterations):
         basis = np.column_stack([np.cos(w * n), np.sin(w * n), np.ones_like(y),
                                  n * (-a * np.sin(w * n) + b * np.cos(w * n))])
@@ -146,13 +152,7 @@ def enob(samples, cycles_per_record):
 
 def sinad(samples, cycles_per_record):
     """SINAD in dB from a three-parameter fit at the known frequency."""
-    y = _finite_array(samples, "samples")
-    if y.size < 8:
-        raise MeasurementError("samples: a fit needs at least 8 samples")
-    n = np.arange(y.size)
-    w = 2 * math.pi * cycles_per_record / y.size
-    basis = np.column_stack([np.cos(w * n), np.sin(w * n), np.ones_like(y)])
-    coefficients = np.linalg.lstsq(basis, y, rcond=None)[0]
+    y, _, basis, coefficients = _three_parameter_fit(samples, cycles_per_record)
     residual = y - basis @ coefficients
     amplitude = math.hypot(coefficients[0], coefficients[1])
     noise = math.sqrt(np.mean(residual ** 2))
