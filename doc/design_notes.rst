@@ -899,3 +899,22 @@ seeds read a sigma of 3.28 mV over their 64 masters, and the aperture bench
 at slow_cold read 0.674 LSB against 0.718, the capture bench setup margins
 of 242 and 288 ps at slow_cold and fast_hot against 238 and 235 (``signoff
 sim``, extracted). The 16 masters draw 1.6 mA more, 4.0 mW at typical.
+
+
+41. Hysteresis of the wrap masters
+----------------------------------
+
+With the hysteresis bench reading the masters (note 34), the extracted
+columns read 1.5 mV at typical and fast_hot and 1 mV at slow_cold with the
+masters of note 40 (``signoff run`` of the array's configuration outside CI),
+and 1.5, 1 and 1 mV with those of note 38 in the same run of the merged
+tree. Fourteen masters switched at +0.5 mV going up and 0 mV going down at
+typical and slow_cold, and at +1 and 0 mV at fast_hot. Masters 0 and 15
+switched half a step lower going down, at -0.5 mV, and master 0 half a step
+higher going up at typical. Master 8, which stands beside the high dummy as
+master 0 stands beside the low one, read as the other fourteen, so the
+dummies are not the cause. Masters 0 and 15 are the two whose outputs the
+wrap's slaves take inverted: with the bench's common input, slave 0's lower
+vote and slave 15's upper vote change against the other two votes, which the
+converter's inputs never do at those masters' transitions. The cause is not
+traced further, and the row stays open on the pending list.
