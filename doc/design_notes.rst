@@ -464,6 +464,11 @@ version alike). Which of the halved
 track gain, the smaller load resistors or the latch pair carries the
 difference was not separated.
 
+Those figures took each comparator's level from its slave output, which
+follows the median of three masters under a common ramp, and note 34 gives
+the corrected reading. On it the same design read 1.122 LSB, and the design
+attempts since are notes 35 and 40, with the budget in doc/budgets.rst.
+
 
 28. Hysteresis of the extracted columns, closed
 -----------------------------------------------
