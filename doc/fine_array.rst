@@ -146,24 +146,10 @@ CPU minutes, unbiased dummies       1.21      1.27
 The unbiased dummies free 1.80 mA at typical, 0.90 mA for each dummy, which
 is 4.5 mW at 2.5 V.
 
-This version changes the currents in the table below, at 50 uA per tail unit
-at typical, counted from the unit count and not from a power run. The
-dummies draw the real comparators' currents while they stay biased.
-
-=========================== ============================ ================
-Device group                Change                       VCCA, typical
-=========================== ============================ ================
-Masters, 16 comparators     tail 3 to 4 units            +0.80 mA
-Masters, 2 dummies          tail 3 to 4 units            +0.10 mA
-Converters, VCCA part       unchanged                    0
-Fine clock followers        unchanged, 30 units each     0
-Total                                                    +0.90 mA
-=========================== ============================ ================
-
-At 2.5 V the total adds 2.25 mW to the 156.7 mW of typical power, against
-the limit of 160 mW. Each converter's pull-up is 1.8 times as wide and draws
-from VDDD while its HOLD is low, where cml_converter drew 40 to 75 uA. That
-VDDD current has not been measured.
+The array's masters have since gone from three to six units, which adds
+1.6 mA at typical to the 16 real comparators (design notes 38 and 40). The
+current table of doc/budgets.rst sums every change of current against the
+power row.
 
 4. Averaging bench
 ==================
@@ -424,57 +410,33 @@ converter leaves it unused.
 The array's configuration matches ``fine_columns`` by LVS against its
 schematic and simulates the hysteresis bench of section 5 on its extracted
 netlist. The register load of the benches is drawn as its own cell beside the
-array. The table below lists what ``signoff run`` of the array's
-configuration gave on this drawing, on one core outside CI. It ended SIGNOFF
-PASS for the array.
+array. The table below lists what the CI run of this version gave. It ended
+SIGNOFF OPEN for the array, with the hysteresis row on the pending list.
 
 =========================== =====================================================================
 Check                       Result
 =========================== =====================================================================
 DRC, KLayout deck           no violation in fine_columns and fine_output_load
-LVS                         985 devices after merging and 89 ports match
+LVS                         1012 devices after merging and 89 ports match
 Area                        375,398 um2
+Wiring                      11,916 fF (fine_columns.wiring_fF)
 Planted missing via         caught by LVS
-Wiring                      11,966 fF (fine_columns.wiring_fF)
-Hysteresis                  0.5, 1.0 and 1.0 mV at typical, slow_cold, fast_hot
-Time                        DRC 64 s, extraction and LVS 27 s, hysteresis 3.5 to 6.3 min a run
+Hysteresis                  1.5, 1 and 1.5 mV at typical, slow_cold, fast_hot (limit 1 mV)
+Time                        DRC 22 s, extraction 24 s, LVS 24 s, hysteresis 3.2 to 3.7 min a run
 =========================== =====================================================================
 
-The extraction of this run gives each master output 63 to 80 fF of wiring,
-counting the coupling to the opposite output twice. The masters of 0.1 V swing (design
-note 38) sit at the limit of 1 mV. At slow_cold every comparator switched at
-+0.5 mV going up and 0 mV going down, and comparator 15 at -0.5 mV going
-down. At fast_hot nine comparators switched at 0 mV going up and 1 mV going
-down, a kick against the last decision of the kind that design note 28
-describes, and comparator 14 at 1 mV going up and 0 mV going down. The
-masters of 0.15 V swing read 0.5, 0 and 0.5 mV.
+Fourteen masters switched at +0.5 mV going up and 0 mV going down at typical
+and slow_cold, and at +1 and 0 mV at fast_hot. Masters 0 and 15, the two that
+the wrap's slaves take inverted, switched at -0.5 mV going down, and master 0
+at +1 mV going up at typical (design note 41). The drawing is 627.0 by 598.7 um,
+against the 627.0 by 602.2 um, 377,550 um2 and 12.0 pF of wiring of the
+landed drawing.
 
 7. Open items
 =============
 
-The converter's configuration simulates the extraction of ``fine_columns``.
-The capture and aperture benches of that configuration, run one corner at a
-time with ``signoff sim`` on the drawing of this version, gave the figures
-below.
-
-=================================== ========= ========= =========
-Figure                              typical   slow_cold fast_hot
-=================================== ========= ========= =========
-capture_setup (ps, at least 200)    287       238       235
-capture_hold (ps, at least 200)     1481      1547      1460
-spine_fall_ps, column 17            163       157       177
-aperture_error (LSB, at most 0.75)  0.668     0.718     0.623
-coarse_skew (ps, at most 100)       29.0      28.6      30.6
-=================================== ========= ========= =========
-
-The aperture runs had the converters' earlier pull-up of 1 um, which the
-aperture bench holds in power-down. The extracted hysteresis sits at its
-limit of 1 mV at slow_cold and fast_hot (section 6.5). The fine clock
-buffer's followers stay at 1.5 mA each (design note 37). The averaging,
-static, ramp, wake, vce and 750 MS/s benches have not been run on this
-drawing, nor the layout picture of Figure 1 redrawn. The sine bench ran once,
-at slow_cold on the drawing with the 1 um pull-up, and read 1 LSB against the
-1.5 LSB row, where the design review of issue 12 had read 2 LSB.
-
-The array has not been run with mismatch, and the hysteresis has not been
-run with a single slave changing state per master, as in the converter.
+The hysteresis of masters 0 and 15 misses its row on the extraction (design
+note 41). The slice is still one column of devices beside a field of track
+slots, and the master and converter were sized for that wiring rather than
+the wiring shortened. The hysteresis has not been run with a single slave
+changing state per master, as in the converter.
