@@ -97,10 +97,12 @@ Group                       Per side Hand   150 uA,      200 uA,      300 uA,
 Input pair                  4        1.83   1.80 (1)     1.91 (4)
 Latch pair                  1        3.66   2.67 (2)     5.51 (4)
 Loads                       1        0.5    0.71 (1)     1.30 (4)
-All groups together                         3.14 (30)    5.74 (28)    3.28 (4)
+All groups together                         3.14 (30)    5.74 (28)    3.54 (30)
 =========================== ======== ====== ============ ============ ============
 
-The seeds of each run are given in brackets. The latch pair's hand figure is
+The seeds of each run are given in brackets. The present design's 30 seeds
+are those of the CI run of this version, and the other runs were made
+outside CI. The latch pair's hand figure is
 its Vbe difference at the master's outputs. Divided by the track gain it would
 be 1.3 mV at 2.9 and 1.9 mV at 1.9, so the latch pair weighs about twice what
 the track gain alone explains, because it starts to regenerate before the
@@ -122,7 +124,7 @@ Design                               Front end    Masters    Expected     Measur
 ==================================== ============ ========== ============ ============
 Landed, 13.7 mV per LSB              0.097        0.229      1.20         1.122 (30)
 200 uA masters, 18.9 mV per LSB      0.107        0.304      1.58         1.279 (28)
-Present, 18.9 mV per LSB             0.107        0.174      0.95         see README
+Present, 18.9 mV per LSB             0.107        0.187      1.02         1.008 (30)
 ==================================== ============ ========== ============ ============
 
 The median of three bounds a master's offset where it passes a neighbour's
@@ -152,10 +154,12 @@ Array's converter, level mirror and pull-up     0          VDDD only  capture_se
 Post-amplifier without degeneration             0          0          dnl_mismatch
 Tree with the changes above, sine at typical    60.67      154.7
 Array's masters from 4 to 6 units, counted      +1.60      +4.00      dnl_mismatch, aperture
+This version, sine at typical in CI             62.20      158.5
 =============================================== ========== ========== ========================
 
 The dummies' current was measured by a 20 ns bench of the extracted columns
 at typical, outside the repository, and the tree's total by the sine bench of
-``signoff run`` outside CI. The total of this version is given in the README
-from the CI run. The fine clock buffer's followers stay at 1.5 mA each, so
+``signoff run`` outside CI. This version's total comes from the sine bench of
+the CI run, with 0.90 mA of VDDD and 1.94 mW of encoder power, and leaves
+1.5 mW under the 160 mW row. The fine clock buffer's followers stay at 1.5 mA each, so
 the spine takes no current beyond the landed design (design note 37).

@@ -79,5 +79,7 @@ linearity meet their rows at every corner.
 
 These runs were made before the master loads went to 1 kohm (design note 28)
 and before the hysteresis bench started from a supply ramp and read before
-the next latch edge (design note 29). They have not been run again for this
-version.
+the next latch edge (design note 29). They have not been run again since,
+and in particular not with the extracted fine columns, which the crossed
+corners' configuration now takes through signoff/nectar.toml, nor with the
+array's own master and converter of design notes 36 and 40.

@@ -903,7 +903,10 @@ track gain of 2.9, with the same time constant of its drawn outputs. Four
 seeds read a sigma of 3.28 mV over their 64 masters, and the aperture bench
 at slow_cold read 0.674 LSB against 0.718, the capture bench setup margins
 of 242 and 288 ps at slow_cold and fast_hot against 238 and 235 (``signoff
-sim``, extracted). The 16 masters draw 1.6 mA more, 4.0 mW at typical.
+sim``, extracted). The 16 masters draw 1.6 mA more, 4.0 mW at typical. In
+the CI run of this version the 30 seeds read a sigma of 3.54 mV over the 480
+masters and a worst DNL of 1.008 LSB at seed 15, with 13 seeds above
+0.7 LSB, and the sine at typical read 158.5 mW against the 160 mW row.
 
 
 41. Hysteresis of the wrap masters
@@ -923,3 +926,19 @@ wrap's slaves take inverted: with the bench's common input, slave 0's lower
 vote and slave 15's upper vote change against the other two votes, which the
 converter's inputs never do at those masters' transitions. The cause is not
 traced further, and the row stays open on the pending list.
+
+
+42. Averaging fault on the extracted columns
+--------------------------------------------
+
+The first CI run of this version, on a clean clone of commit 5bae141, failed
+only on the planted averaging_wrap fault, whose three averaging runs stopped
+on an ``.ic`` line with no node behind it. The patch plants the missing
+inversion in the schematic and the layout script alike, but the fault's entry
+did not draw the layout again, so the fault run extracted the unchanged
+drawing against the patched schematic. LVS then failed, the extraction kept
+Magic's own net names, and the bench's held slave states named nodes that
+were not there. The fault's entry now draws the layout again with ``make
+layout``, as the missing-via fault's does. A ``signoff run`` of the faults
+alone then matched the patched drawing by LVS and kept the schematic's net
+names in the extraction.

@@ -31,37 +31,47 @@ signoff/nectar.toml is set from these times with room for a slower machine.
 ============== ==== ======================== =============== ==========
 Bench          Runs Minutes a run            Total minutes   ``minutes``
 ============== ==== ======================== =============== ==========
-sine           3    20.2 to 22.9             64.1            45
-sine750        3    18.5 to 18.8             55.9            45
-function       3    18.7 to 19.8             57.6            45
-vce            3    8.7 to 10.0              27.8            25
-wake           3    6.7 to 7.0               20.3            20
-sleep          1    1.8                      1.8             10
-static         33   1.8 to 2.7               71.7            8
-averaging      3    3.4 to 3.9               11.1            12
-aperture       3    3.4 to 3.6               10.6            10
-hysteresis     3    2.3 to 2.7               7.5             10
-capture        3    1.1 to 1.2               3.5             5
-encoder_flow   1    2.9                      2.9             20
-ref_start      6    0.2 to 0.3               1.5             default
-ref_loop       3    under 0.1                0.2             default
-encoder_bench  1    0.1                      0.1             default
+sine           3    18.6 to 19.9             58.3            60
+sine750        3    16.5 to 17.5             51.0            60
+function       3    17.2 to 17.8             52.6            60
+vce            3    8.1 to 8.6               25.2            35
+wake           3    6.1 to 6.5               19.0            30
+sleep          1    1.7                      1.7             10
+static         33   2.1 to 3.6               83.4            12
+averaging      3    4.3 to 4.6               13.3            15
+aperture       3    3.2 to 4.4               11.2            15
+hysteresis     3    2.6 to 2.8               8.1             10
+capture        3    1.3 to 1.7               4.3             8
+encoder_flow   1    1.6                      1.6             20
+ref_start      6    0.1 to 0.2               0.9             default
+ref_loop       3    under 0.1                0.1             default
+encoder_bench  1    under 0.1                under 0.1       default
 encoder_reset  1    under 0.1                under 0.1       default
 ============== ==== ======================== =============== ==========
 
-The planted faults rerun the averaging bench at three corners and the
-encoder bench once, 3.0 minutes in all. The array's configuration took 50 s
-for DRC, 38 s for LVS and 38 s for the extraction, 14.4 minutes for the
-hysteresis bench at its three corners on the extracted columns (4.6 to 5.0
-minutes a run) and 55 s for its planted fault, side by side with the
-converter's configuration.
+Every bench that holds the fine array simulates its extraction. The array's
+configuration took 22 s for DRC, 24 s for the extraction, 24 s for LVS,
+10.4 minutes for the hysteresis bench at its three corners (3.2 to 3.7
+minutes a run) and 35 s for its planted fault, side by side with the
+converter's configuration. The converter's planted faults rerun the averaging
+bench at three corners, on a drawing made again with the slip, and the
+encoder bench once.
 
-The whole run took 54 minutes of wall time and 343 CPU-minutes, inside the
-60-minute target and over the 30-minute aim. The fifteen whole-converter runs
-of function, sine, sine750, wake and vce take 226 of the 337 minutes of the
-converter's rows, and the 33 static runs 72. The three sine750 runs started
-last among the whole-converter runs, about 32 minutes into the converter's
-rows, and ended them at 51 minutes.
+The run of commit 5bae141 on a clean clone took 49.5 minutes of wall time and
+331 CPU-minutes, inside the 60-minute target and over the 30-minute aim. Its
+averaging fault gave no figure, because that commit did not draw the slip
+again, and the next commit, which does, changes nothing else that a bench
+runs. The whole-converter runs on the extraction took about as long as they
+had on the schematic, 17 to 20 minutes, with the dummy columns unbiased.
+The 33 static runs take 83 minutes, against 72 before, because each reads
+its masters over a ramp of plus and minus 20 mV (20 periods) where the
+former run took 12. The cuts that paid for the extraction are the offset
+run's start at 6 ns instead of 10 and its end half a period after the ramp,
+the unbiased dummies, and the saved nodes of the offset run, which are the
+sixteen master outputs and the clock alone. The signoff command starts the
+rows in the order of the limits file, so the 33 static runs come first and
+the three sine750 runs last, 31 minutes into the converter's rows, and they
+end the run at 49 minutes.
 
 3. Where the time went
 ----------------------

@@ -83,29 +83,28 @@ The macro has the following ports. Analog levels are referred to VCCA.
 
 ## 3. Results
 
-The figures below come from the schematic, with every analog block as
-transistors and the encoder co-simulated in Icarus, in the `signoff run` of
-the continuous-integration script on a clean clone of this version. The fine
-array is drawn, matched and extracted in its own configuration, which gives
-the rows marked extracted. The converter benches still simulate the schematic
-of the drawn columns, with the resistance of the drawn clock spine and a
-spine wire estimate of 150 fF where the drawing extracts to 847 fF
-(doc/design_notes.rst, note 31). The
-behavioural model is not built. A dash means that the run gave no figure,
-and signoff/pending says why.
+The figures below come from the `signoff run` of the continuous-integration
+script on a clean clone of this version. Every analog block is transistors
+and the encoder is co-simulated in Icarus. The fine columns are drawn, and
+every converter bench that holds them simulates their extraction, with the
+drawn clock spine's resistance from the layout script, so every figure of the
+fine array and of the whole converter below is extracted. The front end,
+reference and clock buffer are schematics. The behavioural model is not
+built. A dash means that the run gave no figure, and signoff/pending says
+why.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |-----|-------|---------|-----------|----------|-------|
-| DNL, static | 0.5 LSB | 0.116 | 0.111 | 0.204 | met |
-| INL, static | 0.75 LSB | 0.326 | 0.282 | 0.487 | met |
-| DNL over 30 mismatch seeds | 0.7 LSB | 0.752 worst of 30 | | | open |
+| DNL, static | 0.5 LSB | 0.126 | 0.125 | 0.204 | met |
+| INL, static | 0.75 LSB | 0.332 | 0.289 | 0.495 | met |
+| DNL over 30 mismatch seeds | 0.7 LSB | 1.008 worst of 30 | | | open |
 | Code error, 64-sample ramp at 500 MS/s | 1 LSB | 1 | 1 | 1 | met |
 | Code error, 242 MHz sine at 500 MS/s | 1.5 LSB | 1 | 1 | 1 | met |
-| Total power at 500 MS/s | 160 mW | 156.7 | | | met |
+| Total power at 500 MS/s | 160 mW | 158.5 | | | met |
 | Wake-up after power-down | 100 ns | 11 | 17 | 11 | met |
-| VCCA current in power-down | 20 uA | | | 3.46 | met |
-| VDDD current in power-down | 20 uA | | | 1.17 | met |
-| Largest npn13G2 Vce at 2.75 V | 1.5 V | 1.308 | 1.410 | 1.292 | met |
+| VCCA current in power-down | 20 uA | | | 6.34 | met |
+| VDDD current in power-down | 20 uA | | | 5.47 | met |
+| Largest npn13G2 Vce at 2.75 V | 1.5 V | 1.309 | 1.411 | 1.292 | met |
 | Slave transitions with master 0 offset | 1 | 1 | 1 | 1 | met |
 | Reference start-up, -40 and 125 C | 50 ns | 34.2 | 44.3 | 30.7 | met |
 | Reference loop gain margin | 6 dB | 9.52 | 9.33 | 9.71 | met |
@@ -114,40 +113,46 @@ and signoff/pending says why.
 | Encoder setup slack, slow and fast corners | 0 ns | 0.202 | | | met |
 | Encoder hold slack, slow and fast corners | 0 ns | 0.117 | | | met |
 | Encoder routing violations | 0 | 0 | | | met |
-| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 1 | 1 | 1 | met, stretch |
+| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 2 | 6 | 1 | missed, stretch |
 | Model ENOB, model agreement | 5.3 bit, 0.3 LSB | | | | not built |
 
-The project adds rows of its own for the causes of earlier misses. They are
-listed in the table below from the same runs.
+The worst INL over the 30 mismatch seeds is 2.410 LSB, at seed 1, which no
+row judges. The 30 seeds' masters have a sigma of 3.54 mV of own offset. The
+sine benches also print the SINAD and effective bits of their 64-sample
+record from a three-parameter fit at the known frequency, which the table
+below gives beside the project's own rows for the causes of earlier misses.
 
-| Project row | Limit | typical | slow_cold | fast_hot | State |
-|-------------|-------|---------|-----------|----------|-------|
-| Fine comparator hysteresis | 1 mV | 0 | 0 | 0 | met |
-| Aperture error on the 242 MHz sine | 0.75 LSB | 0.441 | 0.494 | 0.398 | met |
-| Coarse to median fine delay | 100 ps | 43.3 | 37.3 | 52.8 | met |
-| Capture setup margin | 200 ps | 788 | 799 | 754 | met |
-| Capture hold margin | 200 ps | 1080 | 1087 | 1077 | met |
-| Clock skew between comparator columns | 3 ps | 0.2 | 0.3 | 0.3 | met |
-| Logic-supply current in power-down | 20 uA | | | 1.17 | met |
+| Project row or figure | Limit | typical | slow_cold | fast_hot | State |
+|-----------------------|-------|---------|-----------|----------|-------|
+| Sine SINAD, 242 MHz, 500 MS/s | | 37.33 dB | 36.80 dB | 35.78 dB | printed |
+| Sine effective bits | | 5.91 | 5.82 | 5.65 | printed |
+| Fine comparator hysteresis | 1 mV | 1.5 | 1 | 1.5 | open |
+| Aperture error on the 242 MHz sine | 0.75 LSB | 0.637 | 0.674 | 0.613 | met |
+| Coarse to median fine delay | 100 ps | 26.6 | 24.4 | 32.5 | met |
+| Capture setup margin | 200 ps | 300 | 242 | 288 | met |
+| Capture hold margin | 200 ps | 1472 | 1538 | 1447 | met |
+| Spine's fall at the far column | | 161 ps | 154 ps | 173 ps | printed |
+| Clock skew between comparator columns | 3 ps | 1 | 1 | 0.9 | met |
+| Logic-supply current in power-down | 20 uA | | | 5.47 | met |
 | Converter outputs from their rail in power-down | 50 mV | | | 0.02 | met |
-| Hysteresis, extracted fine columns | 1 mV | 0.5 | 0 | 0.5 | met, extracted |
 
-The total power of 156.7 mW is 154.0 mW from VCCA, 0.76 mW from VDDD and
-1.92 mW of encoder power from OpenSTA on its synthesised netlist with the
+The total power of 158.5 mW is 155.5 mW from VCCA, 1.09 mW from VDDD and
+1.94 mW of encoder power from OpenSTA on its synthesised netlist with the
 activity of the same run. The reference start-up figure is the worse of its
-two temperatures at each corner. The clock skew is measured through the
-spine's resistance on the schematic of the columns, so it holds the spine's
-resistance against the devices' load but not against the wiring's. The fine
-columns pass the kit's DRC with no error and match their schematic by LVS,
-985 devices after netgen merges parallel ones, with 89 ports, and the planted
-missing via is caught. The drawn cell measures 627.0 by 602.2 um, 0.378 mm2
-(fine_columns.area_um2 from the LVS item). The rest of the macro is estimated
-at about 0.51 mm2 by scaling the columns' area per npn13G2 (617 um2, with
-their MOS, resistors and wiring) to the 821 npn13G2 outside them, where the
-whole converter holds 1,433 and the columns 612. That estimate is not
-drawn, so it carries the columns' density and no more. The
-continuous-integration run took 54 minutes on 8 cores (343 CPU-minutes), and
-doc/verification.rst gives the time of each bench.
+two temperatures at each corner. The hysteresis misses its row on masters 0
+and 15, which the wrap's slaves take inverted, while the other fourteen read
+0.5 mV (doc/design_notes.rst, note 41). The fine columns pass the kit's DRC
+with no error and match their schematic by LVS, 1012 devices after netgen
+merges parallel ones, with 89 ports, and the planted missing via is caught.
+The drawn cell measures 627.0 by 598.7 um, 0.375 mm2 (fine_columns.area_um2
+from the LVS item), with 11.9 pF of extracted wiring (fine_columns.wiring_fF),
+against 0.378 mm2 and 12.0 pF for the landed drawing. The rest of the macro
+is estimated at about 0.51 mm2 by scaling the columns' area per npn13G2, with
+their MOS, resistors and wiring, to the 821 npn13G2 outside them. That
+estimate is not drawn, so it carries the columns' density and no more. The
+matching budget and the current table are in doc/budgets.rst. The
+continuous-integration run took 49.5 minutes on 8 cores (331
+CPU-minutes), and doc/verification.rst gives the time of each bench.
 
 ## 4. Build and test
 
@@ -184,4 +189,4 @@ The table below gives the place of each part of the design.
 | flow/encoder/ | OpenROAD-flow-scripts configuration of the encoder |
 | signoff/ | Sign-off configurations of the converter and the drawn array, the locked limits and the pending list |
 | tests/ | Unit tests of the measurements, the encoder benches and the planted faults |
-| doc/ | Block notes, the review table, the design notes, the crossed corners, the verification time and the array's picture (doc/fine_array_layout.png, made by `make plots` from the GDS) |
+| doc/ | Block notes, the review table, the design notes, the matching budget and current table, the crossed corners, the verification time and the array's picture (doc/fine_array_layout.png, made by `make plots` from the GDS) |
