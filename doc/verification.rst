@@ -60,8 +60,10 @@ encoder bench once.
 The run of commit 5bae141 on a clean clone took 49.5 minutes of wall time and
 331 CPU-minutes, inside the 60-minute target and over the 30-minute aim. Its
 averaging fault gave no figure, because that commit did not draw the slip
-again, and the next commit, which does, changes nothing else that a bench
-runs. The whole-converter runs on the extraction took about as long as they
+again. The run of commit 1c91dbf, which does, took 42.0 minutes of wall
+time and 267 CPU-minutes and exited 0, with both configurations SIGNOFF OPEN
+and every planted fault caught. The bench times in the table come from the
+first run, and every judged figure of the two runs agrees. The whole-converter runs on the extraction took about as long as they
 had on the schematic, 17 to 20 minutes, with the dummy columns unbiased.
 The 33 static runs take 83 minutes, against 72 before, because each reads
 its masters over a ramp of plus and minus 20 mV (20 periods) where the

@@ -151,8 +151,8 @@ is estimated at about 0.51 mm2 by scaling the columns' area per npn13G2, with
 their MOS, resistors and wiring, to the 821 npn13G2 outside them. That
 estimate is not drawn, so it carries the columns' density and no more. The
 matching budget and the current table are in doc/budgets.rst. The
-continuous-integration run took 49.5 minutes on 8 cores (331
-CPU-minutes), and doc/verification.rst gives the time of each bench.
+continuous-integration run of commit 1c91dbf took 42.0 minutes on 8 cores
+(267 CPU-minutes), and doc/verification.rst gives the time of each bench.
 
 ## 4. Build and test
 
