@@ -63,9 +63,9 @@ averaging fault gave no figure, because that commit did not draw the slip
 again. The run of commit 1c91dbf, which does, took 42.0 minutes of wall
 time and 267 CPU-minutes and exited 0, with both configurations SIGNOFF OPEN
 and every planted fault caught. The bench times in the table come from the
-first run, and every judged figure of the two runs agrees. The whole-converter runs on the extraction took about as long as
-they
-had on the schematic, 17 to 20 minutes, with the dummy columns unbiased.
+first run, and every judged figure of the two runs agrees. The
+whole-converter runs on the extraction took about as long as they had on the
+schematic, 17 to 20 minutes, with the dummy columns unbiased.
 The 33 static runs take 83 minutes, against 72 before, because each reads
 its masters over a ramp of plus and minus 20 mV (20 periods) where the
 former run took 12. The cuts that paid for the extraction are the offset
