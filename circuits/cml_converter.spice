@@ -12,7 +12,10 @@
 * low. While OUT is high the pull-up is ratioed against the level nmos and draws
 * 40 to 75 uA from VDDD.
 
-.subckt cml_converter VCCA VDDD VSS NBIAS PD INP INN OUT
+* ------------------------------------------------------------------------------
+* CML part: buffer, followers and HV PMOS pair into the level diode
+* ------------------------------------------------------------------------------
+.subckt cml_level VCCA VSS NBIAS INP INN LEVEL
 
 * buffer, 150 uA x 2.7 kohm = 0.4 V, follower Vce stays at Vbe + 0.4 V
 xr_bufferp  VCCA bufferp VSS    rppd w=1u l=10.2u
@@ -47,22 +50,29 @@ xm_tail     common pbias VCCA VCCA sg13_hv_pmos w=40u l=0.5u ng=1 m=3
 * halve the capacitance of LEVEL
 xm_pairp    VSS gatep common VCCA sg13_hv_pmos w=16u l=0.45u ng=2
 + as=5.44p ad=2.72p ps=32.68u pd=16.68u
-xm_pairn    level gaten common VCCA sg13_hv_pmos w=16u l=0.45u ng=2
+xm_pairn    LEVEL gaten common VCCA sg13_hv_pmos w=16u l=0.45u ng=2
 + as=5.44p ad=2.72p ps=32.68u pd=16.68u
 
 * level diode, mirrored one to one by the level nmos
 * Mirror the pair current rather than drop it across a resistor. A 9.6 kohm
 * level resistor reached only 0.89 V with ss MOS and bcs resistors, below the
 * level nmos threshold, while a diode follows that threshold at every corner.
-xm_leveldiode level level VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
+xm_leveldiode LEVEL LEVEL VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * bleed, 10 uA, above the 1 to 8 uA that the off pair device leaks
 * Pull LEVEL to VSS while the pair is steered away. Without it LEVEL rests on
 * the diode at 0.6 to 0.75 V, the level nmos passes that leakage from VDDD,
 * and the diode's slow decay delays the falling output by 30 to 55 ps.
-xm_bleed    level NBIAS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
+xm_bleed    LEVEL NBIAS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
 + as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.ends cml_level
+
+* ------------------------------------------------------------------------------
+* Converter
+* ------------------------------------------------------------------------------
+.subckt cml_converter VCCA VDDD VSS NBIAS PD INP INN OUT
+xlevel      VCCA VSS NBIAS INP INN level cml_level
 
 * VDDD level, hv nmos because LEVEL hangs from VCCA, 90 to 145 uA against a
 * pull-up of at most 75 uA (fast_hot)

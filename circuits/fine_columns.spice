@@ -93,47 +93,15 @@ xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=6
 * ------------------------------------------------------------------------------
 * CML-to-CMOS converter of the array
 * ------------------------------------------------------------------------------
-* cml_converter with its VDDD level sized for the drawn wiring, 17 fF on LEVEL
-* and on HOLD and 10 fF on OUT, where cml_converter took 650 to 840 ps from
-* the slave output to OUT. The level nmos mirrors the diode two to one
-* against a pull-up 1.8 times as wide, and the output inverter is doubled.
+* cml_converter's CML part with a VDDD level sized for the drawn wiring,
+* 17 fF on LEVEL and on HOLD and 10 fF on OUT, where cml_converter took 650
+* to 840 ps from the slave output to OUT. The level nmos mirrors the diode two
+* to one against a pull-up 1.8 times as wide, and the output inverter is
+* doubled.
 .subckt fine_converter VCCA VDDD VSS NBIAS PD INP INN OUT
 
-* buffer, 150 uA x 2.7 kohm = 0.4 V
-xr_bufferp  VCCA bufferp VSS    rppd w=1u l=10.2u
-xr_buffern  VCCA buffern VSS    rppd w=1u l=10.2u
-xq_bufferp  buffern INP buffer VSS npn13G2 selft=0
-xq_buffern  bufferp INN buffer VSS npn13G2 selft=0
-xm_buffer   buffer NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=3
-+ as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* emitter followers, 100 uA each into the pair gates
-xq_followp  VCCA bufferp gatep VSS npn13G2 selft=0
-xq_followm  VCCA buffern gaten VSS npn13G2 selft=0
-xm_sinkp    gatep NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=2
-+ as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm_sinkn    gaten NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1 m=2
-+ as=3.4p ad=3.4p ps=20.68u pd=20.68u
-
-* pmos tail, one unit mirrored three times
-xm_biasref  pbias NBIAS VSS VSS sg13_hv_nmos w=10u l=0.5u ng=1
-+ as=3.4p ad=3.4p ps=20.68u pd=20.68u
-xm_biasdiode pbias pbias VCCA VCCA sg13_hv_pmos w=40u l=0.5u ng=1
-+ as=13.6p ad=13.6p ps=80.68u pd=80.68u
-xm_tail     common pbias VCCA VCCA sg13_hv_pmos w=40u l=0.5u ng=1 m=3
-+ as=13.6p ad=13.6p ps=80.68u pd=80.68u
-
-* steering pair
-xm_pairp    VSS gatep common VCCA sg13_hv_pmos w=16u l=0.45u ng=2
-+ as=5.44p ad=2.72p ps=32.68u pd=16.68u
-xm_pairn    level gaten common VCCA sg13_hv_pmos w=16u l=0.45u ng=2
-+ as=5.44p ad=2.72p ps=32.68u pd=16.68u
-
-* level diode and 10 uA bleed
-xm_leveldiode level level VSS VSS sg13_hv_nmos w=2u l=0.45u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xm_bleed    level NBIAS VSS VSS sg13_hv_nmos w=2u l=0.5u ng=1
-+ as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* CML part of cml_converter
+xlevel      VCCA VSS NBIAS INP INN level cml_level
 
 * VDDD level, pull-up 0.9 um against a mirror of twice the diode
 * A narrower pull-up speeds the rising output and slows the falling one. At
