@@ -925,7 +925,8 @@ dummies are not the cause. Masters 0 and 15 are the two whose outputs the
 wrap's slaves take inverted: with the bench's common input, slave 0's lower
 vote and slave 15's upper vote change against the other two votes, which the
 converter's inputs never do at those masters' transitions. The cause is not
-traced further, and the row stays open on the pending list.
+traced further. Note 43 gives the bench that drives the masters as the
+converter does.
 
 
 42. Averaging fault on the extracted columns
@@ -942,3 +943,45 @@ were not there. The fault's entry now draws the layout again with ``make
 layout``, as the missing-via fault's does. A ``signoff run`` of the faults
 alone then matched the patched drawing by LVS and kept the schematic's net
 names in the extraction.
+
+
+43. Hysteresis bench with the converter's neighbours
+----------------------------------------------------
+
+The hysteresis bench gave every comparator the same input, so each master
+changed state together with its own slave and with the two slaves that take
+it as a neighbour's vote. At the wrap one of those three changed against the
+other two, because slave 0 takes master 15 inverted and slave 15 takes
+master 0. No input of the converter does either. At master q's transition
+masters q - 1 and q + 1 stand about one LSB either side of their zero, so
+slaves q - 1 and q + 1 keep their majority and only slave q changes.
+
+The bench now steps the masters in six groups, masters g, g + 5 and g + 10
+for g = 0 to 4 and master 15 alone. The two masters below a stepping master
+in the ring stand one LSB high and the two above it one LSB low, with the
+signs carried across the wrap, and a second pass inverts every neighbour, as
+the odd folds hold them. One LSB is taken as 10 mV, the taps' smallest slope,
+at fast_hot. The bench runs without mismatch, where no master's own offset
+comes near that hold, so the objection of note 34 to held neighbours does not
+arise. The window is +-1.75 mV in 0.5 mV steps, and the run covers 392 ns
+against 60 ns.
+
+The table below gives the figures of the array's configuration on the
+extracted columns (``signoff sim``, outside CI). The first row is a version
+of the bench with the even folds' pattern alone.
+
+==================================== ========= ========= =========
+Bench                                typical   slow_cold fast_hot
+==================================== ========= ========= =========
+Common input (note 41)               1.5 mV    1 mV      1.5 mV
+Even folds' neighbours               0.5 mV    0.5 mV    0.5 mV
+Even and odd folds' neighbours       0.5 mV    0.5 mV    0.5 mV
+==================================== ========= ========= =========
+
+With the neighbours in place, masters 0 and 15 read as the other fourteen,
+and every master read 0 or 0.5 mV at every corner in both passes. The
+odd folds' pattern put most switching levels half a step to a step lower than
+the even folds', an offset of about 0.5 to 1 mV that the neighbours' held
+slaves set, which the offset run of the static bench, with its common ramp,
+does not see. A run took 9.1 to 10.7 minutes, against 2.3 to 2.7 minutes
+for the common input.

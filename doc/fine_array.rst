@@ -230,52 +230,55 @@ starts 1 ns after the edge.
 5.1 Hysteresis bench
 --------------------
 
-The hysteresis bench drives every comparator with the same input, which sets
-each master against three slaves that change state together. Their kicks add,
-so the bench bounds the converter, where only one of the three slaves of a
-master changes state at its transition. The input is fed as half of the
-level on each side about VCCA - 0.3 V through 270 ohm, the source resistance
-of the ring. Clock and output loads are those of the averaging bench. The
-supplies ramp from zero in 2 ns and the run starts with uic, because the
-operating point of the extracted columns failed at two of three corners
-(design note 29). Forty diode-connected unit tails set the bias line within
-the ramp. After four periods at -130 mV the level steps up through a window
-from -2.75 to +2.75 mV in 0.5 mV steps, one step per clock period, then jumps
-to +130 mV and steps down through the same window. The steps sit 0.25 mV off
-zero, because a master with no input at all regenerates from a balance that
-the run's steps cannot follow at fast_hot. A switching level lies halfway
-between the last level before a master's decision changes and the first
-level after it. The figure is the largest difference between the rising and
-the falling switching level over the sixteen masters. The bench gives no
-figure unless every master is decided low at -130 mV and high at +130 mV and
-switches inside both windows, so a missing master output gives none either.
+The hysteresis bench steps one group of masters at a time while their
+neighbours stand where the converter holds them at a master's transition, so
+that only the stepping master's own slave changes with it (design note 43).
+Group g holds masters g, g + 5 and g + 10 for g = 0 to 4, and group 5
+master 15 alone. In the first pass the two masters below a stepping master in
+the ring stand one LSB high and the two above it one LSB low, as in the even
+folds, and the second pass inverts every neighbour, as in the odd folds. The
+signs carry the ring's sign change across masters 15 and 0, and one LSB is
+taken as 10 mV, the taps' smallest slope, at fast_hot. Each input is fed as
+half of its level on each side about VCCA - 0.3 V through 270 ohm, the source
+resistance of the ring. Clock and output loads are those of the averaging
+bench. The supplies ramp from zero in 2 ns and the run starts with uic,
+because the operating point of the extracted columns failed at two of three
+corners (design note 29). Forty diode-connected unit tails set the bias line
+within the ramp.
 
-The table below lists the runs of this version that read the masters, one
-``signoff sim`` at each corner in each configuration, both on the extracted
-columns, with the minutes of each ngspice run.
+Each group takes 16 clock periods. In the first the stepping masters stand
+one LSB low, then their level steps up from -1.75 to +1.75 mV in 0.5 mV
+steps, one step per period, and down again to -1.75 mV. The steps sit
+0.25 mV off zero, because a master with no input at all regenerates from a
+balance that the run's steps cannot follow at fast_hot. A switching level
+lies halfway between the last level before a master's decision changes and
+the first level after it. The figure is the largest difference between the
+rising and the falling switching level over the sixteen masters and both
+passes. The bench gives no figure unless every master is decided low one LSB
+down and high at +1.75 mV and switches inside both windows of both passes,
+so a missing master output gives none either.
+
+The table below lists the runs of this bench, one ``signoff sim`` of the
+array's configuration at each corner on the extracted columns, outside CI,
+with the minutes of each ngspice run.
 
 =================================== ========= ========= =========
 Figure                              typical   slow_cold fast_hot
 =================================== ========= ========= =========
-hysteresis_mv, converter            0.5       0         1
-hysteresis_mv, array                0.5       0         1
-Minutes, converter configuration    2.1       2.7       2.3
-Minutes, array configuration        2.5       2.3       2.6
+hysteresis_mv                       0.5       0.5       0.5
+Minutes                             9.1       10.7      9.4
 =================================== ========= ========= =========
 
-Both configurations read the same levels at each corner. At slow_cold every
-master switched at 0 mV in both directions. At typical and fast_hot fourteen
-masters switched at 0 mV going up and at 0.5 mV going down. Masters 0 and 15,
-whose outputs the wrap's inverted votes take, read 0.5 and 0 mV and 0 and
--0.5 mV at typical, and 1 and 0 mV and 0.5 and -0.5 mV at fast_hot, which
-makes the figure of 1 mV there, on the row's limit. The steps resolve 0.5 mV,
-so a figure of 1 means a hysteresis from 0.5 to 1.5 mV. The CI run of the
-previous version read 0.5, 0 and 0.5 mV at typical, slow_cold and fast_hot on
-the extraction from the slave outputs, which follow the majority of three
-masters. The master and slave without the neutralising devices gave no figure
-in this bench at typical, because no comparator switched inside the window.
-In a copy of the bench with a window of +-11.5 mV in 1 mV steps, all sixteen
-switched at +6 mV going up and -6 mV going down, a hysteresis of 12 mV.
+Every master read 0 or 0.5 mV in both passes. The odd folds' pass put most
+switching levels half a step to a step lower than the even folds', an offset
+that the neighbours' held slaves set. The steps resolve 0.5 mV, so a figure
+of 0.5 means a hysteresis under 1 mV. With a common input to every
+comparator, as the bench drove them before, masters 0 and 15 read 1.5 mV at
+typical and fast_hot and the others 0.5 mV (design note 41). The master and
+slave without the neutralising devices gave no figure in the bench of that
+time at typical, because no comparator switched inside the window. In a copy
+of it with a window of +-11.5 mV in 1 mV steps, all sixteen switched at
++6 mV going up and -6 mV going down, a hysteresis of 12 mV.
 
 5.2 Offset run of the static bench
 ----------------------------------
