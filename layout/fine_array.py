@@ -1,10 +1,11 @@
 # ==============================================================================
 # fine_array.py        Fine comparator array drawn on SG13G2
 # ==============================================================================
-# Each slice is one column of devices on the left and a field of vertical
-# Metal3 tracks on the right, one track per net. Every device pin runs right on
-# a Metal2 stub to its net's track. Metal4 carries the averaging nets, the
-# rails and the clock spine across the array.
+# Each slice is two columns of devices facing one field of vertical Metal3
+# tracks between them, one track per net. Every device pin runs on a Metal2
+# stub to its net's track. The slice stands in sections, master, votes, slave
+# and converter, so that a track reaches only the sections of its net. Metal4
+# carries the averaging nets, the rails and the clock spine across the array.
 import klayout.db as db
 
 OUTPUT = globals().get("output", "build/layout/fine_array.gds")
@@ -28,7 +29,9 @@ RAIL_GAP     = 0.6
 CLOCK_WIDTH  = 1.0      # PD rail
 SPINE_WIDTH  = 8.0      # CKP and CKN spine
 SPINE_GAP    = 1.0      # spine cut between columns
-EDGE         = 0.5      # track field to slice edge
+FIELD_GAP    = 1.0      # device ring to track field
+STUB_SPACE   = 0.45     # Metal2 stubs of the two columns, centre to centre
+SHIFT_STEP   = 0.25     # right column's shift while its stubs meet the left's
 SLICES       = 16
 
 # Metal4 sheet and Via3 resistance (ohm), typical, from the kit's extraction
@@ -37,8 +40,9 @@ METAL4_SHEET = 0.088
 VIA3_OHM     = 9.0
 CLOCK_LOAD   = 1.34e-12 # CKP of the whole array, for the printed skew
 
-DEVICE_X = RING_WIDTH + RING_GAP
-TRACK_X0 = DEVICE_X + DEVICE_WIDTH + RING_GAP + RING_WIDTH + 1.0
+DEVICE_X   = RING_WIDTH + RING_GAP
+RING_RIGHT = DEVICE_X + DEVICE_WIDTH + RING_GAP + RING_WIDTH
+TRACK_X0   = RING_RIGHT + FIELD_GAP
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -86,8 +90,11 @@ SLOTS = [["VSS"], [], ["MASTERP"], ["VDDD"], ["MASTERN"], [], ["VCCA"],
          ["INN", "LOWN", "gaten"], ["slatch", "gatep"], ["NBIAS"],
          ["pbias"], ["UPP", "common"], ["level"], ["UPN"], ["loadout"], ["SHIELD"], ["hold"],
          ["slavep"], ["OUT"], ["slaven"], [], ["CKP"], [], [], ["CKN"], [], ["mtail", "lower"],
-         ["mtrack", "middle"], ["mlatch", "upper"]]
-WIDE = ("VSS", "VCCA")
+         ["mtrack", "middle"], ["mlatch", "upper"], [], ["VSS_RIGHT"]]
+WIDE = ("VSS", "VCCA", "VSS_RIGHT")
+
+# The right column takes VSS from a track of its own at its side of the field
+TWIN = {"VSS": "VSS_RIGHT"}
 
 TRACK_X = {}
 x = TRACK_X0
@@ -97,12 +104,32 @@ for slot, nets in enumerate(SLOTS):
     for net in nets:
         TRACK_X[net] = (x, width, slot)
     x += width / 2 + TRACK_PITCH - TRACK_WIDTH
-SLICE_WIDTH = x + EDGE
+SLICE_WIDTH = x - TRACK_PITCH + TRACK_WIDTH + FIELD_GAP + RING_RIGHT
 
 
 # ------------------------------------------------------------------------------
 # Devices
 # ------------------------------------------------------------------------------
+# A column is drawn with its track field to its right. The right column of a
+# slice is drawn so and placed mirrored, so its stubs aim at the mirrored
+# tracks.
+class Column:
+    def __init__(self, cell, mirrored):
+        self.cell = cell
+        self.mirrored = mirrored
+        self.stubs = []
+
+    def net(self, net):
+        return TWIN.get(net, net) if self.mirrored else net
+
+    def track_x(self, net):
+        x = TRACK_X[self.net(net)][0]
+        return SLICE_WIDTH - x if self.mirrored else x
+
+    def slice_x(self, x):
+        return SLICE_WIDTH - x if self.mirrored else x
+
+
 def npn(c, b, e):
     return ("npn13G2", {"Nx": 1}, {"C": c, "B": b, "E": e})
 
@@ -120,18 +147,20 @@ def shapes(master, name):
     return sorted((p.bbox().to_dtype(layout.dbu) for p in region.merged().each()), key=lambda b: (b.left, b.bottom))
 
 
-def stub(cell, stubs, net, x_pin, y, via1=True):
+def stub(column, net, x_pin, y, via1=True):
     x_pin, y = snap(x_pin), snap(y)
-    x_track = TRACK_X[net][0]
-    box(cell, "Metal2", x_pin - 0.145, y - 0.1, x_track + 0.145, y + 0.1)
+    x_track = column.track_x(net)
+    box(column.cell, "Metal2", x_pin - 0.145, y - 0.1, x_track + 0.145, y + 0.1)
     if via1:
-        via(cell, "Via1", x_pin, y)
-    via(cell, "Via2", x_track, y)
-    stubs.append((net, y))
+        via(column.cell, "Via1", x_pin, y)
+    via(column.cell, "Via2", x_track, y)
+    ends = sorted((column.slice_x(x_pin - 0.145), column.slice_x(x_track + 0.145)))
+    column.stubs.append((column.net(net), y, ends[0], ends[1]))
 
 
-def place(cell, stubs, entry, y):
+def place(column, entry, y):
     """Draw one device with its bottom at y and its stubs, and return its top."""
+    cell = column.cell
     kind, params, pins = entry
     master = layout.create_cell(kind, "SG13_dev", params)
     frame = master.dbbox()
@@ -143,8 +172,8 @@ def place(cell, stubs, entry, y):
         bars = [b.moved(shift) for b in shapes(master, "Metal1")]
         bars.sort(key=lambda b: b.bottom)
         emitter = shapes(master, "Metal2")[0].moved(shift)
-        stub(cell, stubs, pins["B"], bars[0].center().x, bars[0].center().y)
-        stub(cell, stubs, pins["C"], bars[-1].center().x, bars[-1].center().y)
+        stub(column, pins["B"], bars[0].center().x, bars[0].center().y)
+        stub(column, pins["C"], bars[-1].center().x, bars[-1].center().y)
 
         # join a neutralising device's emitter to its base inside the device, so
         # that its wiring couples to the slave as the voting device's does
@@ -152,11 +181,11 @@ def place(cell, stubs, entry, y):
             x = bars[0].center().x
             box(cell, "Metal2", x - 0.1, bars[0].center().y, x + 0.1, emitter.bottom + 0.1)
         else:
-            stub(cell, stubs, pins["E"], emitter.center().x, emitter.center().y, via1=False)
+            stub(column, pins["E"], emitter.center().x, emitter.center().y, via1=False)
     elif kind == "rppd":
         pads = sorted((b.moved(shift) for b in shapes(master, "Metal1")), key=lambda b: b.bottom)
-        stub(cell, stubs, pins["A"], pads[0].center().x, pads[0].center().y)
-        stub(cell, stubs, pins["B"], pads[1].center().x, pads[1].center().y)
+        stub(column, pins["A"], pads[0].center().x, pads[0].center().y)
+        stub(column, pins["B"], pads[1].center().x, pads[1].center().y)
     else:
         active = shapes(master, "Activ")[0].moved(shift)
         strips = [b.moved(shift) for b in shapes(master, "Metal1")]
@@ -172,7 +201,7 @@ def place(cell, stubs, entry, y):
                 if y_stub < active.bottom:
                     box(cell, "Metal1", x_strip - 0.08, y_stub, x_strip + 0.08, active.bottom + 0.1)
                 via(cell, "Via1", x_strip, y_stub)
-            stub(cell, stubs, pins[role], xs[0], y_stub, via1=False)
+            stub(column, pins[role], xs[0], y_stub, via1=False)
 
         # gate bar above the fingers
         poly_top = gates[0].top
@@ -183,14 +212,15 @@ def place(cell, stubs, entry, y):
             box(cell, "Cont", g.center().x - 0.08, poly_top + 0.1, g.center().x + 0.08, poly_top + 0.26)
         box(cell, "Metal1", x0, poly_top + 0.05, x1, poly_top + 0.31)
         x_gate = (x0 + x1) / 2
-        stub(cell, stubs, pins["G"], x_gate, poly_top + 0.18)
+        stub(column, pins["G"], x_gate, poly_top + 0.18)
         top = max(top, poly_top + 0.8)
     return top
 
 
-def ring(cell, stubs, y0, y1, tap, net):
+def ring(column, y0, y1, tap, net):
     """Tap ring around a group, tied to its net's track at both ends."""
-    x0, x1 = 0.0, DEVICE_X + DEVICE_WIDTH + RING_GAP + RING_WIDTH
+    cell = column.cell
+    x0, x1 = 0.0, RING_RIGHT
     w = RING_WIDTH
     bars = [(x0, y0, x1, y0 + w), (x0, y1 - w, x1, y1), (x0, y0, x0 + w, y1), (x1 - w, y0, x1, y1)]
     for bx0, by0, bx1, by1 in bars:
@@ -212,10 +242,10 @@ def ring(cell, stubs, y0, y1, tap, net):
     if tap == "n":
         box(cell, "NWell", x0 - 0.65, y0 - 0.65, x1 + 0.65, y1 + 0.65)
     for y in (y0 + w / 2, y1 - w / 2):
-        stub(cell, stubs, net, x1 - w / 2, y)
+        stub(column, net, x1 - w / 2, y)
 
 
-def group(cell, stubs, y, devices, tap="p", net="VSS"):
+def group(column, y, devices, tap="p", net="VSS"):
     """A column of devices in one tap ring. A row of fixed height may stay empty."""
     if tap == "n":
         y += RING_WIDTH + 0.8
@@ -224,81 +254,124 @@ def group(cell, stubs, y, devices, tap="p", net="VSS"):
         if entry[0] == "row":
             height, entry = entry[1:]
             if entry:
-                assert place(cell, stubs, entry, y_device) <= y_device + height
+                assert place(column, entry, y_device) <= y_device + height
             y_device += height + ROW_GAP
         else:
-            y_device = place(cell, stubs, entry, y_device) + ROW_GAP
+            y_device = place(column, entry, y_device) + ROW_GAP
     y_top = y_device - ROW_GAP + RING_GAP + RING_WIDTH
-    ring(cell, stubs, y, y_top, tap, net)
+    ring(column, y, y_top, tap, net)
     if any(entry[0].endswith("HV") for entry in devices):
-        x_ring = DEVICE_X + DEVICE_WIDTH + RING_GAP + RING_WIDTH
-        box(cell, "ThickGateOx", -0.3, y - 0.3, x_ring + 0.3, y_top + 0.3)
+        box(column.cell, "ThickGateOx", -0.3, y - 0.3, RING_RIGHT + 0.3, y_top + 0.3)
     return y_top + (RING_WIDTH + 0.8 if tap == "n" else 0.0) + GROUP_GAP
 
 
 # ------------------------------------------------------------------------------
 # Master latch
 # ------------------------------------------------------------------------------
-# Inputs in one common-centroid column, P N N P P N N P about the middle
-def master_groups():
-    inputs = [npn("MASTERN", "INP", "mtrack") if side == "P" else npn("MASTERP", "INN", "mtrack")
-              for side in "PNNPPNNP"]
-    tail = [mos("nmosHV", "60u", "0.5u", 6, "mtail", "NBIAS", "VSS")]
-    core = ([npn("mtrack", "CKN", "mtail"), npn("mlatch", "CKP", "mtail")] + inputs +
-            [npn("MASTERP", "MASTERN", "mlatch"), npn("MASTERN", "MASTERP", "mlatch"),
-             rppd("1.66u", "VCCA", "MASTERP"), rppd("1.66u", "VCCA", "MASTERN")])
-    return [(tail, "p", "VSS"), (core, "p", "VSS")]
+# Each side of the field holds half the tail and one clock device, and the
+# input devices stand in a common centroid across the two columns, P N N P on
+# the left and N P P N on the right. Every list below runs bottom up, one
+# entry per instance, so a group of more instances is a longer list.
+MASTER = {
+    "tail":   mos("nmosHV", "30u", "0.5u", 3, "mtail", "NBIAS", "VSS"),
+    "track":  npn("mtrack", "CKN", "mtail"),
+    "hold":   npn("mlatch", "CKP", "mtail"),
+    "inp":    npn("MASTERN", "INP", "mtrack"),
+    "inn":    npn("MASTERP", "INN", "mtrack"),
+    "latchp": npn("MASTERP", "MASTERN", "mlatch"),
+    "latchn": npn("MASTERN", "MASTERP", "mlatch"),
+    "loadp":  rppd("1.66u", "VCCA", "MASTERP"),
+    "loadn":  rppd("1.66u", "VCCA", "MASTERN"),
+}
+MASTER_LEFT  = [["tail"], ["track", "inp", "inn", "inn", "inp", "latchp", "loadp"]]
+MASTER_RIGHT = [["tail"], ["hold", "inn", "inp", "inp", "inn", "latchn", "loadn"]]
 
 
 # ------------------------------------------------------------------------------
 # Averaging slave
 # ------------------------------------------------------------------------------
-# Votes next to the averaging band keep the master outputs short
-def slave_groups():
-    votes = []
-    for p, n, tail in (("LOWP", "LOWN", "lower"), ("MASTERP", "MASTERN", "middle"), ("UPP", "UPN", "upper")):
-        votes += [npn("slaven", p, tail), npn("slavep", p, p),
-                  npn("slavep", n, tail), npn("slaven", n, n)]
-    tail = [mos("nmosHV", "30u", "0.5u", 3, "stail", "NBIAS", "VSS")]
-    core = [npn("lower", "CKP", "stail"), npn("middle", "CKP", "stail"),
-            npn("upper", "CKP", "stail"), npn("slatch", "CKN", "stail"),
-            npn("slavep", "slaven", "slatch"), npn("slaven", "slavep", "slatch"),
-            rppd("9.4u", "VCCA", "slavep"), rppd("9.4u", "VCCA", "slaven")]
-    return [(votes, "p", "VSS")], [(core, "p", "VSS"), (tail, "p", "VSS")]
+# Votes of the P outputs on the left and of the N outputs on the right, each
+# neutralising device beside its voting device, next to the averaging band
+SLAVE = {
+    "clock_lower":  npn("lower", "CKP", "stail"),
+    "clock_middle": npn("middle", "CKP", "stail"),
+    "clock_upper":  npn("upper", "CKP", "stail"),
+    "clock_hold":   npn("slatch", "CKN", "stail"),
+    "latchp":       npn("slavep", "slaven", "slatch"),
+    "latchn":       npn("slaven", "slavep", "slatch"),
+    "loadp":        rppd("9.4u", "VCCA", "slavep"),
+    "loadn":        rppd("9.4u", "VCCA", "slaven"),
+    "tail":         mos("nmosHV", "30u", "0.5u", 3, "stail", "NBIAS", "VSS"),
+}
+for vote, p, n, tail in (("low", "LOWP", "LOWN", "lower"), ("mid", "MASTERP", "MASTERN", "middle"),
+                         ("up", "UPP", "UPN", "upper")):
+    SLAVE[vote + "p"] = npn("slaven", p, tail)
+    SLAVE[vote + "p_neutral"] = npn("slavep", p, p)
+    SLAVE[vote + "n"] = npn("slavep", n, tail)
+    SLAVE[vote + "n_neutral"] = npn("slaven", n, n)
+VOTES_LEFT  = [["lowp", "lowp_neutral", "midp", "midp_neutral", "upp", "upp_neutral"]]
+VOTES_RIGHT = [["lown", "lown_neutral", "midn", "midn_neutral", "upn", "upn_neutral"]]
+SLAVE_LEFT  = [["tail"], ["clock_lower", "clock_middle", "clock_upper", "clock_hold"]]
+SLAVE_RIGHT = [["latchp", "latchn", "loadp", "loadn"]]
 
 
 # ------------------------------------------------------------------------------
 # CML-to-CMOS converter
 # ------------------------------------------------------------------------------
 # The output load rows stay empty in a real slice and hold the register load
-# in a dummy. The NMOS group stands above the PMOS pair, so that HOLD runs
-# only from the level NMOS at its top to the logic above it.
+# in a dummy. The NMOS group tops the left column and the logic the right, so
+# that HOLD runs only from the level NMOS at its top across the field.
 LOAD_PMOS = mos("pmos", "1u", "0.13u", 1, "loadout", "OUT", "VDDD")
 LOAD_NMOS = mos("nmos", "0.5u", "0.13u", 1, "loadout", "OUT", "VSS")
 
+CONVERTER = {
+    "loadp":      rppd("10.2u", "VCCA", "bufferp"),
+    "loadn":      rppd("10.2u", "VCCA", "buffern"),
+    "bufferp":    npn("buffern", "slavep", "buffer"),
+    "buffern":    npn("bufferp", "slaven", "buffer"),
+    "followerp":  npn("VCCA", "bufferp", "gatep"),
+    "followern":  npn("VCCA", "buffern", "gaten"),
+    "tail":       mos("nmosHV", "30u", "0.5u", 3, "buffer", "NBIAS", "VSS"),
+    "sinkp":      mos("nmosHV", "20u", "0.5u", 2, "gatep", "NBIAS", "VSS"),
+    "sinkn":      mos("nmosHV", "20u", "0.5u", 2, "gaten", "NBIAS", "VSS"),
+    "bias":       mos("nmosHV", "10u", "0.5u", 1, "pbias", "NBIAS", "VSS"),
+    "diode":      mos("nmosHV", "2u", "0.45u", 1, "level", "level", "VSS"),
+    "bleed":      mos("nmosHV", "2u", "0.5u", 1, "level", "NBIAS", "VSS"),
+    "down":       mos("nmosHV", "4u", "0.45u", 2, "hold", "level", "VSS"),
+    "mirror":     mos("pmosHV", "40u", "0.5u", 2, "pbias", "pbias", "VCCA"),
+    "source":     mos("pmosHV", "120u", "0.5u", 6, "common", "pbias", "VCCA"),
+    "pairp":      mos("pmosHV", "16u", "0.45u", 2, "VSS", "gatep", "common"),
+    "pairn":      mos("pmosHV", "16u", "0.45u", 2, "level", "gaten", "common"),
+    "up":         mos("pmos", "0.9u", "0.25u", 1, "hold", "VSS", "VDDD"),
+    "outp":       mos("pmos", "4u", "0.13u", 2, "OUT", "hold", "VDDD"),
+    "outn":       mos("nmos", "2u", "0.13u", 2, "OUT", "hold", "VSS"),
+}
+CONVERTER_LEFT  = [(["loadp", "loadn", "bufferp", "buffern", "followerp", "followern"], "p", "VSS"),
+                   (["tail", "sinkp", "sinkn", "bias", "diode", "bleed", "down"], "p", "VSS")]
+CONVERTER_RIGHT = [(["mirror", "source", "pairp", "pairn"], "n", "VCCA"),
+                   (["up", "outp", "load_pmos"], "n", "VDDD"),
+                   (["outn", "load_nmos"], "p", "VSS")]
 
-def converter_groups(load):
-    bipolar = [rppd("10.2u", "VCCA", "bufferp"), rppd("10.2u", "VCCA", "buffern"),
-               npn("buffern", "slavep", "buffer"), npn("bufferp", "slaven", "buffer"),
-               npn("VCCA", "bufferp", "gatep"), npn("VCCA", "buffern", "gaten")]
-    nmos = [mos("nmosHV", "30u", "0.5u", 3, "buffer", "NBIAS", "VSS"),
-            mos("nmosHV", "20u", "0.5u", 2, "gatep", "NBIAS", "VSS"),
-            mos("nmosHV", "20u", "0.5u", 2, "gaten", "NBIAS", "VSS"),
-            mos("nmosHV", "10u", "0.5u", 1, "pbias", "NBIAS", "VSS"),
-            mos("nmosHV", "2u", "0.45u", 1, "level", "level", "VSS"),
-            mos("nmosHV", "2u", "0.5u", 1, "level", "NBIAS", "VSS"),
-            mos("nmosHV", "4u", "0.45u", 2, "hold", "level", "VSS")]
-    pmos = [mos("pmosHV", "40u", "0.5u", 2, "pbias", "pbias", "VCCA"),
-            mos("pmosHV", "120u", "0.5u", 6, "common", "pbias", "VCCA"),
-            mos("pmosHV", "16u", "0.45u", 2, "VSS", "gatep", "common"),
-            mos("pmosHV", "16u", "0.45u", 2, "level", "gaten", "common")]
-    logic_p = [mos("pmos", "0.9u", "0.25u", 1, "hold", "VSS", "VDDD"),
-               mos("pmos", "4u", "0.13u", 2, "OUT", "hold", "VDDD"),
-               ("row", 2.6, LOAD_PMOS if load else None)]
-    logic_n = [mos("nmos", "2u", "0.13u", 2, "OUT", "hold", "VSS"),
-               ("row", 2.0, LOAD_NMOS if load else None)]
-    return [(bipolar, "p", "VSS"), (pmos, "n", "VCCA"), (nmos, "p", "VSS"),
-            (logic_p, "n", "VDDD"), (logic_n, "p", "VSS")]
+
+def converter_devices(load):
+    rows = {"load_pmos": ("row", 2.6, LOAD_PMOS if load else None),
+            "load_nmos": ("row", 2.0, LOAD_NMOS if load else None)}
+    return dict(CONVERTER, **rows)
+
+
+def sections(load):
+    """Groups of each section, left and right of the field, as (devices, tap, net)."""
+    def ringed(devices, names):
+        return [([devices[name] for name in group], "p", "VSS") for group in names]
+
+    def listed(devices, groups):
+        return [([devices[name] for name in names], tap, net) for names, tap, net in groups]
+
+    converter = converter_devices(load)
+    return {"master":    (ringed(MASTER, MASTER_LEFT), ringed(MASTER, MASTER_RIGHT)),
+            "votes":     (ringed(SLAVE, VOTES_LEFT), ringed(SLAVE, VOTES_RIGHT)),
+            "slave":     (ringed(SLAVE, SLAVE_LEFT), ringed(SLAVE, SLAVE_RIGHT)),
+            "converter": (listed(converter, CONVERTER_LEFT), listed(converter, CONVERTER_RIGHT))}
 
 
 # ------------------------------------------------------------------------------
@@ -325,10 +398,12 @@ def rails(placed, names, y):
     return y + 0.4
 
 
+
+
 def tracks(cell, stubs, reach):
     """Draw each net's Metal3 track over its stubs and reach, one net per slot at a time."""
     spans = {}
-    for net, y in stubs:
+    for net, y, *_ in stubs:
         lo, hi = spans.get(net, (y, y))
         spans[net] = (min(lo, y), max(hi, y))
     for net, (lo, hi) in reach.items():
@@ -345,31 +420,74 @@ def tracks(cell, stubs, reach):
         box(cell, "Metal3", x - width / 2, lo, x + width / 2, hi)
 
 
+def meeting(left, right):
+    """Stubs of the two columns that come too close in the field."""
+    for net, y, x0, x1 in left:
+        for other, y_other, u0, u1 in right:
+            if (net != other or y != y_other) and abs(y - y_other) < STUB_SPACE and x1 > u0 - 0.21:
+                yield net, other, y, y_other
+
+
+def section(cell, name, left_groups, right_groups, y):
+    """Draw both columns of a section from y, and return its top and stubs.
+
+    Shift the right column up in small steps until no stub of it meets a stub
+    of the left column."""
+    left = Column(layout.create_cell(f"{cell.name}_{name}_left"), False)
+    y_left = y
+    for devices, tap, net in left_groups:
+        y_left = group(left, y_left, devices, tap, net)
+
+    shift = 0.0
+    while True:
+        right = Column(layout.create_cell(f"{cell.name}_{name}_right"), True)
+        y_right = y + shift
+        for devices, tap, net in right_groups:
+            y_right = group(right, y_right, devices, tap, net)
+        if not any(meeting(left.stubs, right.stubs)):
+            break
+        layout.delete_cell(right.cell.cell_index())
+        shift += SHIFT_STEP
+        assert shift < 3.0, f"stubs of section {name} still meet: {list(meeting(left.stubs, right.stubs))[:6]}"
+
+    cell.insert(db.DCellInstArray(left.cell.cell_index(), db.DTrans()))
+    cell.insert(db.DCellInstArray(right.cell.cell_index(), db.DTrans(db.DTrans.M90, db.DVector(SLICE_WIDTH, 0))))
+    return max(y_left, y_right), left.stubs, right.stubs
+
+
 def slice_cell(name, load):
     cell = layout.create_cell(name)
-    stubs = []
+    parts = sections(load)
+    left, right = [], []
     placed = []
+
+    def draw(part, y):
+        y, left_stubs, right_stubs = section(cell, part, *parts[part], y)
+        left.extend(left_stubs)
+        right.extend(right_stubs)
+        return y
+
     y = rails(placed, BOTTOM_RAILS, PIN_SPACE)
-    for devices, tap, net in master_groups():
-        y = group(cell, stubs, y, devices, tap, net)
+    y = draw("master", y)
     band_y = y + 0.4
     band_top = band_y + BAND_PITCH * len(BAND_NAMES)
-    y = band_top + 0.4
-    votes, slave = slave_groups()
-    for devices, tap, net in votes:
-        y = group(cell, stubs, y, devices, tap, net)
+    y = draw("votes", band_top + 0.4)
     y = rails(placed, SPINE_RAILS, y)
-    for devices, tap, net in slave + converter_groups(load):
-        y = group(cell, stubs, y, devices, tap, net)
+    y = draw("slave", y)
+    y = draw("converter", y)
     y = rails(placed, TOP_RAILS, y)
     top = y + 0.6
+    clash = next(meeting(left, right), None)
+    assert clash is None, f"stubs meet across sections: {clash}"
 
     # tracks reach their rails, master tracks cross the whole band
     # The array takes each neighbour track down to its own row.
+    stubs = left + right
     reach = {}
     for net, y_rail, width in placed:
         lo, hi = reach.get(net, (y_rail, y_rail))
         reach[net] = (min(lo, y_rail - width / 2 + 0.5), max(hi, y_rail + width / 2 - 0.5))
+    reach["VSS_RIGHT"] = reach["VSS"]
     stubs += [("SHIELD", y) for y in reach["VSS"]]
     reach.update({net: (band_y, band_y) for net in ("MASTERP", "MASTERN")})
     reach.update({net: (band_top, band_top) for net in ("LOWP", "LOWN", "UPP", "UPN")})
@@ -463,7 +581,8 @@ def array():
             y = band_y + BAND_PITCH * (row + 0.5)
             box(top_cell, "Metal4", 0, y - BAND_WIDTH / 2, width, y + BAND_WIDTH / 2)
             for column in range(SLICES + 2):
-                via(top_cell, "Via3", track_x(column, "VSS"), y)
+                for track in ("VSS", "VSS_RIGHT"):
+                    via(top_cell, "Via3", track_x(column, track), y)
 
     # rails, PD joins nothing inside
     # The spine is cut into one labelled segment per column. The level above
@@ -483,7 +602,7 @@ def array():
         if net != "PD":
             for column in range(1, SLICES + 1) if net == "NBIAS" else range(SLICES + 2):
                 for row in range(-count, count + 1):
-                    for track in (net, "SHIELD") if net == "VSS" else (net,):
+                    for track in (net, "SHIELD", "VSS_RIGHT") if net == "VSS" else (net,):
                         via(top_cell, "Via3", track_x(column, track), y + 0.5 * row)
 
     # dummies unbiased, inputs on VCCA
@@ -521,12 +640,12 @@ def array():
 # every cell extracted.
 def output_load():
     cell = layout.create_cell("fine_output_load")
-    stubs = []
-    y = group(cell, stubs, 0.0, [LOAD_PMOS], "n", "VDDD")
-    group(cell, stubs, y, [LOAD_NMOS], "p", "VSS")
-    tracks(cell, stubs, {})
+    column = Column(cell, False)
+    y = group(column, 0.0, [LOAD_PMOS], "n", "VDDD")
+    group(column, y, [LOAD_NMOS], "p", "VSS")
+    tracks(cell, column.stubs, {})
     for net, port in (("VDDD", "VDDD"), ("VSS", "VSS"), ("OUT", "IN")):
-        label(cell, "Metal3", port, TRACK_X[net][0], min(y for name, y in stubs if name == net))
+        label(cell, "Metal3", port, TRACK_X[net][0], min(y for name, y, *_ in column.stubs if name == net))
 
 
 # ------------------------------------------------------------------------------
