@@ -74,26 +74,28 @@ def via(cell, name, x, y):
 # Tracks of a slice
 # ------------------------------------------------------------------------------
 # Nets that never meet in height share a slot: master, votes, slave and
-# converter take turns. Each pair of master outputs in the votes (own, lower
-# and upper master) has its two tracks two slots apart with nothing between,
-# and a quiet track or empty slots on either side. A clock, tail or slave output
-# two slots from one side of a pair and not the other gave that master an
-# offset and hysteresis of up to 2.5 mV on the extraction. The master inputs
-# keep their tails and emitters at the far end of the field, which had put
-# 17 fF of switching nodes on each ring tap, and HOLD keeps away from LEVEL,
-# whose 9 fF beside it let HOLD take 700 ps to fall. CKP and
-# CKN stand three slots apart and away from the slave outputs. Side by side
-# over the whole row they coupled 570 fF, which the opposite swing doubles,
-# and slowed the spine's edges to 340 ps.
-SLOTS = [["VSS"], [], ["MASTERP"], ["VDDD"], ["MASTERN"], [], ["VCCA"],
-         ["bufferp"], ["INP", "LOWP", "buffern"], ["stail", "buffer"],
-         ["INN", "LOWN", "gaten"], ["slatch", "gatep"], ["NBIAS"],
-         ["pbias"], ["UPP", "common"], ["level"], ["UPN"], ["loadout"], ["SHIELD"], ["hold"],
-         ["slavep"], ["OUT"], ["slaven"], [], ["CKP"], [], [], ["CKN"], [], ["mtail", "lower"],
-         ["mtrack", "middle"], ["mlatch", "upper"], [], ["VSS_RIGHT"]]
+# converter take turns. The middle of the field is symmetric: each pair of
+# master outputs in the votes (own, lower and upper master), the master inputs
+# and the slave outputs stand mirrored about an empty middle slot, with an
+# empty slot beside each track. P devices stand on the left and N devices on
+# the right, mirrored, so that each output of a pair sees the other's
+# surroundings. A clock, tail or slave output two slots from one side of a
+# pair and not the other gave that master an offset and hysteresis of up to
+# 2.5 mV on the extraction. Tails, emitters and clocks stand at the two ends,
+# where every stub that reaches them crosses both tracks of each pair. CKP and
+# CKN stand at opposite ends, because side by side over the whole row they
+# coupled 570 fF, which the opposite swing doubles. HOLD keeps away from
+# LEVEL, whose 9 fF beside it let HOLD take 700 ps to fall. Each column takes
+# VSS from a track at its own edge of the field. The two ends have equal
+# widths, so that the middle of the field is the middle of the slice.
+LEFT_END  = [["VSS"], ["mtail", "stail", "buffer"], ["NBIAS"], ["mtrack", "lower", "bufferp"],
+             ["CKN"], ["middle", "buffern"], ["upper", "gatep"], ["gaten"]]
+MIDDLE    = [["slavep"], ["pbias"], ["INP", "UPP", "common"], ["level"], ["LOWP"], [],
+             ["MASTERP"], [], ["MASTERN"],
+             [], ["LOWN"], ["hold"], ["INN", "UPN", "OUT"], ["loadout"], ["slaven"]]
+RIGHT_END = [["VDDD"], ["mlatch", "slatch"], ["CKP"], [], ["VCCA"], [], ["VSS_RIGHT"]]
+SLOTS = LEFT_END + MIDDLE + RIGHT_END
 WIDE = ("VSS", "VCCA", "VSS_RIGHT")
-
-# The right column takes VSS from a track of its own at its side of the field
 TWIN = {"VSS": "VSS_RIGHT"}
 
 TRACK_X = {}
@@ -105,6 +107,7 @@ for slot, nets in enumerate(SLOTS):
         TRACK_X[net] = (x, width, slot)
     x += width / 2 + TRACK_PITCH - TRACK_WIDTH
 SLICE_WIDTH = x - TRACK_PITCH + TRACK_WIDTH + FIELD_GAP + RING_RIGHT
+assert abs(TRACK_X["MASTERP"][0] + TRACK_X["MASTERN"][0] - SLICE_WIDTH) < 0.01, "field off the middle"
 
 
 # ------------------------------------------------------------------------------
@@ -487,8 +490,7 @@ def slice_cell(name, load):
     for net, y_rail, width in placed:
         lo, hi = reach.get(net, (y_rail, y_rail))
         reach[net] = (min(lo, y_rail - width / 2 + 0.5), max(hi, y_rail + width / 2 - 0.5))
-    reach["VSS_RIGHT"] = reach["VSS"]
-    stubs += [("SHIELD", y) for y in reach["VSS"]]
+    reach.update({twin: reach[net] for net, twin in TWIN.items()})
     reach.update({net: (band_y, band_y) for net in ("MASTERP", "MASTERN")})
     reach.update({net: (band_top, band_top) for net in ("LOWP", "LOWN", "UPP", "UPN")})
     reach.update({"INP": (0.0, 0.0), "INN": (0.0, 0.0), "OUT": (top, top)})
@@ -602,7 +604,7 @@ def array():
         if net != "PD":
             for column in range(1, SLICES + 1) if net == "NBIAS" else range(SLICES + 2):
                 for row in range(-count, count + 1):
-                    for track in (net, "SHIELD", "VSS_RIGHT") if net == "VSS" else (net,):
+                    for track in (net, TWIN[net]) if net in TWIN else (net,):
                         via(top_cell, "Via3", track_x(column, track), y + 0.5 * row)
 
     # dummies unbiased, inputs on VCCA
