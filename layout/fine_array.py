@@ -88,12 +88,12 @@ def via(cell, name, x, y):
 # LEVEL, whose 9 fF beside it let HOLD take 700 ps to fall. Each column takes
 # VSS from a track at its own edge of the field. The two ends have equal
 # widths, so that the middle of the field is the middle of the slice.
-LEFT_END  = [["VSS"], ["mtail", "stail", "buffer"], ["NBIAS"], ["mtrack", "lower", "bufferp"],
-             ["CKN"], ["middle", "buffern"], ["upper", "gatep"], ["gaten"]]
+LEFT_END  = [["VSS"], [], ["CKN"], ["gaten"], ["mtrack", "lower", "bufferp"], ["middle", "buffern"],
+             ["upper", "gatep"], ["mtail", "stail", "buffer"], ["NBIAS"]]
 MIDDLE    = [["slavep"], ["pbias"], ["INP", "UPP", "common"], ["level"], ["LOWP"], [],
-             ["MASTERP"], [], ["MASTERN"],
-             [], ["LOWN"], ["hold"], ["INN", "UPN", "OUT"], ["loadout"], ["slaven"]]
-RIGHT_END = [["VDDD"], ["mlatch", "slatch"], ["CKP"], [], ["VCCA"], [], ["VSS_RIGHT"]]
+             ["MASTERP", "OUT"], [], ["MASTERN"],
+             [], ["LOWN"], ["hold"], ["INN", "UPN", "loadout"], [], ["slaven"]]
+RIGHT_END = [["VDDD"], ["mlatch", "slatch"], [], ["VCCA"], [], ["CKP"], [], ["VSS_RIGHT"]]
 SLOTS = LEFT_END + MIDDLE + RIGHT_END
 WIDE = ("VSS", "VCCA", "VSS_RIGHT")
 TWIN = {"VSS": "VSS_RIGHT"}
