@@ -162,30 +162,37 @@ def stub(column, net, x_pin, y, via1=True):
     column.stubs.append((column.net(net), y, ends[0], ends[1]))
 
 
-def place(column, entry, y):
+def place(column, entry, y, flipped=False):
     """Draw one device with its bottom at y and its stubs, and return its top."""
     cell = column.cell
     kind, params, pins = entry
     master = layout.create_cell(kind, "SG13_dev", params)
     frame = master.dbbox()
     shift = db.DVector(DEVICE_X - frame.left, y - frame.bottom)
-    cell.insert(db.DCellInstArray(master.cell_index(), db.DTrans(shift)))
-    top = frame.top + shift.y
+    trans = db.DTrans(shift)
+    if flipped:
+        assert kind == "npn13G2"
+        trans = db.DTrans(db.DTrans.M0, db.DVector(DEVICE_X - frame.left, y + frame.top))
+    cell.insert(db.DCellInstArray(master.cell_index(), trans))
+    top = y + frame.height()
 
     if kind == "npn13G2":
-        bars = [b.moved(shift) for b in shapes(master, "Metal1")]
-        bars.sort(key=lambda b: b.bottom)
-        emitter = shapes(master, "Metal2")[0].moved(shift)
-        stub(column, pins["B"], bars[0].center().x, bars[0].center().y)
-        stub(column, pins["C"], bars[-1].center().x, bars[-1].center().y)
+        bars = sorted(shapes(master, "Metal1"), key=lambda b: b.bottom)
+        base, collector = bars[0], bars[-1]
+        emitter = shapes(master, "Metal2")[0]
+        for pin, bar in (("B", base), ("C", collector)):
+            centre = trans * bar.center()
+            stub(column, pins[pin], centre.x, centre.y)
 
         # join a neutralising device's emitter to its base inside the device, so
         # that its wiring couples to the slave as the voting device's does
         if pins["E"] == pins["B"]:
-            x = bars[0].center().x
-            box(cell, "Metal2", x - 0.1, bars[0].center().y, x + 0.1, emitter.bottom + 0.1)
+            x = base.center().x
+            strap = db.DBox(x - 0.1, base.center().y, x + 0.1, emitter.bottom + 0.1).transformed(trans)
+            box(cell, "Metal2", strap.left, strap.bottom, strap.right, strap.top)
         else:
-            stub(column, pins["E"], emitter.center().x, emitter.center().y, via1=False)
+            centre = trans * emitter.center()
+            stub(column, pins["E"], centre.x, centre.y, via1=False)
     elif kind == "rppd":
         pads = sorted((b.moved(shift) for b in shapes(master, "Metal1")), key=lambda b: b.bottom)
         stub(column, pins["A"], pads[0].center().x, pads[0].center().y)
@@ -260,6 +267,8 @@ def group(column, y, devices, tap="p", net="VSS"):
             if entry:
                 assert place(column, entry, y_device) <= y_device + height
             y_device += height + ROW_GAP
+        elif entry[0] == "flipped":
+            y_device = place(column, entry[1], y_device, flipped=True) + ROW_GAP
         else:
             y_device = place(column, entry, y_device) + ROW_GAP
     y_top = y_device - ROW_GAP + RING_GAP + RING_WIDTH
@@ -368,12 +377,18 @@ def sections(load):
     def ringed(devices, names):
         return [([devices[name] for name in group], "p", "VSS") for group in names]
 
+    # every second vote upside down, so that collector faces collector and
+    # base faces base, and no slave output runs beside a master output
+    def alternating(devices, names):
+        return [([("flipped", devices[name]) if row % 2 else devices[name] for row, name in enumerate(group)],
+                 "p", "VSS") for group in names]
+
     def listed(devices, groups):
         return [([devices[name] for name in names], tap, net) for names, tap, net in groups]
 
     converter = converter_devices(load)
     return {"master":    (ringed(MASTER, MASTER_LEFT), ringed(MASTER, MASTER_RIGHT)),
-            "votes":     (ringed(SLAVE, VOTES_LEFT), ringed(SLAVE, VOTES_RIGHT)),
+            "votes":     (alternating(SLAVE, VOTES_LEFT), alternating(SLAVE, VOTES_RIGHT)),
             "slave":     (ringed(SLAVE, SLAVE_LEFT), ringed(SLAVE, SLAVE_RIGHT)),
             "converter": (listed(converter, CONVERTER_LEFT), listed(converter, CONVERTER_RIGHT))}
 
