@@ -89,11 +89,11 @@ def via(cell, name, x, y):
 # VSS from a track at its own edge of the field. The two ends have equal
 # widths, so that the middle of the field is the middle of the slice.
 LEFT_END  = [["NBIAS"], [], ["CKN"], ["gaten"], ["slavep"], ["mtrack", "lower", "bufferp"],
-             ["middle", "buffern"], ["upper", "gatep"], ["mtail", "stail", "buffer"], [], ["VSS"]]
+             ["buffern"], ["upper"], ["mtail", "stail", "buffer"], [], ["VSS"]]
 MIDDLE    = [["pbias"], ["INP", "UPP", "common"], ["level"], ["LOWP"], [], ["MASTERP", "OUT"], [],
              ["mlatch"],
              [], ["MASTERN"], [], ["LOWN"], ["hold"], ["INN", "UPN", "loadout"], []]
-RIGHT_END = [["VSS_RIGHT"], [], ["VDDD"], ["slatch"], [], [], ["slaven"], [], ["CKP"], ["VCCA"]]
+RIGHT_END = [["VSS_RIGHT"], [], ["VDDD"], ["slatch"], [], ["middle"], ["slaven"], ["gatep"], ["CKP"], ["VCCA"]]
 SLOTS = LEFT_END + MIDDLE + RIGHT_END
 WIDE = ("VSS", "VCCA", "VSS_RIGHT")
 TWIN = {"VSS": "VSS_RIGHT"}
