@@ -88,12 +88,12 @@ def via(cell, name, x, y):
 # LEVEL, whose 9 fF beside it let HOLD take 700 ps to fall. Each column takes
 # VSS from a track at its own edge of the field. The two ends have equal
 # widths, so that the middle of the field is the middle of the slice.
-LEFT_END  = [["NBIAS"], [], ["CKN"], ["gaten"], ["slavep"], ["mtrack", "lower", "bufferp"],
-             ["buffern"], ["upper"], ["mtail", "stail", "buffer"], [], ["VSS"]]
-MIDDLE    = [["pbias"], ["INP", "UPP", "common"], ["level"], ["LOWP"], [], ["MASTERP", "OUT"], [],
-             ["mlatch"],
-             [], ["MASTERN"], [], ["LOWN"], ["hold"], ["INN", "UPN", "loadout"], []]
-RIGHT_END = [["VSS_RIGHT"], [], ["VDDD"], ["slatch"], [], ["middle"], ["slaven"], ["gatep"], ["CKP"], ["VCCA"]]
+LEFT_END  = [["NBIAS"], [], [], ["CKN"], [], ["slavep"], ["mtrack", "lower"], ["upper"],
+             ["mtail", "stail"], ["VSS"]]
+MIDDLE    = [["bufferp"], ["INP", "UPP", "buffern"], ["buffer"], ["LOWP", "gatep"], ["gaten"],
+             ["MASTERP", "pbias"], ["level"], ["mlatch"], ["hold"], ["MASTERN"], ["common"],
+             ["LOWN", "VDDD"], ["OUT"], ["INN", "UPN", "loadout"], []]
+RIGHT_END = [["VSS_RIGHT"], [], ["slatch"], ["middle"], ["slaven"], [], ["CKP"], [], ["VCCA"]]
 SLOTS = LEFT_END + MIDDLE + RIGHT_END
 WIDE = ("VSS", "VCCA", "VSS_RIGHT")
 TWIN = {"VSS": "VSS_RIGHT"}
@@ -108,7 +108,8 @@ for slot, nets in enumerate(SLOTS):
     x += width / 2 + TRACK_PITCH - TRACK_WIDTH
 SLICE_WIDTH = x - TRACK_PITCH + TRACK_WIDTH + FIELD_GAP + RING_RIGHT
 assert abs(2 * TRACK_X["mlatch"][0] - SLICE_WIDTH) < 0.01, "field off the middle"
-assert abs(TRACK_X["slavep"][0] + TRACK_X["slaven"][0] - SLICE_WIDTH) < 0.01, "slave outputs off the mirror"
+for pair in (("slavep", "slaven"), ("CKN", "CKP")):
+    assert abs(TRACK_X[pair[0]][0] + TRACK_X[pair[1]][0] - SLICE_WIDTH) < 0.01, f"{pair} off the mirror"
 
 
 # ------------------------------------------------------------------------------
