@@ -24,4 +24,4 @@ while not layer.at_end():
     view.set_layer_properties(layer, props)
     layer.next()
 
-view.save_image(OUTPUT, 480, 620)
+view.save_image(OUTPUT, 800, 340)
