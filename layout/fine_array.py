@@ -88,12 +88,12 @@ def via(cell, name, x, y):
 # LEVEL, whose 9 fF beside it let HOLD take 700 ps to fall. Each column takes
 # VSS from a track at its own edge of the field. The two ends have equal
 # widths, so that the middle of the field is the middle of the slice.
-LEFT_END  = [["NBIAS"], [], [], ["CKN"], [], ["slavep"], ["mtrack", "lower"], ["upper"],
+LEFT_END  = [["NBIAS"], [], [], ["CKN"], [], ["slavep"], [], ["mtrack", "lower"], ["upper"],
              ["mtail", "stail"], ["VSS"]]
 MIDDLE    = [["bufferp"], ["INP", "UPP", "buffern"], ["buffer"], ["LOWP", "gatep"], ["gaten"],
-             ["MASTERP", "pbias"], ["level"], ["mlatch"], ["hold"], ["MASTERN"], ["common"],
-             ["LOWN", "VDDD"], ["OUT"], ["INN", "UPN", "loadout"], []]
-RIGHT_END = [["VSS_RIGHT"], [], ["slatch"], ["middle"], ["slaven"], [], ["CKP"], [], ["VCCA"]]
+             ["MASTERP", "pbias"], [], ["mlatch", "level"], [], ["MASTERN"], ["hold"],
+             ["LOWN", "common"], [], ["INN", "UPN", "OUT"], ["loadout"]]
+RIGHT_END = [["VSS_RIGHT"], ["VDDD"], ["slatch"], ["middle"], [], ["slaven"], [], ["CKP"], [], ["VCCA"]]
 SLOTS = LEFT_END + MIDDLE + RIGHT_END
 WIDE = ("VSS", "VCCA", "VSS_RIGHT")
 TWIN = {"VSS": "VSS_RIGHT"}
