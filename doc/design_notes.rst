@@ -942,3 +942,78 @@ were not there. The fault's entry now draws the layout again with ``make
 layout``, as the missing-via fault's does. A ``signoff run`` of the faults
 alone then matched the patched drawing by LVS and kept the schematic's net
 names in the extraction.
+
+
+50. Symmetry of the redrawn slice
+---------------------------------
+
+The slice is now two columns of devices facing one track field (Fine Array,
+section 6). The first such drawing kept the slot order of the
+one-column slice. Its extraction put 7 to 10 fF more wiring on every MASTERN
+than on its MASTERP, 2 fF of it to the vote tails, because the N votes
+reached their tracks from the right across the tail tracks. That drawing was
+not simulated. The field was then made symmetric, with the P devices on the
+left, the N devices on the right and each pair mirrored about the middle.
+
+The hysteresis bench at typical on that symmetric drawing (``signoff sim``
+of the array's configuration, extracted) read the masters switching at +0.5
+to +1.5 mV going up and at +1 to +2.5 mV going down, and masters 5, 8, 10 and
+13 did not switch inside the window. The extraction showed two causes. The
+slave outputs stood two slots from the vote tracks, which coupled each master
+output 3.6 fF to the slave outputs of its own sign and 0.6 fF to those of the
+other sign, against 1.95 and 0.92 fF in the one-column drawing. Coupling of
+the own sign acts as the neutralising devices do, so the excess moved each
+level away from the last decision. The master's latch emitter stood at one
+end of the field, which gave MASTERP 0.7 fF more coupling to it than
+MASTERN, and a common offset at the latch edge. The slave outputs now stand
+near the ends, mirrored, behind a VSS track at each end of the middle, and
+the latch emitter in the middle slot. Every second vote stands upside down,
+so no slave output stub runs beside a master output stub. The couplings are
+now 1.9 to 2.0 fF and 0.2 to 0.3 fF to the slave outputs, and 3.5 and 3.3 fF
+to the latch emitter.
+
+With these changes and the slots of note 52, the ``signoff run`` of the
+array's configuration read 1.5, 1 and 1.5 mV at typical, slow_cold and
+fast_hot, as the one-column slice did in CI. Fourteen masters switched at
++0.5 mV in both directions at typical and slow_cold. At fast_hot twelve
+switched at +0.5 mV going up and +1 mV going down, and masters 5 and 13 at
++1.5 and +1 mV. Masters 0 and 15 switched at +1 mV going up and -0.5 mV going
+down at typical, as note 41 describes, which keeps the row open. The same
+run before note 52 read 2, 1 and 1 mV.
+
+
+51. Hysteresis bench stopped on the redrawn extraction
+------------------------------------------------------
+
+Three of the drawings on the way to note 50 stopped the hysteresis bench at
+typical with a timestep too small, at 11.06, 13.06 and 15.06 ns, each in the
+latch device of slave 5 just after a rising clock edge, while ngspice
+reported a NaN in the temperature limiting of a self-heating device. The
+extracted npn13G2 keep the model's thermal node, as note 32 describes. The
+same drawings ran through at slow_cold and fast_hot. A copy of the stopped
+typical deck, run outside the repository with its step capped at 5 ps, went
+past 15.06 ns, and slave 5's outputs and its masters' outputs decided as the
+input asked. The drawing of note 50 ran through at all three corners, but a
+later drawing may meet the stop again. The drawing was not changed for it,
+and its cause in the solver is not traced.
+
+
+52. Capture setup on the redrawn slice
+--------------------------------------
+
+The drawing of note 50 first placed a vote tail beside each slave output, so
+that both outputs saw the same surroundings, the converter's PBIAS beside
+LEVEL and VDDD beside OUT. The capture bench on its extraction read a setup
+margin of 265.7 ps at typical and 197.5 ps at slow_cold, under the 200 ps
+row, against 300 and 242 ps on the one-column slice (``signoff sim`` of the
+converter's configuration, extracted columns). The converter took 692 and
+693 ps from the slave output to FINE8 at slow_cold, against 670 and 669 ps
+in note 36. The extraction put 10 fF of each slave output on the vote tail
+beside it, which took the slave outputs to 50.7 and 48.3 fF against 45.8 and
+47.4 fF, LEVEL at 19.4 fF with 4.2 fF to PBIAS and 3.3 fF to HOLD, and OUT at
+14.5 fF with 7.0 fF to VDDD. Each of these nets now has an empty slot or a
+net of another section on both sides, VDDD stands at the right end and HOLD
+three slots from LEVEL. The extraction then read 46.4 and 44.1 fF on the
+slave outputs, 16.7 fF on LEVEL, 15.0 fF on HOLD and 11.1 fF on OUT, and the
+capture bench setup margins of 303.3 ps at typical and 251.0 ps at
+slow_cold.

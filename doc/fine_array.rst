@@ -327,45 +327,78 @@ PCells, wired by hand-placed shapes. Figure 1 shows metals, active and wells.
 6.1 Floor plan
 --------------
 
-Eighteen slices stand side by side at a pitch of 34.83 um, the low dummy, the
+Eighteen slices stand side by side at a pitch of 47.82 um, the low dummy, the
 sixteen comparators and the high dummy. The row is folded, so column 1 + 2k
 holds comparator k and column 2 + 2k comparator 15 - k, and comparators 0 and
 8 stand at the ends. Every other slice is mirrored about its vertical axis,
-so neighbours face each other with their track fields or with their device
-columns. The drawn cell ``fine_columns`` is 627.0 um wide and 598.7 um tall,
-and LVS gives an area of 375,398 um2.
+so neighbouring slices face each other with a device column. The drawn cell
+``fine_columns`` is 860.8 um wide and 371.1 um tall, and LVS gives an area of
+319,771 um2, against 627.0 by 598.7 um and 375,398 um2 for the drawing of
+one device column per slice.
 
-Each slice holds, from the bottom up, the input pins, the bottom rails (VSS
-and VCCA), the master, the averaging band, the slave's voting devices, the
-clock spine, the rest of the slave, the converter and the top rails (VSS,
-VCCA, NBIAS, VDDD and PD). The dummy slices are drawn as the others. Their
-NBIAS track takes Via3 to the top VSS rail in place of the NBIAS rail, and
-their input tracks take Via3 to the bottom VCCA rail.
+Each slice stands in four sections with Metal4 rails between them. From the
+bottom up they are the input pins, the bottom rails (VSS and VCCA), the
+master, the averaging band, the votes, the clock spine, the slave latch and
+loads, the converter and the top rails (VSS, VCCA, NBIAS, VDDD and PD). The
+dummy slices are drawn as the others. Their NBIAS track takes Via3 to the
+top VSS rail in place of the NBIAS rail, and their input tracks take Via3 to
+the bottom VCCA rail.
 
 6.2 Slice
 ---------
 
-A slice is one column of devices, 6.7 um wide to hold an npn13G2, and a field
-of vertical Metal3 tracks beside it, one track per net. Every device pin runs
-on a horizontal Metal2 stub to its net's track and meets it with a Via2,
-crossing the other tracks without a via. Nets that never meet in height share
-a slot, and the script refuses a layout where two nets of one slot come
-closer than 0.5 um. Each of the three pairs of master outputs that reach the
-votes has its two tracks two slots apart with nothing between, and a quiet
-track or empty slots on both sides, with a VSS shield track between the votes
-and the slave outputs. The master inputs have only empty slots beside them,
-with VCCA and NBIAS beyond, and the master's tails and emitters stand at the
-far end of the field. CKP and CKN stand three slots apart, and the
-converter's HOLD away from its LEVEL (design notes 28 and 30). Tracks are
-0.3 um wide at a pitch of 0.7 um, VSS and VCCA 1 um.
+A slice is two columns of devices, each 6.7 um wide to hold an npn13G2, that
+face one field of vertical Metal3 tracks between them. The right column is
+drawn as the left one and placed mirrored. Every device pin runs on a
+horizontal Metal2 stub to its net's track and meets it with a Via2, crossing
+the other tracks without a via. A track reaches only from the lowest to the
+highest stub of its net, so a net that stays inside one section has a track
+no longer than that section. Nets that never meet in height share a slot,
+and the script refuses a layout where two nets of one slot come closer than
+0.5 um. Where a stub of the left column would come within 0.45 um of a stub
+of the right column, the script raises the right column of that section in
+steps of 0.25 um until none does, which raised it by 0.5 to 1.46 um. Tracks
+are 0.3 um wide at a pitch of 0.7 um, VSS and VCCA 1 um.
 
-The eight master input devices stand in one column in the order P N N P P N N
-P, centred on its middle, between the clock pair below and the regeneration
-pair and loads above. The slave puts its twelve voting and neutralising
-devices directly above the averaging band, each neutralising device beside
-its voting device, which keeps the master outputs short. Multiplied tails are
-drawn as fingers of one device, which LVS merges into the schematic's
-multiplied devices.
+The table below lists the groups of each section. Each group is a list of
+device names in the script, one entry per instance, so that a group of more
+instances is a longer list.
+
+========== ======================================= =======================================
+Section    Left column, bottom up                  Right column, bottom up
+========== ======================================= =======================================
+Master     half tail, then track clock device,     half tail, then hold clock device,
+           inputs P N N P, latch P, load P         inputs N P P N, latch N, load N
+Votes      P votes of the lower, own and upper     N votes of the lower, own and upper
+           master, each neutralising device above  master, each neutralising device above
+           its voting device                       its voting device
+Slave      tail, then the three vote clock         latch pair and loads
+           devices and the hold clock device
+Converter  buffer pair, followers and loads, then  PMOS pair and mirror in an NWell on VCCA,
+           the HV NMOS group with HOLD at its top  LV PMOS on VDDD, LV NMOS
+========== ======================================= =======================================
+
+The master's eight input devices stand in a common centroid across the two
+columns, P N N P on the left and N P P N on the right, so that the left
+column holds the right one's pattern with P and N exchanged. The votes
+follow the same rule, P on the left and N on the right. The master tail is
+drawn as two devices of three fingers, one per column, and the other
+multiplied tails as fingers of one device, which LVS merges into the
+schematic's multiplied devices. Every second vote device stands upside down,
+so that a collector stub faces a collector stub and a base stub a base stub,
+and no slave output stub runs beside a master output stub.
+
+The field is symmetric about its middle slot, which holds the master's latch
+emitter. Each pair of master outputs in the votes (own, lower and upper
+master), the master inputs and the slave outputs stand mirrored about it,
+with an empty slot beside each master output track. Tails, emitters, clocks
+and supplies stand at the two ends, where every stub that reaches them
+crosses both tracks of each pair. CKP and CKN stand at opposite ends, and
+each column takes VSS from a track at its own end of the field, which
+shields the middle from the ends. The converter's nets take the slots of the
+middle above the slave, where no master net runs. The slave outputs, LEVEL
+and OUT have an empty slot or a net of another section on both sides, and
+HOLD stands three slots from LEVEL (design notes 28, 30 and 52).
 
 Every group of devices sits in a ring of substrate ties 0.78 um wide, tied to
 VSS at its bottom and top. The HV PMOS group has an n+ ring in its own NWell
@@ -388,12 +421,12 @@ track crosses it.
 CKP and CKN run as Metal4 spines 8 um wide, cut into one labelled segment per
 column (CKP0 to CKP17, CKN0 to CKN17), so that the extraction keeps a node
 per column. The layout script writes ``fine_array`` with a resistor ladder of
-the same width between the segments, fed in the middle: 0.382 ohm per column
+the same width between the segments, fed in the middle: 0.526 ohm per column
 pitch at 88 mohm per square of Metal4, and 0.6 ohm for the fifteen Via3 of
 each column. Fed from the middle, the script's Elmore estimate from the feed
-to the ends is 1.0 ps at the 1.34 pF of CKP, against 27 ps for the first
-spine of 1 um fed from one end. The sine bench measures the skew through the
-ladder (section 6.5).
+to the ends is 1.41 ps at the 1.34 pF of CKP, against 27 ps for the first
+spine of 1 um fed from one end. The capture bench prints the fall of the far
+column through the ladder (section 6.5).
 
 6.4 Ports
 ---------
@@ -410,33 +443,112 @@ converter leaves it unused.
 The array's configuration matches ``fine_columns`` by LVS against its
 schematic and simulates the hysteresis bench of section 5 on its extracted
 netlist. The register load of the benches is drawn as its own cell beside the
-array. The table below lists what the CI run of this version gave. It ended
-SIGNOFF OPEN for the array, with the hysteresis row on the pending list.
+array. The table below lists what a ``signoff run`` of the array's
+configuration on this drawing gave, outside CI on two cores. It ended
+SIGNOFF OPEN, with the hysteresis row on the pending list.
 
 =========================== =====================================================================
 Check                       Result
 =========================== =====================================================================
 DRC, KLayout deck           no violation in fine_columns and fine_output_load
 LVS                         1012 devices after merging and 89 ports match
-Area                        375,398 um2
-Wiring                      11,916 fF (fine_columns.wiring_fF)
+Area                        319,771 um2
+Wiring                      10,958 fF (fine_columns.wiring_fF)
 Planted missing via         caught by LVS
 Hysteresis                  1.5, 1 and 1.5 mV at typical, slow_cold, fast_hot (limit 1 mV)
-Time                        DRC 22 s, extraction 24 s, LVS 24 s, hysteresis 3.2 to 3.7 min a run
+Time                        DRC 30 s, extraction 20 s, LVS 20 s, hysteresis 1.5 to 2.0 min a run
 =========================== =====================================================================
 
-Fourteen masters switched at +0.5 mV going up and 0 mV going down at typical
-and slow_cold, and at +1 and 0 mV at fast_hot. Masters 0 and 15, the two that
-the wrap's slaves take inverted, switched at -0.5 mV going down, and master 0
-at +1 mV going up at typical (design note 41). The drawing is 627.0 by 598.7 um,
-against the 627.0 by 602.2 um, 377,550 um2 and 12.0 pF of wiring of the
-landed drawing.
+Fourteen masters switched at +0.5 mV in both directions at typical and
+slow_cold. At fast_hot twelve switched at +0.5 mV going up and +1 mV going
+down, and masters 5 and 13 at +1.5 and +1 mV. Masters 0 and 15, the two that
+the wrap's slaves take inverted, switched at +1 and -0.5 mV at typical, +0.5
+and -0.5 mV at slow_cold, and at +1.5 and 0 mV and +1 and 0 mV at fast_hot
+(design note 41). The drawing of one device column per slice read 1.5, 1 and
+1.5 mV in the CI run of the previous version.
+
+The table below gives the extracted wiring of the nets that set the array's
+speed, each net's capacitance summed over every capacitor that touches it,
+for the drawing of one device column per slice and for this drawing. Both
+come from the extraction of ``signoff``, and the spine figures sum the
+eighteen segments of each clock.
+
+============================= ====================== ======================
+Net                           One column per slice   This drawing
+============================= ====================== ======================
+All wiring (fF)               11,916                 10,958
+Area (um2)                    375,398                319,771
+Master outputs (fF)           54.0 to 68.7           58.2 to 69.6
+Master track emitters (fF)    41.3                   30.1
+Master latch emitters (fF)    19.9                   12.1
+Slave outputs (fF)            45.8 and 47.4          46.4 and 44.1
+Converter gates (fF)          33.1 and 32.0          17.3 and 19.0
+LEVEL (fF)                    17.4                   16.7
+HOLD (fF)                     16.5                   15.0
+FINE outputs (fF)             10.5                   11.1
+CKP spine, 18 segments (fF)   842                    871
+CKN spine, 18 segments (fF)   772                    694
+============================= ====================== ======================
+
+The shorter slice shortens the supply, emitter and converter tracks, but
+each master output keeps its wiring. It reaches from the master through the
+band to the votes of its own slice, down the vote tracks of the two
+neighbouring slices and along a Metal4 row of up to four column pitches,
+which the wider slice lengthens. The two outputs of each master differ by at
+most 1.8 fF.
+
+The table below lists the wiring of the two outputs of each master in fF, on
+the drawing of one device column per slice and on this drawing.
+
+====== ====== ========= ========= ========= =========
+Master Column P before  N before  P now     N now
+====== ====== ========= ========= ========= =========
+0      1      57.3      59.8      59.9      60.3
+1      3      60.5      65.4      66.6      67.1
+2      5      57.4      61.3      63.2      62.5
+3      7      62.1      67.0      67.6      68.2
+4      9      58.9      63.9      64.8      65.3
+5      11     62.8      68.7      67.7      69.5
+6      13     60.5      65.4      66.5      67.0
+7      15     54.0      58.4      58.2      58.9
+8      16     55.9      61.3      59.9      60.5
+9      14     58.8      63.7      64.8      65.1
+10     12     62.1      67.1      67.7      68.3
+11     10     57.4      61.3      63.3      62.6
+12     8      60.5      65.5      66.0      66.6
+13     6      62.8      68.7      67.8      69.6
+14     4      58.9      63.8      65.0      65.5
+15     2      60.4      62.6      63.4      63.8
+====== ====== ========= ========= ========= =========
+
+The converter's configuration takes this drawing's extraction. The table
+below lists its runs on this drawing with ``signoff sim``, one corner each,
+beside the CI run of the previous version on the drawing of one device
+column per slice. Both are extracted.
+
+=============================== ================ ================ ==============
+Figure                          This drawing     Previous version Limit
+=============================== ================ ================ ==============
+aperture_error, typical         0.541 LSB        0.637 LSB        0.75 LSB
+coarse_skew, typical            30.7 ps          26.6 ps          100 ps
+capture_setup, typical          303.3 ps         300 ps           200 ps
+capture_setup, slow_cold        251.0 ps         242 ps           200 ps
+capture_hold, typical           1467.5 ps        1472 ps          200 ps
+capture_hold, slow_cold         1525.6 ps        1538 ps          200 ps
+spine_fall_ps, typical          160.6 ps         161 ps
+spine_fall_ps, slow_cold        152.9 ps         154 ps
+=============================== ================ ================ ==============
+
+The aperture run took 2.1 minutes and each capture run 0.9 minutes of
+ngspice. The other benches of the converter, and these benches at the other
+corners, have not been run on this drawing.
 
 7. Open items
 =============
 
 The hysteresis of masters 0 and 15 misses its row on the extraction (design
-note 41). The slice is still one column of devices beside a field of track
-slots, and the master and converter were sized for that wiring rather than
-the wiring shortened. The hysteresis has not been run with a single slave
+note 41). The slice is now two columns of devices facing one track field,
+but each master output still carries 58 to 70 fF of wiring, as on the slice
+of one device column, and the master and converter keep the sizes chosen for
+that wiring. The hysteresis has not been run with a single slave
 changing state per master, as in the converter.

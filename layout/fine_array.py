@@ -74,20 +74,21 @@ def via(cell, name, x, y):
 # Tracks of a slice
 # ------------------------------------------------------------------------------
 # Nets that never meet in height share a slot: master, votes, slave and
-# converter take turns. The middle of the field is symmetric: each pair of
-# master outputs in the votes (own, lower and upper master), the master inputs
-# and the slave outputs stand mirrored about an empty middle slot, with an
-# empty slot beside each track. P devices stand on the left and N devices on
-# the right, mirrored, so that each output of a pair sees the other's
-# surroundings. A clock, tail or slave output two slots from one side of a
-# pair and not the other gave that master an offset and hysteresis of up to
-# 2.5 mV on the extraction. Tails, emitters and clocks stand at the two ends,
-# where every stub that reaches them crosses both tracks of each pair. CKP and
-# CKN stand at opposite ends, because side by side over the whole row they
-# coupled 570 fF, which the opposite swing doubles. HOLD keeps away from
-# LEVEL, whose 9 fF beside it let HOLD take 700 ps to fall. Each column takes
-# VSS from a track at its own edge of the field. The two ends have equal
-# widths, so that the middle of the field is the middle of the slice.
+# converter take turns. The field is symmetric about its middle slot, the
+# master's latch emitter, with P devices on the left and N devices on the
+# right. The three pairs of master outputs in the votes (own, lower and upper
+# master) and the master inputs stand mirrored about it, with an empty slot
+# beside each track. A clock, tail or slave output two slots from one side of
+# a pair and not the other gave that master an offset and hysteresis of up to
+# 2.5 mV on the extraction, and slave outputs two slots from the vote tracks
+# moved every master's level away from its last decision. Tails, emitters,
+# clocks and slave outputs stand at the two ends behind a VSS track, where
+# every stub that reaches them crosses both tracks of each pair. CKP and CKN
+# stand at opposite ends, because side by side over the whole row they
+# coupled 570 fF, which the opposite swing doubles. The slave outputs, LEVEL
+# and OUT keep an empty slot on each side, and HOLD keeps three slots from
+# LEVEL, whose 9 fF beside it let HOLD take 700 ps to fall. The two ends have
+# equal widths, so that the middle of the field is the middle of the slice.
 LEFT_END  = [["NBIAS"], [], [], ["CKN"], [], ["slavep"], [], ["mtrack", "lower"], ["upper"],
              ["mtail", "stail"], ["VSS"]]
 MIDDLE    = [["bufferp"], ["INP", "UPP", "buffern"], ["buffer"], ["LOWP", "gatep"], ["gaten"],
