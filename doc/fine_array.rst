@@ -522,26 +522,23 @@ Master Column P before  N before  P now     N now
 ====== ====== ========= ========= ========= =========
 
 The converter's configuration takes this drawing's extraction. The table
-below lists its runs on this drawing with ``signoff sim``, one corner each,
-beside the CI run of the previous version on the drawing of one device
-column per slice. Both are extracted.
+below lists its aperture and capture runs on this drawing with ``signoff
+sim``, one corner each, and in brackets the CI run of the previous version on
+the drawing of one device column per slice. Both are extracted.
 
-=============================== ================ ================ ==============
-Figure                          This drawing     Previous version Limit
-=============================== ================ ================ ==============
-aperture_error, typical         0.541 LSB        0.637 LSB        0.75 LSB
-coarse_skew, typical            30.7 ps          26.6 ps          100 ps
-capture_setup, typical          303.3 ps         300 ps           200 ps
-capture_setup, slow_cold        251.0 ps         242 ps           200 ps
-capture_hold, typical           1467.5 ps        1472 ps          200 ps
-capture_hold, slow_cold         1525.6 ps        1538 ps          200 ps
-spine_fall_ps, typical          160.6 ps         161 ps
-spine_fall_ps, slow_cold        152.9 ps         154 ps
-=============================== ================ ================ ==============
+====================== ================== ================== ================== ========
+Figure                 typical            slow_cold          fast_hot           Limit
+====================== ================== ================== ================== ========
+aperture_error (LSB)   0.541 (0.637)      0.563 (0.674)      0.515 (0.613)      0.75
+coarse_skew (ps)       30.7 (26.6)        28.1 (24.4)        37.0 (32.5)        100
+capture_setup (ps)     303.3 (300)        251.0 (242)        290.2 (288)        200
+capture_hold (ps)      1467.5 (1472)      1525.6 (1538)      1440.0 (1447)      200
+spine_fall_ps          160.6 (161)        152.9 (154)        173.5 (173)
+====================== ================== ================== ================== ========
 
-The aperture run took 2.1 minutes and each capture run 0.9 minutes of
-ngspice. The other benches of the converter, and these benches at the other
-corners, have not been run on this drawing.
+Each aperture run took 2.0 to 2.7 minutes and each capture run 0.9 minutes
+of ngspice. The other benches of the converter have not been run on this
+drawing.
 
 7. Open items
 =============
