@@ -357,7 +357,7 @@ no longer than that section. Nets that never meet in height share a slot,
 and the script refuses a layout where two nets of one slot come closer than
 0.5 um. Where a stub of the left column would come within 0.45 um of a stub
 of the right column, the script raises the right column of that section in
-steps of 0.25 um until none does, which raised it by 0.5 to 1.46 um. Tracks
+steps of 0.25 um until none does, which raised it by 0.5 or 0.75 um. Tracks
 are 0.3 um wide at a pitch of 0.7 um, VSS and VCCA 1 um.
 
 The table below lists the groups of each section. Each group is a list of
