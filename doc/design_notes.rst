@@ -948,11 +948,11 @@ names in the extraction.
 ---------------------------------
 
 The slice is now two columns of devices facing one track field (Fine Array,
-section 6). The first such drawing kept the slot order of the
-one-column slice. Its extraction put 7 to 10 fF more wiring on every MASTERN
-than on its MASTERP, 2 fF of it to the vote tails, because the N votes
-reached their tracks from the right across the tail tracks. That drawing was
-not simulated. The field was then made symmetric, with the P devices on the
+section 6). The first such drawing kept the slot order of the one-column
+slice. Its extraction put 7 to 10 fF more wiring on every MASTERN than on its
+MASTERP, 2 fF of it to the vote tails, because the N votes reached their
+tracks from the right across the tail tracks. That drawing was not
+simulated. The field was then made symmetric, with the P devices on the
 left, the N devices on the right and each pair mirrored about the middle.
 
 The hysteresis bench at typical on that symmetric drawing (``signoff sim``
