@@ -77,9 +77,17 @@ xq_inn2     OUTP INN  track VSS npn13G2 selft=0
 xq_inn3     OUTP INN  track VSS npn13G2 selft=0
 xq_inn4     OUTP INN  track VSS npn13G2 selft=0
 
-* regeneration pair
-xq_latchp   OUTP OUTN latch VSS npn13G2 selft=0
-xq_latchn   OUTN OUTP latch VSS npn13G2 selft=0
+* regeneration pair, four separate instances per device
+* The kit draws one area factor per npn13G2 instance, and a single pair put
+* 2.3 to 5.5 mV of offset sigma at the master's input (design note 40).
+xq_latchp1  OUTP OUTN latch VSS npn13G2 selft=0
+xq_latchp2  OUTP OUTN latch VSS npn13G2 selft=0
+xq_latchp3  OUTP OUTN latch VSS npn13G2 selft=0
+xq_latchp4  OUTP OUTN latch VSS npn13G2 selft=0
+xq_latchn1  OUTN OUTP latch VSS npn13G2 selft=0
+xq_latchn2  OUTN OUTP latch VSS npn13G2 selft=0
+xq_latchn3  OUTN OUTP latch VSS npn13G2 selft=0
+xq_latchn4  OUTN OUTP latch VSS npn13G2 selft=0
 
 * clock pair
 xq_track    track CKN tail  VSS npn13G2 selft=0

@@ -239,14 +239,16 @@ def group(cell, stubs, y, devices, tap="p", net="VSS"):
 # ------------------------------------------------------------------------------
 # Master latch
 # ------------------------------------------------------------------------------
-# Inputs in one common-centroid column, P N N P P N N P about the middle
+# Inputs and latch pair each in a common-centroid column, P N N P P N N P
+# about its middle
 def master_groups():
     inputs = [npn("MASTERN", "INP", "mtrack") if side == "P" else npn("MASTERP", "INN", "mtrack")
               for side in "PNNPPNNP"]
+    latch = [npn("MASTERP", "MASTERN", "mlatch") if side == "P" else npn("MASTERN", "MASTERP", "mlatch")
+             for side in "PNNPPNNP"]
     tail = [mos("nmosHV", "60u", "0.5u", 6, "mtail", "NBIAS", "VSS")]
-    core = ([npn("mtrack", "CKN", "mtail"), npn("mlatch", "CKP", "mtail")] + inputs +
-            [npn("MASTERP", "MASTERN", "mlatch"), npn("MASTERN", "MASTERP", "mlatch"),
-             rppd("1.66u", "VCCA", "MASTERP"), rppd("1.66u", "VCCA", "MASTERN")])
+    core = ([npn("mtrack", "CKN", "mtail"), npn("mlatch", "CKP", "mtail")] + inputs + latch +
+            [rppd("1.66u", "VCCA", "MASTERP"), rppd("1.66u", "VCCA", "MASTERN")])
     return [(tail, "p", "VSS"), (core, "p", "VSS")]
 
 
