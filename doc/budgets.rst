@@ -86,28 +86,34 @@ outside CI.
 The table below gives each group's sigma at the tap in mV. The hand column
 takes the kit's Vbe draw of the group's instances. The measured columns are
 the landed master of 150 uA into 1 kohm (design note 28), the master of
-200 uA into about 500 ohm (design note 38) and the present one of 300 uA into
-the same load (design note 40). The rows of all groups are the static bench's
-own offset runs with every draw on.
+200 uA into about 500 ohm (design note 38), the master of 300 uA into the
+same load (design note 40) and the present one, whose latch pair is four
+separate instances per device (design note 43). The rows of all groups are
+the static bench's own offset runs with every draw on.
 
-=========================== ======== ====== ============ ============ ============
-Group                       Per side Hand   150 uA,      200 uA,      300 uA,
-                                            1 kohm       500 ohm      500 ohm
-=========================== ======== ====== ============ ============ ============
-Input pair                  4        1.83   1.80 (1)     1.91 (4)
-Latch pair                  1        3.66   2.67 (2)     5.51 (4)
-Loads                       1        0.5    0.71 (1)     1.30 (4)
-All groups together                         3.14 (30)    5.74 (28)    3.54 (30)
-=========================== ======== ====== ============ ============ ============
+=========================== ======== ====== ========== ========== ========== ==========
+Group                       Per side Hand   150 uA,    200 uA,    300 uA,    300 uA,
+                                            1 kohm     500 ohm    500 ohm    latch 4
+=========================== ======== ====== ========== ========== ========== ==========
+Input pair                  4        1.83   1.80 (1)   1.91 (4)
+Latch pair                  1        3.66   2.67 (2)   5.51 (4)
+Latch pair                  4        1.83
+Loads                       1        0.5    0.71 (1)   1.30 (4)
+All groups together                         3.14 (30)  5.74 (28)  3.54 (30)  2.58 (30)
+=========================== ======== ====== ========== ========== ========== ==========
 
-The seeds of each run are given in brackets. The present design's 30 seeds
-are those of the CI run of this version, and the other runs were made
-outside CI. The latch pair's hand figure is
-its Vbe difference at the master's outputs. Divided by the track gain it would
-be 1.3 mV at 2.9 and 1.9 mV at 1.9, so the latch pair weighs about twice what
-the track gain alone explains, because it starts to regenerate before the
-track output has settled to its full gain. Its share rose with the smaller
-track gain of the 200 uA master and fell back at 300 uA.
+The seeds of each run are given in brackets. The 30 seeds of the 300 uA
+master with a single latch pair are those of the CI run of that version, and
+the other runs were made outside CI. The present master's 30 seeds come from
+the run static30_latch4 of design note 43, and its first four seeds alone
+read 2.62 mV. Its groups were not measured one at a time. The latch pair's
+hand figure is its Vbe difference at the master's outputs. Divided by the
+track gain it would be 1.3 mV at 2.9 and 1.9 mV at 1.9, so the single latch
+pair weighed about twice what the track gain alone explains, because it
+starts to regenerate before the track output has settled to its full gain.
+Its share rose with the smaller track gain of the 200 uA master and fell back
+at 300 uA. Four instances per latch device took the masters' sigma from 3.54
+to 2.58 mV.
 
 1.4 Sum
 ~~~~~~~
@@ -124,19 +130,27 @@ Design                               Front end    Masters    Expected     Measur
 ==================================== ============ ========== ============ ============
 Landed, 13.7 mV per LSB              0.097        0.229      1.20         1.122 (30)
 200 uA masters, 18.9 mV per LSB      0.107        0.304      1.58         1.279 (28)
-Present, 18.9 mV per LSB             0.107        0.187      1.02         1.008 (30)
+300 uA masters, 18.9 mV per LSB      0.107        0.187      1.02         1.008 (30)
+Latch pair in four, 18.9 mV per LSB  0.107        0.137      0.79         0.945 (30)
 ==================================== ============ ========== ============ ============
 
 The median of three bounds a master's offset where it passes a neighbour's
 transition, which lowers the worst below the estimate where offsets are
-large. The row asks 0.7 LSB, which needs a DNL sigma of 0.197 LSB, so a
-master sigma of 2.35 mV at 18.9 mV per LSB with the present front end. Four
-separate instances per latch device would take the latch pair's share to
-about 1.3 mV and the masters to about 2.35 mV, on the edge, and eight per
-input device the masters to about 2.0 mV and the expected worst to
-0.66 LSB. Each instance added to a master output brings about 7 fF, on
-outputs that carry 55 to 80 fF of wiring, so these routes carry their cost
-in aperture and hysteresis.
+large. The present design's measured worst lies above its estimate. Its
+worst code, at seed 18, is 1.26 LSB wide from the front end alone and is
+widened by two neighbouring masters at -7.9 and +4.1 mV, and the next worst
+seed reads 0.651 LSB. Only that seed of the 30 reads more than 0.7 LSB. Its
+figures come from the run static30_latch4, a ``signoff sim`` of the static
+bench outside CI, on the extracted columns.
+
+The row asks 0.7 LSB, which needs a DNL sigma of 0.197 LSB, so a master
+sigma of 2.35 mV at 18.9 mV per LSB with the present front end. Eight
+separate instances per input device would take the masters to about 2.0 mV
+by the hand figures and the expected worst to 0.66 LSB. That master was
+drawn, but the static bench's offset run did not go through on it (design
+note 44). Each instance added to a master output brings about 7 fF, on
+outputs that carry 66 to 81 fF of wiring with the present latch pair, so
+these routes carry their cost in aperture and hysteresis.
 
 2. Current
 ----------

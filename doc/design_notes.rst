@@ -942,3 +942,55 @@ were not there. The fault's entry now draws the layout again with ``make
 layout``, as the missing-via fault's does. A ``signoff run`` of the faults
 alone then matched the patched drawing by LVS and kept the schematic's net
 names in the extraction.
+
+
+43. Latch pair of the array's master in separate instances
+----------------------------------------------------------
+
+The masters of note 40 read a sigma of 3.54 mV over their own offsets in the
+CI run of that version, where the row needs about 2.35 mV (doc/budgets.rst,
+section 1.4). Their latch pair was one npn13G2 instance per device, and the
+kit draws one area factor per instance, so the pair carried 3.66 mV of Vbe
+difference at the master's outputs. Each device of the pair is now four
+separate instances in parallel, drawn interleaved P N N P P N N P in the
+master's column above the input devices, which halves that difference. The
+split adds no current, because the pair keeps the master's hold tail.
+
+The six added rows make the master's column 46 um taller and the drawn
+columns 627 by 645 um, 0.404 mm2 against 0.375 mm2. Each master output
+carries 66 to 81 fF of extracted wiring against 54 to 69 fF, and
+fine_columns.wiring_fF reads 12.70 pF against 11.92 pF. The earlier figures
+come from an LVS and extraction run of the previous commit (array_before).
+The array's configuration passed DRC and LVS, caught the missing-via fault
+and read a hysteresis of 0, 0 and 0.5 mV at typical, slow_cold and fast_hot
+(``signoff run``, array_latch4), against 1.5, 1 and 1.5 mV in note 41, so
+the wrap masters no longer stand out on that bench.
+
+The table below sets the present master beside that of note 40. Every run of
+the new master is a ``signoff sim`` outside CI, on the extracted columns,
+named by its output folder. The earlier figures are those of the CI run of
+that version, with the extracted columns, and the four seeds of note 40.
+
+======================== ======================= ======================= ====================
+Figure                   Single latch pair       Latch pair in four      Run
+======================== ======================= ======================= ====================
+Offset sigma, 4 seeds    3.28 mV                 2.62 mV                 static4_latch4
+Offset sigma, 30 seeds   3.54 mV                 2.58 mV                 static30_latch4
+dnl_mismatch             1.008 LSB at seed 15    0.945 LSB at seed 18    static30_latch4
+Seeds above 0.7 LSB      13                      1                       static30_latch4
+aperture_error           0.637, 0.674, 0.613 LSB 0.690, 0.719, 0.680 LSB aperture_*_latch4
+coarse_skew              26.6, 24.4, 32.5 ps     40.1, 38.4, 41.7 ps     aperture_*_latch4
+capture_setup            242, 288 ps             240, 284 ps             capture_*_latch4
+capture_hold             1538, 1447 ps           1544, 1454 ps           capture_*_latch4
+======================== ======================= ======================= ====================
+
+Aperture figures are given at typical, slow_cold and fast_hot, and capture
+figures at slow_cold and fast_hot. The 480 own offsets of static30_latch4
+reach 10.1 mV, and 11 of them lie beyond 6 mV. Its worst INL is 2.21 LSB at
+seed 1, against 2.41 LSB in that CI run. The coarse comparators' distance
+from the median fine delay grew by 9 to 14 ps, well inside its 100 ps row. At seed 18 the worst code lies between transitions 8 and 9, which the
+front end alone makes 1.26 LSB wide. Master 8 reads -7.9 mV there and master 9
++4.1 mV, which widen the code by 0.43 and 0.22 LSB to 1.91 LSB. The next
+worst seed reads 0.651 LSB. The budget's sum gives an expected worst of
+0.79 LSB for this master, so the row needs a master sigma nearer 2.35 mV and
+stays open with this record.
