@@ -147,7 +147,8 @@ The row asks 0.7 LSB, which needs a DNL sigma of 0.197 LSB, so a master
 sigma of 2.35 mV at 18.9 mV per LSB with the present front end. Eight
 separate instances per input device would take the masters to about 2.0 mV
 by the hand figures and the expected worst to 0.66 LSB. That master was
-drawn, but the static bench's offset run did not go through on it (design
+drawn, and its aperture_error read 0.93 to 1.02 LSB against the 0.75 LSB row,
+while the static bench's offset run did not go through on it (design
 note 44). Each instance added to a master output brings about 7 fF, on
 outputs that carry 66 to 81 fF of wiring with the present latch pair, so
 these routes carry their cost in aperture and hysteresis.

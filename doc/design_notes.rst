@@ -956,15 +956,16 @@ separate instances in parallel, drawn interleaved P N N P P N N P in the
 master's column above the input devices, which halves that difference. The
 split adds no current, because the pair keeps the master's hold tail.
 
-The six added rows make the master's column 46 um taller and the drawn
-columns 627 by 645 um, 0.404 mm2 against 0.375 mm2. Each master output
-carries 66 to 81 fF of extracted wiring against 54 to 69 fF, and
-fine_columns.wiring_fF reads 12.70 pF against 11.92 pF. The earlier figures
-come from an LVS and extraction run of the previous commit (array_before).
-The array's configuration passed DRC and LVS, caught the missing-via fault
-and read a hysteresis of 0, 0 and 0.5 mV at typical, slow_cold and fast_hot
-(``signoff run``, array_latch4), against 1.5, 1 and 1.5 mV in note 41, so
-the wrap masters no longer stand out on that bench.
+The six added rows make the master's column 46 um taller and the drawn columns
+627 by 645 um, 0.404 mm2 against 0.375 mm2. Each master output carries 66 to
+81 fF of extracted wiring against 54 to 69 fF, and fine_columns.wiring_fF
+reads 12.70 pF against 11.92 pF. The earlier figures come from an LVS and
+extraction run of the previous commit (array_before). The array's
+configuration passed DRC and LVS, caught the missing-via fault and read a
+hysteresis of 0, 0 and 0.5 mV at typical, slow_cold and fast_hot (``signoff
+run``, array_latch4), against 1.5, 1 and 1.5 mV in note 41. Masters 0 and 15
+read 0 mV at each corner, and the 0.5 mV at fast_hot came from masters 2, 5,
+8, 11 and 13.
 
 The table below sets the present master beside that of note 40. Every run of
 the new master is a ``signoff sim`` outside CI, on the extracted columns,
@@ -987,10 +988,47 @@ capture_hold             1538, 1447 ps           1544, 1454 ps           capture
 Aperture figures are given at typical, slow_cold and fast_hot, and capture
 figures at slow_cold and fast_hot. The 480 own offsets of static30_latch4
 reach 10.1 mV, and 11 of them lie beyond 6 mV. Its worst INL is 2.21 LSB at
-seed 1, against 2.41 LSB in that CI run. The coarse comparators' distance
-from the median fine delay grew by 9 to 14 ps, well inside its 100 ps row. At seed 18 the worst code lies between transitions 8 and 9, which the
-front end alone makes 1.26 LSB wide. Master 8 reads -7.9 mV there and master 9
-+4.1 mV, which widen the code by 0.43 and 0.22 LSB to 1.91 LSB. The next
-worst seed reads 0.651 LSB. The budget's sum gives an expected worst of
-0.79 LSB for this master, so the row needs a master sigma nearer 2.35 mV and
-stays open with this record.
+seed 1, against 2.41 LSB in that CI run. The coarse comparators' distance from
+the median fine delay grew by 9 to 14 ps, well inside its 100 ps row. At seed
+18 the worst code lies between transitions 8 and 9, which the front end alone
+makes 1.26 LSB wide. Master 8 reads -7.9 mV there and master 9 +4.1 mV, which
+widen the code by 0.43 and 0.22 LSB to 1.91 LSB. The next worst seed reads
+0.651 LSB. The budget's sum gives an expected worst of 0.79 LSB for this
+master, so the row needs a master sigma nearer 2.35 mV and stays open with
+this record.
+
+
+44. Eight input instances per side on the extraction
+----------------------------------------------------
+
+With the latch pair of note 43 the row still asked for a smaller master sigma,
+so each input device of the master was drawn as eight separate instances in
+place of four, P N N P P N N P twice about the middle of the column. The
+array's configuration passed DRC and LVS with 14.04 pF of wiring on 0.443 mm2
+and read a hysteresis of 0, 0 and 0.5 mV at typical, slow_cold and fast_hot
+(``signoff run``, array_input8).
+
+The static bench did not go through on it (``signoff sim``, static4_input8).
+Its offset run without mismatch stopped at 26.6 ns with 'timestep too small'
+in the encoder clock's converter of the clock buffer after 10 minutes, and the
+runs of four seeds each passed the bench's 12 minutes. In a hand copy of the
+failed deck the saved clock and converter nodes followed those of the
+four-instance master within 5 mV up to the stop, and master 3's track node
+within 20 mV, so the circuit worked and the solver did not converge. It took
+78,000 Newton iterations for 2,327 accepted points up to 26.6 ns, against
+6,900 for 1,408 points over 30 ns on the four-instance master. The extraction
+drops the instance parameter selft = 0, so every extracted npn13G2 of the
+array keeps its thermal node, and the same deck with selft = 0 added to each
+extracted npn13G2 ran 30 ns in 78 seconds. Hand copies of the offset runs of
+seeds 1 to 4 with that change read a master sigma of 1.70 mV for eight input
+instances against 2.60 mV for four. Those runs are hand copies of the bench's
+decks outside the bench, and their figures serve this diagnosis only.
+
+The aperture bench on the extraction then decided the route (``signoff sim``,
+aperture_*_input8). aperture_error read 0.926, 1.021 and 0.929 LSB at typical,
+slow_cold and fast_hot against its 0.75 LSB row, with a median fine delay of
+191 ps against 164 ps, and coarse_skew 67, 66 and 69 ps. The sixteen input
+devices double the master's device capacitance on its tap and add their
+collectors to its outputs, which the smaller offsets do not repay. The master
+keeps four input instances per side. Offset runs of any larger master need the
+extraction's npn13G2 without their thermal node.
