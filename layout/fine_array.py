@@ -285,7 +285,8 @@ def group(column, y, devices, tap="p", net="VSS"):
 # ------------------------------------------------------------------------------
 # Each side of the field holds half the tail and one clock device, and the
 # input devices stand in a common centroid across the two columns, P N N P on
-# the left and N P P N on the right. Every list below runs bottom up, one
+# the left and N P P N on the right. The latch devices stand four to a side,
+# P on the left and N on the right. Every list below runs bottom up, one
 # entry per instance, so a group of more instances is a longer list.
 MASTER = {
     "tail":   mos("nmosHV", "30u", "0.5u", 3, "mtail", "NBIAS", "VSS"),
@@ -298,8 +299,8 @@ MASTER = {
     "loadp":  rppd("1.66u", "VCCA", "MASTERP"),
     "loadn":  rppd("1.66u", "VCCA", "MASTERN"),
 }
-MASTER_LEFT  = [["tail"], ["track", "inp", "inn", "inn", "inp", "latchp", "loadp"]]
-MASTER_RIGHT = [["tail"], ["hold", "inn", "inp", "inp", "inn", "latchn", "loadn"]]
+MASTER_LEFT  = [["tail"], ["track", "inp", "inn", "inn", "inp"] + ["latchp"] * 4 + ["loadp"]]
+MASTER_RIGHT = [["tail"], ["hold", "inn", "inp", "inp", "inn"] + ["latchn"] * 4 + ["loadn"]]
 
 
 # ------------------------------------------------------------------------------
