@@ -55,14 +55,14 @@ xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=3
 * Master latch of the array
 * ------------------------------------------------------------------------------
 * comparator_master at 300 uA into about 500 ohm, a 0.15 V swing, because
-* each drawn output carries 66 to 81 fF of wiring. At 150 uA into 1 kohm the
+* each drawn output carries 76 to 87 fF of wiring. At 150 uA into 1 kohm the
 * track time constant on the extraction left aperture_error at 0.87 to
 * 0.91 LSB. The coarse comparators keep comparator_master.
 .subckt fine_master VCCA VSS NBIAS CKP CKN INP INN OUTP OUTN
 
 * loads, about 500 ohm, 0.15 V swing at 300 uA
 * Take the current up rather than the load, because the drawn outputs carry
-* 66 to 81 fF of wiring. At 200 uA the track gain of 1.9 let the latch pair's
+* 76 to 87 fF of wiring. At 200 uA the track gain of 1.9 let the latch pair's
 * Vbe difference reach 6 mV of offset sigma (design note 40).
 xr_loadp    VCCA OUTP VSS       rppd w=1u l=1.66u
 xr_loadn    VCCA OUTN VSS       rppd w=1u l=1.66u

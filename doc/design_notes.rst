@@ -970,9 +970,7 @@ The table below gives the figures of the array's configuration on the
 extracted columns (``signoff sim``, outside CI). The first row is a version
 of the bench with the even folds' pattern alone.
 
-==================================== ========= ========= ==
-
-
+==================================== ========= ========= =========
 Bench                                typical   slow_cold fast_hot
 ==================================== ========= ========= =========
 Common input (note 41)               1.5 mV    1 mV      1.5 mV
@@ -1072,9 +1070,11 @@ CI run of that version, where the row needs about 2.35 mV (doc/budgets.rst,
 section 1.4). Their latch pair was one npn13G2 instance per device, and the
 kit draws one area factor per instance, so the pair carried 3.66 mV of Vbe
 difference at the master's outputs. Each device of the pair is now four
-separate instances in parallel, drawn interleaved P N N P P N N P in the
-master's column above the input devices, which halves that difference. The
-split adds no current, because the pair keeps the master's hold tail.
+separate instances in parallel, which halves that difference. The split adds
+no current, because the pair keeps the master's hold tail. The runs below
+drew the pair interleaved P N N P P N N P in the one-column slice, above the
+input devices. The slice of note 44 draws the four P devices in its left
+column and the four N devices in its right one.
 
 The six added rows make the master's column 46 um taller and the drawn columns
 627 by 645 um, 0.404 mm2 against 0.375 mm2. Each master output carries 66 to
@@ -1116,6 +1116,17 @@ widen the code by 0.43 and 0.22 LSB to 1.91 LSB. The next worst seed reads
 0.651 LSB. The budget's sum gives an expected worst of 0.79 LSB for this
 master, so the row needs a master sigma nearer 2.35 mV and stays open with
 this record.
+
+On the two-column slice of note 44 the latch pair takes 11.72 pF of wiring in
+all and 0.340 mm2, against 10.96 pF and 0.320 mm2 without the split, and each
+master output carries 76 to 87 fF. The runs of that drawing, each a
+``signoff sim`` or ``signoff run`` outside CI on the extracted columns, read
+an aperture_error of 0.607 and 0.643 LSB with coarse_skew of 38.1 and
+37.0 ps at typical and slow_cold, a capture setup margin of 251.7 ps at
+slow_cold, one slave transition in the averaging bench at typical, and a
+hysteresis of 0.5, 0.5 and 1 mV at typical, slow_cold and fast_hot in the
+bench of note 43. At fast_hot most masters switched half a step higher going
+down than going up, which the split did not show on the slice of note 44.
 
 
 48. Eight input instances per side on the extraction

@@ -22,9 +22,10 @@ The master is a two-level CML latch with rppd loads of about 500 ohm and a
 tail of six units (300 uA), for a latched swing of 0.15 V. The input pair
 sits at collector level and the clock pair below it takes CKP and CKN
 directly from the emitter followers of the clock buffer. It tracks while CKP
-is low and latches on the rising edge of CKP - CKN. Each input device is four
-separate npn13G2 instances in parallel, as the matching budget asks. The
-drawn outputs carry 55 to 72 fF of wiring each, and the low load keeps their
+is low and latches on the rising edge of CKP - CKN. Each input device and
+each device of the latch pair is four separate npn13G2 instances in
+parallel, as the matching budget asks (design note 47). The
+drawn outputs carry 76 to 87 fF of wiring each, and the low load keeps their
 track time constant and the master's Miller load on its tap small enough for
 the aperture row (design notes 28 and 38).
 
@@ -371,7 +372,7 @@ instances is a longer list.
 Section    Left column, bottom up                  Right column, bottom up
 ========== ======================================= =======================================
 Master     half tail, then track clock device,     half tail, then hold clock device,
-           inputs P N N P, latch P, load P         inputs N P P N, latch N, load N
+           inputs P N N P, four latch P, load P    inputs N P P N, four latch N, load N
 Votes      P votes of the lower, own and upper     N votes of the lower, own and upper
            master, each neutralising device above  master, each neutralising device above
            its voting device                       its voting device
@@ -447,87 +448,91 @@ The array's configuration matches ``fine_columns`` by LVS against its
 schematic and simulates the hysteresis bench of section 5 on its extracted
 netlist. The register load of the benches is drawn as its own cell beside the
 array. The table below lists what a ``signoff run`` of the array's
-configuration on this drawing gave, outside CI on two cores. It ended
-SIGNOFF OPEN, with the hysteresis row on the pending list.
+configuration on this drawing gave, outside CI on three cores. It ended
+SIGNOFF PASS.
 
 =========================== =====================================================================
 Check                       Result
 =========================== =====================================================================
 DRC, KLayout deck           no violation in fine_columns and fine_output_load
-LVS                         1012 devices after merging and 89 ports match
-Area                        319,771 um2
-Wiring                      10,958 fF (fine_columns.wiring_fF)
+LVS                         1120 devices after merging and 89 ports match
+Area                        339,695 um2
+Wiring                      11,716 fF (fine_columns.wiring_fF)
 Planted missing via         caught by LVS
-Hysteresis                  1.5, 1 and 1.5 mV at typical, slow_cold, fast_hot (limit 1 mV)
-Time                        DRC 30 s, extraction 20 s, LVS 20 s, hysteresis 1.5 to 2.0 min a run
+Hysteresis                  0.5, 0.5 and 1 mV at typical, slow_cold, fast_hot (limit 1 mV)
+Time                        DRC 20 s, extraction 24 s, LVS 24 s, hysteresis 10.7 to 11.5 min a run
 =========================== =====================================================================
 
-Fourteen masters switched at +0.5 mV in both directions at typical and
-slow_cold. At fast_hot twelve switched at +0.5 mV going up and +1 mV going
-down, and masters 5 and 13 at +1.5 and +1 mV. Masters 0 and 15, the two that
-the wrap's slaves take inverted, switched at +1 and -0.5 mV at typical, +0.5
-and -0.5 mV at slow_cold, and at +1.5 and 0 mV and +1 and 0 mV at fast_hot
-(design note 41). The drawing of one device column per slice read 1.5, 1 and
-1.5 mV in the CI run of the previous version.
+At typical and slow_cold every master switched within 0.5 mV in both passes
+of the bench. At fast_hot most masters switched half a step higher going
+down than going up, and master 15 in the odd folds' pass at 0 mV going up and
++1 mV going down, which makes the figure of 1 mV there. The same bench on
+the slice before the latch split (design note 44) read 0.5 mV at each corner.
 
 The table below gives the extracted wiring of the nets that set the array's
 speed, each net's capacitance summed over every capacitor that touches it,
-for the drawing of one device column per slice and for this drawing. Both
-come from the extraction of ``signoff``, and the spine figures sum the
-eighteen segments of each clock.
+for the drawing of one device column per slice, for the two-column slice
+before the latch split and for this drawing. All come from the extraction of
+``signoff``, and the spine figures sum the eighteen segments of each clock.
 
-============================= ====================== ======================
-Net                           One column per slice   This drawing
-============================= ====================== ======================
-All wiring (fF)               11,916                 10,958
-Area (um2)                    375,398                319,771
-Master outputs (fF)           54.0 to 68.7           58.2 to 69.6
-Master track emitters (fF)    41.3                   30.1
-Master latch emitters (fF)    19.9                   12.1
-Slave outputs (fF)            45.8 and 47.4          46.4 and 44.1
-Converter gates (fF)          33.1 and 32.0          17.3 and 19.0
-LEVEL (fF)                    17.4                   16.7
-HOLD (fF)                     16.5                   15.0
-FINE outputs (fF)             10.5                   11.1
-CKP spine, 18 segments (fF)   842                    871
-CKN spine, 18 segments (fF)   772                    694
-============================= ====================== ======================
+============================= ============== ============== ==============
+Net                           One column     Two columns    This drawing
+============================= ============== ============== ==============
+All wiring (fF)               11,916         10,958         11,716
+Area (um2)                    375,398        319,771        339,695
+Master outputs (fF)           54.0 to 68.7   58.2 to 69.6   75.7 to 86.6
+Master track emitters (fF)    41.3           30.1           30.1
+Master latch emitters (fF)    19.9           12.1           33.2
+Slave outputs (fF)            45.8 and 47.4  46.4 and 44.1  46.4 and 44.1
+Converter gates (fF)          33.1 and 32.0  17.3 and 19.0  17.3 and 19.0
+LEVEL (fF)                    17.4           16.7           16.7
+HOLD (fF)                     16.5           15.0           15.0
+FINE outputs (fF)             10.5           11.1           11.1
+CKP spine, 18 segments (fF)   842            871            871
+CKN spine, 18 segments (fF)   772            694            694
+============================= ============== ============== ==============
 
-The shorter slice shortens the supply, emitter and converter tracks, but
+The two-column slice shortens the supply, emitter and converter tracks, but
 each master output keeps its wiring. It reaches from the master through the
 band to the votes of its own slice, down the vote tracks of the two
 neighbouring slices and along a Metal4 row of up to four column pitches,
-which the wider slice lengthens. The two outputs of each master differ by at
-most 1.8 fF.
+which the wider slice lengthens. The six added latch devices on each side
+add 17 fF to each output. The two outputs of each master differ by at most
+1.8 fF. The figures of master 8 stand for the emitters, the slave and the
+converter, and the spine's are those of the two-column slice, which the
+latch split left in place.
 
-The table below lists the wiring of the two outputs of each master in fF, on
-the drawing of one device column per slice and on this drawing.
+The table below lists the wiring of the P and N outputs of each master in fF,
+on the drawing of one column per slice (one), on the two-column slice before
+the latch split (two) and on this drawing.
 
-====== ====== ========= ========= ========= =========
-Master Column P before  N before  P now     N now
-====== ====== ========= ========= ========= =========
-0      1      57.3      59.8      59.9      60.3
-1      3      60.5      65.4      66.6      67.1
-2      5      57.4      61.3      63.2      62.5
-3      7      62.1      67.0      67.6      68.2
-4      9      58.9      63.9      64.8      65.3
-5      11     62.8      68.7      67.7      69.5
-6      13     60.5      65.4      66.5      67.0
-7      15     54.0      58.4      58.2      58.9
-8      16     55.9      61.3      59.9      60.5
-9      14     58.8      63.7      64.8      65.1
-10     12     62.1      67.1      67.7      68.3
-11     10     57.4      61.3      63.3      62.6
-12     8      60.5      65.5      66.0      66.6
-13     6      62.8      68.7      67.8      69.6
-14     4      58.9      63.8      65.0      65.5
-15     2      60.4      62.6      63.4      63.8
-====== ====== ========= ========= ========= =========
+====== ====== ====== ====== ====== ====== ====== ======
+Master Column P one  N one  P two  N two  P      N
+====== ====== ====== ====== ====== ====== ====== ======
+0      1      57.3   59.8   59.9   60.3   77.4   77.4
+1      3      60.5   65.4   66.6   67.1   84.1   84.2
+2      5      57.4   61.3   63.2   62.5   80.7   79.6
+3      7      62.1   67.0   67.6   68.2   85.1   85.2
+4      9      58.9   63.9   64.8   65.3   82.3   82.4
+5      11     62.8   68.7   67.7   69.5   85.2   86.5
+6      13     60.5   65.4   66.5   67.0   84.0   84.1
+7      15     54.0   58.4   58.2   58.9   75.7   75.9
+8      16     55.9   61.3   59.9   60.5   77.4   77.6
+9      14     58.8   63.7   64.8   65.1   82.3   82.2
+10     12     62.1   67.1   67.7   68.3   85.2   85.3
+11     10     57.4   61.3   63.3   62.6   80.8   79.7
+12     8      60.5   65.5   66.0   66.6   83.5   83.6
+13     6      62.8   68.7   67.8   69.6   85.3   86.6
+14     4      58.9   63.8   65.0   65.5   82.5   82.6
+15     2      60.4   62.6   63.4   63.8   80.9   80.8
+====== ====== ====== ====== ====== ====== ====== ======
 
 The converter's configuration takes this drawing's extraction. The table
-below lists its aperture and capture runs on this drawing with ``signoff
-sim``, one corner each, and in brackets the CI run of the previous version on
-the drawing of one device column per slice. Both are extracted.
+below lists the aperture and capture runs of the two-column slice before the
+latch split with ``signoff sim``, one corner each, and in brackets the CI run
+of the previous version on the drawing of one device column per slice. Both
+are extracted. Design note 47 gives the runs of this drawing, and the README
+those of the CI run.
 
 ====================== ================== ================== ================== ========
 Figure                 typical            slow_cold          fast_hot           Limit
@@ -540,15 +545,13 @@ spine_fall_ps          160.6 (161)        152.9 (154)        173.5 (173)
 ====================== ================== ================== ================== ========
 
 Each aperture run took 2.0 to 2.7 minutes and each capture run 0.9 minutes
-of ngspice. The other benches of the converter have not been run on this
-drawing.
+of ngspice.
 
 7. Open items
 =============
 
-The hysteresis of masters 0 and 15 misses its row on the extraction (design
-note 41). The slice is now two columns of devices facing one track field,
-but each master output still carries 58 to 70 fF of wiring, as on the slice
-of one device column, and the master and converter keep the sizes chosen for
-that wiring. The hysteresis has not been run with a single slave
-changing state per master, as in the converter.
+The slice is two columns of devices facing one track field, but each master
+output carries 76 to 87 fF of wiring with the latch pair in four instances,
+more than on the slice of one device column, and the master and converter
+keep the sizes chosen for that wiring. The masters' own offsets still miss
+the dnl_mismatch row (design notes 47 and 48).
