@@ -88,7 +88,7 @@ takes the kit's Vbe draw of the group's instances. The measured columns are
 the landed master of 150 uA into 1 kohm (design note 28), the master of
 200 uA into about 500 ohm (design note 38), the master of 300 uA into the
 same load (design note 40) and the present one, whose latch pair is four
-separate instances per device (design note 43). The rows of all groups are
+separate instances per device (design note 47). The rows of all groups are
 the static bench's own offset runs with every draw on.
 
 =========================== ======== ====== ========== ========== ========== ==========
@@ -105,7 +105,7 @@ All groups together                         3.14 (30)  5.74 (28)  3.54 (30)  2.5
 The seeds of each run are given in brackets. The 30 seeds of the 300 uA
 master with a single latch pair are those of the CI run of that version, and
 the other runs were made outside CI. The present master's 30 seeds come from
-the run static30_latch4 of design note 43, and its first four seeds alone
+the run static30_latch4 of design note 47, and its first four seeds alone
 read 2.62 mV. Its groups were not measured one at a time. The latch pair's
 hand figure is its Vbe difference at the master's outputs. Divided by the
 track gain it would be 1.3 mV at 2.9 and 1.9 mV at 1.9, so the single latch
@@ -149,7 +149,7 @@ separate instances per input device would take the masters to about 2.0 mV
 by the hand figures and the expected worst to 0.66 LSB. That master was
 drawn, and its aperture_error read 0.93 to 1.02 LSB against the 0.75 LSB row,
 while the static bench's offset run did not go through on it (design
-note 44). Each instance added to a master output brings about 7 fF, on
+note 48). Each instance added to a master output brings about 7 fF, on
 outputs that carry 66 to 81 fF of wiring with the present latch pair, so
 these routes carry their cost in aperture and hysteresis.
 
