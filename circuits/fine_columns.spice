@@ -63,9 +63,11 @@ xm_tail     tail NBIAS VSS VSS  sg13_hv_nmos w=10u l=0.5u ng=1 m=3
 * loads, about 500 ohm, 0.15 V swing at 300 uA
 * Take the current up rather than the load, because the drawn outputs carry
 * 76 to 87 fF of wiring. At 200 uA the track gain of 1.9 let the latch pair's
-* Vbe difference reach 6 mV of offset sigma (design note 40).
-xr_loadp    VCCA OUTP VSS       rppd w=1u l=1.66u
-xr_loadn    VCCA OUTN VSS       rppd w=1u l=1.66u
+* Vbe difference reach 6 mV of offset sigma (design note 40). Draw them 2 um
+* wide, four times the area of w = 1 um, because the kit's draw on the
+* narrow loads gave 1.3 mV of the masters' offset sigma (design note 49).
+xr_loadp    VCCA OUTP VSS       rppd w=2u l=3.57u
+xr_loadn    VCCA OUTN VSS       rppd w=2u l=3.57u
 
 * input pair, four separate instances per device for the matching budget
 xq_inp1     OUTN INP  track VSS npn13G2 selft=0

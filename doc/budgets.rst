@@ -87,33 +87,39 @@ The table below gives each group's sigma at the tap in mV. The hand column
 takes the kit's Vbe draw of the group's instances. The measured columns are
 the landed master of 150 uA into 1 kohm (design note 28), the master of
 200 uA into about 500 ohm (design note 38), the master of 300 uA into the
-same load (design note 40) and the present one, whose latch pair is four
-separate instances per device (design note 47). The rows of all groups are
+same load (design note 40), the same master with its latch pair as four
+separate instances per device (design note 47), and the present one, whose
+loads have four times the area (design note 49). The rows of all groups are
 the static bench's own offset runs with every draw on.
 
-=========================== ======== ====== ========== ========== ========== ==========
-Group                       Per side Hand   150 uA,    200 uA,    300 uA,    300 uA,
-                                            1 kohm     500 ohm    500 ohm    latch 4
-=========================== ======== ====== ========== ========== ========== ==========
+=========================== ======== ====== ========== ========== ========== ========== ==========
+Group                       Per side Hand   150 uA,    200 uA,    300 uA,    300 uA,    300 uA,
+                                            1 kohm     500 ohm    500 ohm    latch 4    loads 4x
+=========================== ======== ====== ========== ========== ========== ========== ==========
 Input pair                  4        1.83   1.80 (1)   1.91 (4)
 Latch pair                  1        3.66   2.67 (2)   5.51 (4)
 Latch pair                  4        1.83
-Loads                       1        0.5    0.71 (1)   1.30 (4)
-All groups together                         3.14 (30)  5.74 (28)  3.54 (30)  2.58 (30)
-=========================== ======== ====== ========== ========== ========== ==========
+Loads, w = 1 um             1        0.5    0.71 (1)   1.30 (4)
+Loads, w = 2 um             1        0.25
+All groups together                         3.14 (30)  5.74 (28)  3.54 (30)  2.58 (30)  2.33 (30)
+=========================== ======== ====== ========== ========== ========== ========== ==========
 
 The seeds of each run are given in brackets. The 30 seeds of the 300 uA
 master with a single latch pair are those of the CI run of that version, and
-the other runs were made outside CI. The present master's 30 seeds come from
-the run static30_latch4 of design note 47, and its first four seeds alone
-read 2.62 mV. Its groups were not measured one at a time. The latch pair's
+the other runs were made outside CI. The 30 seeds of the master with the
+latch pair in four come from the run static30_latch4 of design note 47 on
+the slice of one device column, and its first four seeds alone read 2.62 mV.
+The CI run of that master on the two-column slice read 2.44 mV. The present
+master's 30 seeds come from the run static30_loads of design note 49. Neither
+master's groups were measured one at a time. The latch pair's
 hand figure is its Vbe difference at the master's outputs. Divided by the
 track gain it would be 1.3 mV at 2.9 and 1.9 mV at 1.9, so the single latch
 pair weighed about twice what the track gain alone explains, because it
 starts to regenerate before the track output has settled to its full gain.
 Its share rose with the smaller track gain of the 200 uA master and fell back
 at 300 uA. Four instances per latch device took the masters' sigma from 3.54
-to 2.58 mV.
+to 2.58 mV, and loads of four times the area from 2.44 to 2.33 mV on the
+two-column slice.
 
 1.4 Sum
 ~~~~~~~
@@ -132,25 +138,32 @@ Landed, 13.7 mV per LSB              0.097        0.229      1.20         1.122 
 200 uA masters, 18.9 mV per LSB      0.107        0.304      1.58         1.279 (28)
 300 uA masters, 18.9 mV per LSB      0.107        0.187      1.02         1.008 (30)
 Latch pair in four, 18.9 mV per LSB  0.107        0.137      0.79         0.945 (30)
+Same on the two-column slice, CI     0.107        0.129      0.76         0.709 (30)
+Loads of four times the area         0.107        0.123      0.73         0.672 (30)
 ==================================== ============ ========== ============ ============
 
 The median of three bounds a master's offset where it passes a neighbour's
 transition, which lowers the worst below the estimate where offsets are
-large. The present design's measured worst lies above its estimate. Its
-worst code, at seed 18, is 1.26 LSB wide from the front end alone and is
-widened by two neighbouring masters at -7.9 and +4.1 mV, and the next worst
-seed reads 0.651 LSB. Only that seed of the 30 reads more than 0.7 LSB. Its
-figures come from the run static30_latch4, a ``signoff sim`` of the static
-bench outside CI, on the extracted columns.
+large. The master with the latch pair in four lay above its estimate on the
+slice of one device column. Its worst code, at seed 18, was 1.26 LSB wide
+from the front end alone and was widened by two neighbouring masters at -7.9
+and +4.1 mV, and the next worst seed read 0.651 LSB (run static30_latch4, a
+``signoff sim`` of the static bench outside CI). On the two-column slice the
+CI run of that version read 0.709 LSB at seed 18. With the loads of four
+times the area (design note 49) every seed reads at most 0.7 LSB, the worst
+0.672 LSB at seed 13, in the run static30_loads outside CI. The last row
+comes from that run, and the CI run of this version gives its own figure in
+the README.
 
 The row asks 0.7 LSB, which needs a DNL sigma of 0.197 LSB, so a master
-sigma of 2.35 mV at 18.9 mV per LSB with the present front end. Eight
+sigma of 2.35 mV at 18.9 mV per LSB with the present front end. The present
+master reads 2.33 mV, on that edge. Eight
 separate instances per input device would take the masters to about 2.0 mV
 by the hand figures and the expected worst to 0.66 LSB. That master was
 drawn, and its aperture_error read 0.93 to 1.02 LSB against the 0.75 LSB row,
 while the static bench's offset run did not go through on it (design
 note 48). Each instance added to a master output brings about 7 fF, on
-outputs that carry 66 to 81 fF of wiring with the present latch pair, so
+outputs that carry 76 to 87 fF of wiring with the present latch pair, so
 these routes carry their cost in aperture and hysteresis.
 
 2. Current

@@ -1163,3 +1163,29 @@ devices double the master's device capacitance on its tap and add their
 collectors to its outputs, which the smaller offsets do not repay. The master
 keeps four input instances per side. Offset runs of any larger master need the
 extraction's npn13G2 without their thermal node.
+
+
+49. Master loads in a larger area
+---------------------------------
+
+The CI run of the version with the latch pair in four instances (design note
+47) on the two-column slice read a worst DNL of 0.709 LSB at seed 18 over the
+30 seeds, with a sigma of 2.44 mV over the 480 masters' own offsets. Of the
+groups that the budget measured one at a time (doc/budgets.rst), the master's
+loads gave 1.30 mV at the master of note 38 against 0.5 mV by hand, so like
+the latch pair they weigh through the regeneration as well as through the
+track gain. The loads were rppd of w = 1 um and l = 1.66 um, the smallest
+resistors of the master.
+
+Each load is now 2 um wide and 3.57 um long, four times the area at the same
+496 ohm (an operating point of both sizes at typical), which halves its
+drawn sigma. The extraction puts 0.2 fF more on each master output, 75.9 to
+86.8 fF, 11.77 pF of wiring in all and 0.341 mm2. The static bench over the
+30 seeds then read a worst DNL of 0.672 LSB at seed 13 and at most 0.7 LSB at
+every seed, with a sigma of 2.33 mV over the 480 own offsets, the largest
+6.08 mV, and a worst INL of 2.17 LSB at seed 1. aperture_error read 0.608,
+0.645 and 0.607 LSB and coarse_skew 38.4, 37.4 and 39.9 ps at typical,
+slow_cold and fast_hot. These are ``signoff sim`` runs outside CI on the
+extracted columns. The margin under the row is 0.03 LSB, less than half of
+one 2 mV step of the offset run at the taps' slope (0.11 LSB), so the row is
+met on this bench by a margin that its reading does not resolve.

@@ -18,8 +18,9 @@ the converter are the array's own cells, sized for the drawn wiring. The
 coarse comparators keep ``comparator_master`` and ``cml_converter``, and the
 encoder clock keeps ``cml_converter``.
 
-The master is a two-level CML latch with rppd loads of about 500 ohm and a
-tail of six units (300 uA), for a latched swing of 0.15 V. The input pair
+The master is a two-level CML latch with rppd loads of about 500 ohm, 2 um
+wide for their matching (design note 49), and a tail of six units (300 uA),
+for a latched swing of 0.15 V. The input pair
 sits at collector level and the clock pair below it takes CKP and CKN
 directly from the emitter followers of the clock buffer. It tracks while CKP
 is low and latches on the rising edge of CKP - CKN. Each input device and

@@ -296,8 +296,8 @@ MASTER = {
     "inn":    npn("MASTERP", "INN", "mtrack"),
     "latchp": npn("MASTERP", "MASTERN", "mlatch"),
     "latchn": npn("MASTERN", "MASTERP", "mlatch"),
-    "loadp":  rppd("1.66u", "VCCA", "MASTERP"),
-    "loadn":  rppd("1.66u", "VCCA", "MASTERN"),
+    "loadp":  rppd("3.57u", "VCCA", "MASTERP", width="2u"),
+    "loadn":  rppd("3.57u", "VCCA", "MASTERN", width="2u"),
 }
 MASTER_LEFT  = [["tail"], ["track", "inp", "inn", "inn", "inp"] + ["latchp"] * 4 + ["loadp"]]
 MASTER_RIGHT = [["tail"], ["hold", "inn", "inp", "inp", "inn"] + ["latchn"] * 4 + ["loadn"]]
