@@ -182,12 +182,17 @@ Array's converter, level mirror and pull-up     0          VDDD only  capture_se
 Post-amplifier without degeneration             0          0          dnl_mismatch
 Tree with the changes above, sine at typical    60.67      154.7
 Array's masters from 4 to 6 units, counted      +1.60      +4.00      dnl_mismatch, aperture
-This version, sine at typical in CI             62.20      158.5
+Previous version, sine at typical in CI         62.20      158.5
+Latch pair in four and wider loads, counted     0          0          dnl_mismatch
+Two-column slice                                0          0          aperture_error
+This version, sine at typical in CI             62.43      159.1
 =============================================== ========== ========== ========================
 
 The dummies' current was measured by a 20 ns bench of the extracted columns
 at typical, outside the repository, and the tree's total by the sine bench of
 ``signoff run`` outside CI. This version's total comes from the sine bench of
-the CI run, with 0.90 mA of VDDD and 1.94 mW of encoder power, and leaves
-1.5 mW under the 160 mW row. The fine clock buffer's followers stay at 1.5 mA each, so
+the CI run, with 0.91 mA of VDDD and 1.94 mW of encoder power, and leaves
+0.9 mW under the 160 mW row. It draws 0.26 mA more from VCCA than the CI run
+of the version before the wider loads, whose only change was the loads,
+which was not traced. The fine clock buffer's followers stay at 1.5 mA each, so
 the spine takes no current beyond the landed design (design note 37).

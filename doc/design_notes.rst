@@ -1188,4 +1188,6 @@ every seed, with a sigma of 2.33 mV over the 480 own offsets, the largest
 slow_cold and fast_hot. These are ``signoff sim`` runs outside CI on the
 extracted columns. The margin under the row is 0.03 LSB, less than half of
 one 2 mV step of the offset run at the taps' slope (0.11 LSB), so the row is
-met on this bench by a margin that its reading does not resolve.
+met on this bench by a margin that its reading does not resolve. The CI run
+of this version read the same figures, and a typical power of 159.1 mW
+against 158.4 mW in the CI run before the change.

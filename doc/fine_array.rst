@@ -260,27 +260,31 @@ passes. The bench gives no figure unless every master is decided low one LSB
 down and high at +1.75 mV and switches inside both windows of both passes,
 so a missing master output gives none either.
 
-The table below lists the runs of this bench, one ``signoff sim`` of the
-array's configuration at each corner on the extracted columns, outside CI,
-with the minutes of each ngspice run.
+The table below lists the runs of this bench in the CI run of this version,
+on the extracted columns, with the minutes of each ngspice run. Both
+configurations read the same levels.
 
 =================================== ========= ========= =========
 Figure                              typical   slow_cold fast_hot
 =================================== ========= ========= =========
-hysteresis_mv                       0.5       0.5       0.5
-Minutes                             9.1       10.7      9.4
+hysteresis_mv                       0.5       0.5       1
+Minutes, converter configuration    13.7      14.8      13.6
+Minutes, array configuration        21.4      22.6      20.8
 =================================== ========= ========= =========
 
-Every master read 0 or 0.5 mV in both passes. The odd folds' pass put most
-switching levels half a step to a step lower than the even folds', an offset
-that the neighbours' held slaves set. The steps resolve 0.5 mV, so a figure
-of 0.5 means a hysteresis under 1 mV. With a common input to every
-comparator, as the bench drove them before, masters 0 and 15 read 1.5 mV at
-typical and fast_hot and the others 0.5 mV (design note 41). The master and
-slave without the neutralising devices gave no figure in the bench of that
-time at typical, because no comparator switched inside the window. In a copy
-of it with a window of +-11.5 mV in 1 mV steps, all sixteen switched at
-+6 mV going up and -6 mV going down, a hysteresis of 12 mV.
+At typical and slow_cold every master read 0 or 0.5 mV in both passes. At
+fast_hot most masters switched half a step higher going down than going up,
+and master 15 in the odd folds' pass at 0 mV going up and +1 mV going down.
+The odd folds' pass put most switching levels up to a step lower than the
+even folds', an offset that the neighbours' held slaves set. The steps
+resolve 0.5 mV, so a figure of 1 means a difference from 0.5 to 1.5 mV. With
+a common input to every comparator, as the bench drove them before, masters 0
+and 15 read 1.5 mV at typical and fast_hot and the others 0.5 mV (design
+note 41). The master and slave without the neutralising devices gave no
+figure in the bench of that time at typical, because no comparator switched
+inside the window. In a copy of it with a window of +-11.5 mV in 1 mV steps,
+all sixteen switched at +6 mV going up and -6 mV going down, a hysteresis of
+12 mV.
 
 5.2 Offset run of the static bench
 ----------------------------------
@@ -448,20 +452,19 @@ converter leaves it unused.
 The array's configuration matches ``fine_columns`` by LVS against its
 schematic and simulates the hysteresis bench of section 5 on its extracted
 netlist. The register load of the benches is drawn as its own cell beside the
-array. The table below lists what a ``signoff run`` of the array's
-configuration on this drawing gave, outside CI on three cores. It ended
-SIGNOFF PASS.
+array. The table below lists what the ``signoff run`` of the array's
+configuration in the CI run of this version gave. It ended SIGNOFF PASS.
 
 =========================== =====================================================================
 Check                       Result
 =========================== =====================================================================
 DRC, KLayout deck           no violation in fine_columns and fine_output_load
 LVS                         1120 devices after merging and 89 ports match
-Area                        339,695 um2
-Wiring                      11,716 fF (fine_columns.wiring_fF)
+Area                        341,340 um2
+Wiring                      11,765 fF (fine_columns.wiring_fF)
 Planted missing via         caught by LVS
 Hysteresis                  0.5, 0.5 and 1 mV at typical, slow_cold, fast_hot (limit 1 mV)
-Time                        DRC 20 s, extraction 24 s, LVS 24 s, hysteresis 10.7 to 11.5 min a run
+Time                        DRC 20 s, extraction 25 s, LVS 25 s, hysteresis 20.8 to 22.6 min a run
 =========================== =====================================================================
 
 At typical and slow_cold every master switched within 0.5 mV in both passes
@@ -474,14 +477,15 @@ The table below gives the extracted wiring of the nets that set the array's
 speed, each net's capacitance summed over every capacitor that touches it,
 for the drawing of one device column per slice, for the two-column slice
 before the latch split and for this drawing. All come from the extraction of
-``signoff``, and the spine figures sum the eighteen segments of each clock.
+``signoff``, this drawing's from the CI run, and the spine figures sum the
+eighteen segments of each clock.
 
 ============================= ============== ============== ==============
 Net                           One column     Two columns    This drawing
 ============================= ============== ============== ==============
-All wiring (fF)               11,916         10,958         11,716
-Area (um2)                    375,398        319,771        339,695
-Master outputs (fF)           54.0 to 68.7   58.2 to 69.6   75.7 to 86.6
+All wiring (fF)               11,916         10,958         11,765
+Area (um2)                    375,398        319,771        341,340
+Master outputs (fF)           54.0 to 68.7   58.2 to 69.6   75.9 to 86.8
 Master track emitters (fF)    41.3           30.1           30.1
 Master latch emitters (fF)    19.9           12.1           33.2
 Slave outputs (fF)            45.8 and 47.4  46.4 and 44.1  46.4 and 44.1
@@ -489,8 +493,8 @@ Converter gates (fF)          33.1 and 32.0  17.3 and 19.0  17.3 and 19.0
 LEVEL (fF)                    17.4           16.7           16.7
 HOLD (fF)                     16.5           15.0           15.0
 FINE outputs (fF)             10.5           11.1           11.1
-CKP spine, 18 segments (fF)   842            871            871
-CKN spine, 18 segments (fF)   772            694            694
+CKP spine, 18 segments (fF)   842            871            907
+CKN spine, 18 segments (fF)   772            694            725
 ============================= ============== ============== ==============
 
 The two-column slice shortens the supply, emitter and converter tracks, but
@@ -499,9 +503,9 @@ band to the votes of its own slice, down the vote tracks of the two
 neighbouring slices and along a Metal4 row of up to four column pitches,
 which the wider slice lengthens. The six added latch devices on each side
 add 17 fF to each output. The two outputs of each master differ by at most
-1.8 fF. The figures of master 8 stand for the emitters, the slave and the
-converter, and the spine's are those of the two-column slice, which the
-latch split left in place.
+1.4 fF. The figures of master 8 stand for the emitters, the slave and the
+converter. CKP and CKN carry 36 and 31 fF more than before the latch split,
+which was not traced further.
 
 The table below lists the wiring of the P and N outputs of each master in fF,
 on the drawing of one column per slice (one), on the two-column slice before
@@ -510,22 +514,22 @@ the latch split (two) and on this drawing.
 ====== ====== ====== ====== ====== ====== ====== ======
 Master Column P one  N one  P two  N two  P      N
 ====== ====== ====== ====== ====== ====== ====== ======
-0      1      57.3   59.8   59.9   60.3   77.4   77.4
-1      3      60.5   65.4   66.6   67.1   84.1   84.2
-2      5      57.4   61.3   63.2   62.5   80.7   79.6
-3      7      62.1   67.0   67.6   68.2   85.1   85.2
-4      9      58.9   63.9   64.8   65.3   82.3   82.4
-5      11     62.8   68.7   67.7   69.5   85.2   86.5
-6      13     60.5   65.4   66.5   67.0   84.0   84.1
-7      15     54.0   58.4   58.2   58.9   75.7   75.9
-8      16     55.9   61.3   59.9   60.5   77.4   77.6
-9      14     58.8   63.7   64.8   65.1   82.3   82.2
-10     12     62.1   67.1   67.7   68.3   85.2   85.3
-11     10     57.4   61.3   63.3   62.6   80.8   79.7
-12     8      60.5   65.5   66.0   66.6   83.5   83.6
-13     6      62.8   68.7   67.8   69.6   85.3   86.6
-14     4      58.9   63.8   65.0   65.5   82.5   82.6
-15     2      60.4   62.6   63.4   63.8   80.9   80.8
+0      1      57.3   59.8   59.9   60.3   77.6   77.6
+1      3      60.5   65.4   66.6   67.1   84.2   84.4
+2      5      57.4   61.3   63.2   62.5   80.9   79.8
+3      7      62.1   67.0   67.6   68.2   85.3   85.4
+4      9      58.9   63.9   64.8   65.3   82.4   82.6
+5      11     62.8   68.7   67.7   69.5   85.4   86.7
+6      13     60.5   65.4   66.5   67.0   84.1   84.3
+7      15     54.0   58.4   58.2   58.9   75.9   76.1
+8      16     55.9   61.3   59.9   60.5   77.5   77.8
+9      14     58.8   63.7   64.8   65.1   82.4   82.4
+10     12     62.1   67.1   67.7   68.3   85.4   85.5
+11     10     57.4   61.3   63.3   62.6   81.0   79.9
+12     8      60.5   65.5   66.0   66.6   83.7   83.8
+13     6      62.8   68.7   67.8   69.6   85.5   86.8
+14     4      58.9   63.8   65.0   65.5   82.6   82.8
+15     2      60.4   62.6   63.4   63.8   81.1   81.0
 ====== ====== ====== ====== ====== ====== ====== ======
 
 The converter's configuration takes this drawing's extraction. The table

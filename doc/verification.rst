@@ -22,59 +22,59 @@ DRC and LVS and simulates its extraction.
 ---------------------
 
 The table below gives the minutes of each run in the CI run of this version
-on a clean clone with 8 cores. They are read from the run folders that the
+(commit 7e29f5b) on a clean clone with 8 cores, beside the totals of the CI
+run of the version before it (commit dff6598), whose only difference is the
+array master's narrower loads. They are read from the run folders that each
 run left, as the time from the deck's writing to the last write of its log,
-so they are wall minutes on a machine with every core busy, which is close to
-the CPU minutes of each run. The ``minutes`` key of each bench in
-signoff/nectar.toml is set from these times with room for a slower machine.
+so they are wall minutes on a machine with every core busy, which is close
+to the CPU minutes of each run. During the first 25 minutes of the run of
+this version two to three further ngspice runs shared the machine, a
+``signoff run`` of the array's configuration for design note 49, which
+lengthened its runs against the run before. The ``minutes``
+key of each bench in signoff/nectar.toml and signoff/fine_array.toml is set
+from these times with room for a slower machine.
 
-============== ==== ======================== =============== ==========
-Bench          Runs Minutes a run            Total minutes   ``minutes``
-============== ==== ======================== =============== ==========
-sine           3    18.6 to 19.9             58.3            60
-sine750        3    16.5 to 17.5             51.0            60
-function       3    17.2 to 17.8             52.6            60
-vce            3    8.1 to 8.6               25.2            35
-wake           3    6.1 to 6.5               19.0            30
-sleep          1    1.7                      1.7             10
-static         33   2.1 to 3.6               83.4            12
-averaging      3    4.3 to 4.6               13.3            15
-aperture       3    3.2 to 4.4               11.2            15
-hysteresis     3    2.6 to 2.8               8.1             10
-capture        3    1.3 to 1.7               4.3             8
-encoder_flow   1    1.6                      1.6             20
-ref_start      6    0.1 to 0.2               0.9             default
-ref_loop       3    under 0.1                0.1             default
-encoder_bench  1    under 0.1                under 0.1       default
-encoder_reset  1    under 0.1                under 0.1       default
-============== ==== ======================== =============== ==========
+================== ==== ====================== ============ ============ ==========
+Bench              Runs Minutes a run          Total        Total, run   ``minutes``
+                                                            before
+================== ==== ====================== ============ ============ ==========
+sine               3    19.0 to 19.8           58.2         47.4         60
+sine750            3    14.2 to 15.3           44.3         38.1         60
+function           3    17.0 to 17.8           52.5         43.8         60
+vce                3    6.6 to 7.4             20.7         17.3         35
+wake               3    5.6 to 8.1             21.3         17.4         30
+sleep              1    1.5                    1.5          1.4          10
+static             33   2.8 to 3.5             101.8        71.6         12
+averaging          3    3.9 to 4.1             11.9         9.4          15
+aperture           3    2.9 to 3.9             10.2         7.5          15
+hysteresis         3    13.5 to 14.8           42.1         36.6         40
+capture            3    1.0 to 1.2             3.3          2.9          8
+encoder_flow       1    1.3                    1.3          1.2          20
+ref_start          6    0.1                    0.6          0.5          default
+ref_loop           3    under 0.1              0.1          0.1          default
+encoder_bench      1    under 0.1              under 0.1    under 0.1    default
+encoder_reset      1    under 0.1              under 0.1    under 0.1    default
+hysteresis, array  3    20.8 to 22.6           64.9         50.3         40
+================== ==== ====================== ============ ============ ==========
 
 Every bench that holds the fine array simulates its extraction. The array's
-configuration took 22 s for DRC, 24 s for the extraction, 24 s for LVS,
-10.4 minutes for the hysteresis bench at its three corners (3.2 to 3.7
-minutes a run) and 35 s for its planted fault, side by side with the
-converter's configuration. The converter's planted faults rerun the averaging
-bench at three corners, on a drawing made again with the slip, and the
-encoder bench once.
+configuration took 20 s for DRC, 25 s for the extraction, 25 s for LVS, 23
+minutes for the hysteresis bench at its three corners and 35 s for its
+planted fault, side by side with the converter's configuration. The
+converter's planted faults rerun the averaging bench at three corners, on a
+drawing made again with the slip, and the encoder bench once, in 4.5 minutes.
 
-The run of commit 5bae141 on a clean clone took 49.5 minutes of wall time and
-331 CPU-minutes, inside the 60-minute target and over the 30-minute aim. Its
-averaging fault gave no figure, because that commit did not draw the slip
-again. The run of commit 1c91dbf, which does, took 42.0 minutes of wall
-time and 267 CPU-minutes and exited 0, with both configurations SIGNOFF OPEN
-and every planted fault caught. The bench times in the table come from the
-first run, and every judged figure of the two runs agrees. The
-whole-converter runs on the extraction took about as long as they had on the
-schematic, 17 to 20 minutes, with the dummy columns unbiased.
-The 33 static runs take 83 minutes, against 72 before, because each reads
-its masters over a ramp of plus and minus 20 mV (20 periods) where the
-former run took 12. The cuts that paid for the extraction are the offset
-run's start at 6 ns instead of 10 and its end half a period after the ramp,
-the unbiased dummies, and the saved nodes of the offset run, which are the
-sixteen master outputs and the clock alone. The signoff command starts the
-rows in the order of the limits file, so the 33 static runs come first and
-the three sine750 runs last, 31 minutes into the converter's rows, and they
-end the run at 49 minutes.
+The run of commit 7e29f5b took 54.1 minutes of wall time, with 435 minutes
+of runs by the table's measure, and exited 0, with the array's configuration
+SIGNOFF PASS, the converter's SIGNOFF OPEN on the model's two rows alone, and
+every planted fault caught. The run of commit dff6598 took 45.0 minutes with
+345 minutes of runs, against 42.0 minutes and 267 minutes for commit 1c91dbf
+of the version before. The hysteresis bench now steps six groups of masters
+twice over 392 ns, where it ran 60 ns with a common input (design note 43),
+and its runs in both configurations took 87 minutes in the run of dff6598
+against 18 before. The signoff command starts the rows in the order of the
+limits file, so the 33 static runs come first and the three sine750 runs and
+the converter's hysteresis runs last.
 
 3. Where the time went
 ----------------------

@@ -32,10 +32,12 @@ device, eight per folder follower and post-amplifier input device. The master
 latch and the CML-to-CMOS converter are leaf cells of their own, used by the
 coarse comparators and the encoder clock. The fine array has its own master
 and converter, sized for the wiring of its drawn columns: the master runs at
-300 uA into 500 ohm and the converter's level mirror is two to one. An off
+300 uA into 500 ohm loads drawn 2 um wide, its latch devices are four
+instances each, and the converter's level mirror is two to one. An off
 npn13G2 beside each voting device of a slave cancels the charge that the
-slave's collapsing outputs would push back into the masters. The dummy
-columns at the ends of the array are drawn but unbiased.
+slave's collapsing outputs would push back into the masters. Each drawn slice
+is two columns of devices facing one field of tracks, and the dummy columns
+at the ends of the array are drawn but unbiased.
 
 ```
  INP, INN ──┬─────────────────────────────────────────────┐
@@ -96,15 +98,15 @@ why.
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |-----|-------|---------|-----------|----------|-------|
 | DNL, static | 0.5 LSB | 0.126 | 0.125 | 0.204 | met |
-| INL, static | 0.75 LSB | 0.332 | 0.289 | 0.495 | met |
-| DNL over 30 mismatch seeds | 0.7 LSB | 1.008 worst of 30 | | | open |
+| INL, static | 0.75 LSB | 0.331 | 0.289 | 0.494 | met |
+| DNL over 30 mismatch seeds | 0.7 LSB | 0.672 worst of 30 | | | met |
 | Code error, 64-sample ramp at 500 MS/s | 1 LSB | 1 | 1 | 1 | met |
 | Code error, 242 MHz sine at 500 MS/s | 1.5 LSB | 1 | 1 | 1 | met |
-| Total power at 500 MS/s | 160 mW | 158.5 | | | met |
-| Wake-up after power-down | 100 ns | 11 | 17 | 11 | met |
-| VCCA current in power-down | 20 uA | | | 6.34 | met |
-| VDDD current in power-down | 20 uA | | | 5.47 | met |
-| Largest npn13G2 Vce at 2.75 V | 1.5 V | 1.309 | 1.411 | 1.292 | met |
+| Total power at 500 MS/s | 160 mW | 159.1 | | | met |
+| Wake-up after power-down | 100 ns | 15 | 21 | 15 | met |
+| VCCA current in power-down | 20 uA | | | 5.54 | met |
+| VDDD current in power-down | 20 uA | | | 4.76 | met |
+| Largest npn13G2 Vce at 2.75 V | 1.5 V | 1.307 | 1.410 | 1.290 | met |
 | Slave transitions with master 0 offset | 1 | 1 | 1 | 1 | met |
 | Reference start-up, -40 and 125 C | 50 ns | 34.2 | 44.3 | 30.7 | met |
 | Reference loop gain margin | 6 dB | 9.52 | 9.33 | 9.71 | met |
@@ -113,46 +115,48 @@ why.
 | Encoder setup slack, slow and fast corners | 0 ns | 0.202 | | | met |
 | Encoder hold slack, slow and fast corners | 0 ns | 0.117 | | | met |
 | Encoder routing violations | 0 | 0 | | | met |
-| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 2 | 6 | 1 | missed, stretch |
+| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 1 | 2 | 1 | missed, stretch |
 | Model ENOB, model agreement | 5.3 bit, 0.3 LSB | | | | not built |
 
-The worst INL over the 30 mismatch seeds is 2.410 LSB, at seed 1, which no
-row judges. The 30 seeds' masters have a sigma of 3.54 mV of own offset. The
+The worst DNL over the 30 mismatch seeds is 0.672 LSB at seed 13, 0.03 LSB
+under the row, and the worst INL is 2.168 LSB, at seed 1, which no row
+judges. The 30 seeds' 480 masters have a sigma of 2.33 mV of own offset. The
 sine benches also print the SINAD and effective bits of their 64-sample
 record from a three-parameter fit at the known frequency, which the table
 below gives beside the project's own rows for the causes of earlier misses.
 
 | Project row or figure | Limit | typical | slow_cold | fast_hot | State |
 |-----------------------|-------|---------|-----------|----------|-------|
-| Sine SINAD, 242 MHz, 500 MS/s | | 37.33 dB | 36.80 dB | 35.78 dB | printed |
-| Sine effective bits | | 5.91 | 5.82 | 5.65 | printed |
-| Fine comparator hysteresis | 1 mV | 1.5 | 1 | 1.5 | open |
-| Aperture error on the 242 MHz sine | 0.75 LSB | 0.637 | 0.674 | 0.613 | met |
-| Coarse to median fine delay | 100 ps | 26.6 | 24.4 | 32.5 | met |
-| Capture setup margin | 200 ps | 300 | 242 | 288 | met |
-| Capture hold margin | 200 ps | 1472 | 1538 | 1447 | met |
-| Spine's fall at the far column | | 161 ps | 154 ps | 173 ps | printed |
-| Clock skew between comparator columns | 3 ps | 1 | 1 | 0.9 | met |
-| Logic-supply current in power-down | 20 uA | | | 5.47 | met |
+| Sine SINAD, 242 MHz, 500 MS/s | | 36.24 dB | 36.24 dB | 35.51 dB | printed |
+| Sine effective bits | | 5.73 | 5.73 | 5.61 | printed |
+| Fine comparator hysteresis | 1 mV | 0.5 | 0.5 | 1 | met |
+| Aperture error on the 242 MHz sine | 0.75 LSB | 0.608 | 0.645 | 0.607 | met |
+| Coarse to median fine delay | 100 ps | 38.4 | 37.4 | 39.9 | met |
+| Capture setup margin | 200 ps | 303 | 251 | 287 | met |
+| Capture hold margin | 200 ps | 1472 | 1529 | 1444 | met |
+| Spine's fall at the far column | | 163.7 ps | 156.0 ps | 177.4 ps | printed |
+| Clock skew between comparator columns | 3 ps | 1.2 | 1.3 | 1.2 | met |
+| Logic-supply current in power-down | 20 uA | | | 4.76 | met |
 | Converter outputs from their rail in power-down | 50 mV | | | 0.02 | met |
 
-The total power of 158.5 mW is 155.5 mW from VCCA, 1.09 mW from VDDD and
+The total power of 159.1 mW is 156.1 mW from VCCA, 1.09 mW from VDDD and
 1.94 mW of encoder power from OpenSTA on its synthesised netlist with the
 activity of the same run. The reference start-up figure is the worse of its
-two temperatures at each corner. The hysteresis misses its row on masters 0
-and 15, which the wrap's slaves take inverted, while the other fourteen read
-0.5 mV (doc/design_notes.rst, note 41). The fine columns pass the kit's DRC
-with no error and match their schematic by LVS, 1012 devices after netgen
-merges parallel ones, with 89 ports, and the planted missing via is caught.
-The drawn cell measures 627.0 by 598.7 um, 0.375 mm2 (fine_columns.area_um2
-from the LVS item), with 11.9 pF of extracted wiring (fine_columns.wiring_fF),
-against 0.378 mm2 and 12.0 pF for the landed drawing. The rest of the macro
-is estimated at about 0.51 mm2 by scaling the columns' area per npn13G2, with
+two temperatures at each corner. The hysteresis bench steps each master with
+its neighbours held where the converter holds them, so that only its own
+slave changes with it (doc/design_notes.rst, note 43). The fine columns pass
+the kit's DRC with no error and match their schematic by LVS, 1120 devices
+after netgen merges parallel ones, with 89 ports, and the planted missing via
+is caught. The drawn cell measures 861.4 by 396.3 um, 0.341 mm2
+(fine_columns.area_um2 from the LVS item), with 11.8 pF of extracted wiring
+(fine_columns.wiring_fF), against 0.378 mm2 and 12.0 pF for the drawing of
+one device column per slice that first landed. The rest of the macro is
+estimated at about 0.39 mm2 by scaling the columns' area per npn13G2, with
 their MOS, resistors and wiring, to the 821 npn13G2 outside them. That
 estimate is not drawn, so it carries the columns' density and no more. The
 matching budget and the current table are in doc/budgets.rst. The
-continuous-integration run of commit 1c91dbf took 42.0 minutes on 8 cores
-(267 CPU-minutes), and doc/verification.rst gives the time of each bench.
+continuous-integration run of commit 7e29f5b took 54.1 minutes on 8 cores,
+and doc/verification.rst gives the time of each bench.
 
 ## 4. Build and test
 
