@@ -1191,3 +1191,18 @@ one 2 mV step of the offset run at the taps' slope (0.11 LSB), so the row is
 met on this bench by a margin that its reading does not resolve. The CI run
 of this version read the same figures, and a typical power of 159.1 mW
 against 158.4 mW in the CI run before the change.
+
+
+50. Crossed corners on the extracted array
+------------------------------------------
+
+A ``make crossings`` run of the version of note 49, outside CI, read a
+capture setup margin of 141.6 ps at slow_passive_fast (slow MOS with fast
+passives, 2.5 V, 27 C), under the 200 ps row. The array's converter took
+785 ps from the slave output to FINE8 on the rising edge and 589 ps on the
+falling edge there, against 661 and 662 ps at slow_cold, so the rising edge
+sets the margin, as the pull-up of note 36 trades one edge against the
+other. The aperture bench stopped at fast_hot_low (fast MOS and passives at
+2.25 V and 125 C), where the operating point of its transient failed with a
+timestep too small, and gave no figure. Neither was traced further, and both
+stay on the pending list (Crossed Corners, section 3).
