@@ -95,12 +95,18 @@ def sweep_deck():
     return "\n".join(lines) + "\n"
 
 
-def offset_deck():
+def offset_deck(descending=False):
     # Every comparator sees one slow ramp through the ring's source resistance.
+    # The model bench ramps back down over as many periods for the switching
+    # levels from above.
     start = SETTLE_CYCLES * CLOCK_S
     stop = start + RAMP_CYCLES * CLOCK_S
+    ramp = f"pwl(0 {-RAMP_V} {start} {-RAMP_V} {stop} {RAMP_V})"
+    if descending:
+        ramp = f"pwl(0 {-RAMP_V} {start} {-RAMP_V} {stop} {RAMP_V} {stop + RAMP_CYCLES * CLOCK_S} {-RAMP_V})"
+        stop += RAMP_CYCLES * CLOCK_S
     lines = common_lines("static: clocked offsets of the fine masters", ramped=True)
-    lines += [f"vramp ramp 0 pwl(0 {-RAMP_V} {start} {-RAMP_V} {stop} {RAMP_V})",
+    lines += [f"vramp ramp 0 {ramp}",
               "bsp sp_s 0 v = (v(vcca) - 0.3 + v(ramp)/2)*v(vcca)/{vdd}",
               "bsn sn_s 0 v = (v(vcca) - 0.3 - v(ramp)/2)*v(vcca)/{vdd}"]
     for p in range(COMPARATORS):
@@ -177,13 +183,13 @@ def rising_edges(time, wave):
     return time[below] - wave[below] * (time[below + 1] - time[below]) / (wave[below + 1] - wave[below])
 
 
-def master_offsets(path):
-    """Ramp level between each master's last low and first high decision."""
+def switching_levels(path, descending=False):
+    """Ramp level between each master's last decision on one side and its first on the other."""
     time, vectors = read_vectors(path, COMPARATORS + 2)
     clock, ramp, masters = vectors[:, 0], vectors[:, 1], vectors[:, 2:]
 
-    # latch edges from the last one before the ramp
-    start = SETTLE_CYCLES * CLOCK_S
+    # latch edges from the last one before the ramp, or before its return
+    start = (SETTLE_CYCLES + (RAMP_CYCLES if descending else 0)) * CLOCK_S
     edges = rising_edges(time, clock)
     edges = edges[edges > start - CLOCK_S][:RAMP_CYCLES + 1]
     if edges.size < RAMP_CYCLES + 1 or edges[-1] + READ_DELAY_S > time[-1]:
@@ -191,10 +197,12 @@ def master_offsets(path):
     levels = np.interp(edges, time, ramp)
     reads = edges + READ_DELAY_S
 
-    offsets = []
+    switching = []
     for p in range(COMPARATORS):
         decisions = np.interp(reads, time, masters[:, p])
         high = decisions > 0
+        if descending:
+            high = ~high
         if high[0] or not high[-1]:
             raise BenchError(f"master {p}: the ramp does not cover its offset")
         last_low = np.nonzero(~high)[0][-1]
@@ -203,8 +211,13 @@ def master_offsets(path):
         undecided = np.nonzero(np.abs(decisions) < DECIDED_V)[0]
         if np.any((undecided < last_low) | (undecided > last_low + 1)):
             raise BenchError(f"master {p}: undecided {READ_DELAY_S * 1e12:.0f} ps after a latch edge")
-        offsets.append(0.5 * (levels[last_low] + levels[last_low + 1]))
-    return np.array(offsets)
+        switching.append(0.5 * (levels[last_low] + levels[last_low + 1]))
+    return np.array(switching)
+
+
+def master_offsets(path):
+    """Switching level of each master on the rising ramp."""
+    return switching_levels(path)
 
 
 def master_transitions(path, offsets):
