@@ -25,14 +25,15 @@ module nectar_model_run;
     // ------------------------------------------------------------------------
     // Stimulus
     // ------------------------------------------------------------------------
-    // sine: +amplitude, +cycles, +samples; ramp: +start, +stop, +samples
+    // sine: +amplitude, +cycles, +samples and optionally +phase in radians;
+    // ramp: +start, +stop, +samples
     string mode, path;
-    real   amplitude, cycles, start, stop;
+    real   amplitude, cycles, start, stop, phase = 0.0;
     int    samples;
 
     function automatic real input_at(real t);
         if (mode == "sine")
-            return amplitude * $sin(2.0 * PI * cycles / samples * (t / PERIOD - WARMUP));
+            return amplitude * $sin(2.0 * PI * cycles / samples * (t / PERIOD - WARMUP) + phase);
         return start + (stop - start) * (t / PERIOD - WARMUP) / samples;
     endfunction
 
@@ -79,6 +80,7 @@ module nectar_model_run;
         if (mode == "sine") begin
             if (!$value$plusargs("amplitude=%f", amplitude) || !$value$plusargs("cycles=%f", cycles))
                 $fatal(1, "nectar_model_run: a sine needs +amplitude and +cycles");
+            void'($value$plusargs("phase=%f", phase));
         end else if (mode == "ramp") begin
             if (!$value$plusargs("start=%f", start) || !$value$plusargs("stop=%f", stop))
                 $fatal(1, "nectar_model_run: a ramp needs +start and +stop");

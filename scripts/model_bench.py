@@ -35,9 +35,13 @@ SINE_VOLTS   = 0.4
 RAMP_SAMPLES = 3400
 RAMP_VOLTS   = 0.425
 
+# The sine bench's record of 31 cycles in 64 samples, its first sample at
+# 37 ns, where the whole converter gave its SINAD
+CHECK_SAMPLES = 64
+CHECK_CYCLES  = 31
+CHECK_PHASE   = 2 * np.pi * (31 / 128 * 37 % 1)
+
 PARAMETERS   = "model_parameters.txt"
-SINE_FILE    = "model_sine.txt"
-RAMP_FILE    = "model_ramp.txt"
 
 
 class BenchError(RuntimeError):
@@ -197,7 +201,7 @@ def time_constant(frequency, magnitude):
 
 
 APERTURE_LINE = re.compile(r"^(transition|coarse k) (\d+) (?:master \d+ )?level_mv \S+ "
-                           r"delay_up_ps (\S+) delay_down_ps (\S+)$")
+                           r"delay_up_ps (\S+) delay_down_ps (\S+)$", re.M)
 
 
 def aperture_skews(log):
@@ -231,7 +235,8 @@ def write_parameters(path, scalars, arrays, corner):
 # ------------------------------------------------------------------------------
 # Model runs and figures
 # ------------------------------------------------------------------------------
-def run_model(folder, mode, output, arguments):
+def run_model(folder, name, mode, arguments):
+    """Run the model into model_NAME.txt, its log into model_NAME.log."""
     binary = os.path.join(folder, "nectar_model_run.vvp")
     if not os.path.exists(binary):
         result = subprocess.run(["iverilog", "-g2012", "-o", binary,
@@ -242,13 +247,14 @@ def run_model(folder, mode, output, arguments):
         if result.returncode != 0:
             raise BenchError(f"iverilog failed: {result.stderr.strip()}")
     command = ["vvp", "-n", binary, f"+model_parameters={os.path.join(folder, PARAMETERS)}",
-               f"+mode={mode}", f"+output={os.path.join(folder, output)}"] + arguments
-    with open(os.path.join(folder, f"model_{mode}.log"), "w") as log:
+               f"+mode={mode}", f"+output={os.path.join(folder, f'model_{name}.txt')}"] + arguments
+    with open(os.path.join(folder, f"model_{name}.log"), "w") as log:
         result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, f"model_{mode}.log")) as log:
+    with open(os.path.join(folder, f"model_{name}.log")) as log:
         text = log.read()
     if result.returncode != 0 or "samples_written" not in text or "FATAL" in text:
-        raise BenchError(f"model {mode} run failed, see model_{mode}.log")
+        raise BenchError(f"model {name} run failed, see model_{name}.log")
+    return os.path.join(folder, f"model_{name}.txt")
 
 
 def read_record(path, samples):
@@ -337,14 +343,17 @@ def main():
     write_parameters(os.path.join(folder, PARAMETERS), scalars, arrays, corner)
 
     # model
-    run_model(folder, "sine", SINE_FILE, [f"+samples={SINE_SAMPLES}", f"+amplitude={SINE_VOLTS}",
-                                          f"+cycles={SINE_CYCLES}"])
-    run_model(folder, "ramp", RAMP_FILE, [f"+samples={RAMP_SAMPLES}", f"+start={-RAMP_VOLTS}",
-                                          f"+stop={RAMP_VOLTS}"])
-    _, sine_codes = read_record(os.path.join(folder, SINE_FILE), SINE_SAMPLES)
+    sine = run_model(folder, "sine", "sine", [f"+samples={SINE_SAMPLES}", f"+amplitude={SINE_VOLTS}",
+                                             f"+cycles={SINE_CYCLES}"])
+    _, sine_codes = read_record(sine, SINE_SAMPLES)
     sinad = measure.sinad(sine_codes, SINE_CYCLES)
-    ramp_volts, ramp_codes = read_record(os.path.join(folder, RAMP_FILE), RAMP_SAMPLES)
-    model_levels = ramp_transitions(ramp_volts, ramp_codes)
+    check = run_model(folder, "sine64", "sine", [f"+samples={CHECK_SAMPLES}", f"+amplitude={SINE_VOLTS}",
+                                                 f"+cycles={CHECK_CYCLES}", f"+phase={CHECK_PHASE}"])
+    _, check_codes = read_record(check, CHECK_SAMPLES)
+    check_sinad = measure.sinad(check_codes + 0.5, CHECK_CYCLES)
+    ramp = run_model(folder, "ramp", "ramp", [f"+samples={RAMP_SAMPLES}", f"+start={-RAMP_VOLTS}",
+                                             f"+stop={RAMP_VOLTS}"])
+    model_levels = ramp_transitions(*read_record(ramp, RAMP_SAMPLES))
     dnl, inl = measure.linearity(model_levels)
 
     # schematic transitions, as the static bench finds them
@@ -362,6 +371,7 @@ def main():
     print(f"model_dnl_lsb = {abs(measure.worst(dnl)):.4f}")
     print(f"model_inl_lsb = {abs(measure.worst(inl)):.4f}")
     print(f"worst_transition = {worst}")
+    print(f"sine64_sinad_db = {check_sinad:.3f}")
     print(f"sinad_db = {sinad:.3f}")
     print(f"enob = {measure.effective_bits(sinad):.4f}")
     print(f"transition_error_lsb = {error:.4f}")
