@@ -26,7 +26,7 @@ module nectar_model_run;
     // Stimulus
     // ------------------------------------------------------------------------
     // sine: +amplitude, +cycles, +samples and optionally +phase in radians;
-    // ramp: +start, +stop, +samples
+    // ramp: +start, +stop, +samples; levels: the model's static levels
     string mode, path;
     real   amplitude, cycles, start, stop, phase = 0.0;
     int    samples;
@@ -74,9 +74,10 @@ module nectar_model_run;
     end
 
     initial begin
-        if (!$value$plusargs("mode=%s", mode) || !$value$plusargs("output=%s", path)
-            || !$value$plusargs("samples=%d", samples))
-            $fatal(1, "nectar_model_run: needs +mode, +output and +samples");
+        if (!$value$plusargs("mode=%s", mode) || !$value$plusargs("output=%s", path))
+            $fatal(1, "nectar_model_run: needs +mode and +output");
+        if (mode != "levels" && !$value$plusargs("samples=%d", samples))
+            $fatal(1, "nectar_model_run: a record needs +samples");
         if (mode == "sine") begin
             if (!$value$plusargs("amplitude=%f", amplitude) || !$value$plusargs("cycles=%f", cycles))
                 $fatal(1, "nectar_model_run: a sine needs +amplitude and +cycles");
@@ -84,6 +85,17 @@ module nectar_model_run;
         end else if (mode == "ramp") begin
             if (!$value$plusargs("start=%f", start) || !$value$plusargs("stop=%f", stop))
                 $fatal(1, "nectar_model_run: a ramp needs +start and +stop");
+        end else if (mode == "levels") begin
+            file = $fopen(path, "w");
+            if (file == 0)
+                $fatal(1, {"nectar_model_run: cannot write ", path});
+            $fdisplay(file, "# transition level_v, the model's static levels");
+            #1;
+            for (int k = 1; k < 64; k++)
+                $fdisplay(file, "%0d %.9e", k, model.transition_level[k]);
+            $fclose(file);
+            $display("samples_written = 63");
+            $finish(0);
         end else
             $fatal(1, {"nectar_model_run: unknown mode ", mode});
         file = $fopen(path, "w");

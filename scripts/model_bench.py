@@ -27,8 +27,13 @@ HOLD_DROP_V  = 0.3
 HOLD_STEP_V  = 0.01
 RING_TEST_A  = 1e-3
 
+# Ramp the masters over +-5 mV in 0.5 mV steps, up and then down, as fine as
+# the hysteresis bench's window. The nominal corners' masters switch within
+# 0.1 mV of zero, and a master outside the ramp stops the bench.
+OFFSET_RAMP_V = 0.005
+
 # Sine near 240 MHz, coherent over 4096 samples, and a ramp of 0.02 LSB a
-# sample over the whole range for the transition levels
+# sample over the whole range through the encoder
 SINE_SAMPLES = 4096
 SINE_CYCLES  = 1987
 SINE_VOLTS   = 0.4
@@ -268,6 +273,18 @@ def read_record(path, samples):
     return data[:, 1], measure._codes(data[:, 2])
 
 
+def read_levels(path):
+    """The model's static transition levels 1 to 63, on the LSB scale."""
+    try:
+        data = np.loadtxt(path, ndmin=2, comments="#")
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: unreadable ({error})")
+    if data.shape != (measure.CODES - 1, 2) or np.any(data[:, 0] != np.arange(1, measure.CODES)):
+        raise BenchError(f"{path}: expected transitions 1 to 63 with their levels")
+    levels = measure._finite_array(data[:, 1], "model levels")
+    return levels / measure.LSB_V + measure.CODES // 2
+
+
 def ramp_transitions(volts, codes):
     """Transition k = 1 to 63 midway between the last sample below k and the next."""
     levels = np.asarray(volts, dtype=float) / measure.LSB_V + measure.CODES // 2
@@ -321,7 +338,7 @@ def main():
     segment_ohm = float(np.mean(ring_volts)) / RING_TEST_A / 8
 
     # comparators, both directions
-    run_logged(folder, "model_offsets", static.offset_deck(descending=True))
+    run_logged(folder, "model_offsets", static.offset_deck(descending=True, ramp_v=OFFSET_RAMP_V))
     offsets_path = os.path.join(folder, "static_offsets.txt")
     rising = static.switching_levels(offsets_path)
     falling = static.switching_levels(offsets_path, descending=True)
@@ -353,13 +370,15 @@ def main():
     check_sinad = measure.sinad(check_codes + 0.5, CHECK_CYCLES)
     ramp = run_model(folder, "ramp", "ramp", [f"+samples={RAMP_SAMPLES}", f"+start={-RAMP_VOLTS}",
                                              f"+stop={RAMP_VOLTS}"])
-    model_levels = ramp_transitions(*read_record(ramp, RAMP_SAMPLES))
+    ramp_levels = ramp_transitions(*read_record(ramp, RAMP_SAMPLES))
+    model_levels = read_levels(run_model(folder, "levels", "levels", []))
     dnl, inl = measure.linearity(model_levels)
 
     # schematic transitions, as the static bench finds them
     run_logged(folder, "static_sweep", static.sweep_deck())
     schematic_levels = static.transitions(os.path.join(folder, "static_sweep.txt"), rising)
     error, worst = transition_error(model_levels, schematic_levels)
+    ramp_error, _ = transition_error(ramp_levels, schematic_levels)
 
     print(f"cdp_scale_mv = {1e3 * cdp_scale:.2f}")
     print(f"folding_fit_error_mv = {1e3 * fold_error:.3f}")
@@ -371,6 +390,7 @@ def main():
     print(f"model_dnl_lsb = {abs(measure.worst(dnl)):.4f}")
     print(f"model_inl_lsb = {abs(measure.worst(inl)):.4f}")
     print(f"worst_transition = {worst}")
+    print(f"ramp_error_lsb = {ramp_error:.4f}")
     print(f"sine64_sinad_db = {check_sinad:.3f}")
     print(f"sinad_db = {sinad:.3f}")
     print(f"enob = {measure.effective_bits(sinad):.4f}")

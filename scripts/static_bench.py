@@ -95,15 +95,15 @@ def sweep_deck():
     return "\n".join(lines) + "\n"
 
 
-def offset_deck(descending=False):
+def offset_deck(descending=False, ramp_v=RAMP_V):
     # Every comparator sees one slow ramp through the ring's source resistance.
     # The model bench ramps back down over as many periods for the switching
     # levels from above.
     start = SETTLE_CYCLES * CLOCK_S
     stop = start + RAMP_CYCLES * CLOCK_S
-    ramp = f"pwl(0 {-RAMP_V} {start} {-RAMP_V} {stop} {RAMP_V})"
+    ramp = f"pwl(0 {-ramp_v} {start} {-ramp_v} {stop} {ramp_v})"
     if descending:
-        ramp = f"pwl(0 {-RAMP_V} {start} {-RAMP_V} {stop} {RAMP_V} {stop + RAMP_CYCLES * CLOCK_S} {-RAMP_V})"
+        ramp = f"pwl(0 {-ramp_v} {start} {-ramp_v} {stop} {ramp_v} {stop + RAMP_CYCLES * CLOCK_S} {-ramp_v})"
         stop += RAMP_CYCLES * CLOCK_S
     lines = common_lines("static: clocked offsets of the fine masters", ramped=True)
     lines += [f"vramp ramp 0 {ramp}",

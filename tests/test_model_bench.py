@@ -157,6 +157,32 @@ class TransitionError(unittest.TestCase):
             bench.transition_error(np.arange(62.0), np.arange(63.0))
 
 
+class Levels(unittest.TestCase):
+
+    def write(self, rows):
+        handle = tempfile.NamedTemporaryFile("w", suffix=".txt", delete=False)
+        handle.write("# transition level_v\n" + "".join(f"{k} {v}\n" for k, v in rows))
+        handle.close()
+        self.addCleanup(os.unlink, handle.name)
+        return handle.name
+
+    def test_known_levels(self):
+        rows = [(k, (k - 32) * LSB + 0.001 * k) for k in range(1, 64)]
+        levels = bench.read_levels(self.write(rows))
+        self.assertAlmostEqual(levels[0], 1 + 0.08)
+        self.assertAlmostEqual(levels[62], 63 + 63 * 0.08)
+
+    def test_missing_transition_fails(self):
+        rows = [(k, (k - 32) * LSB) for k in range(1, 64) if k != 40]
+        with self.assertRaises(bench.BenchError):
+            bench.read_levels(self.write(rows))
+
+    def test_not_finite_fails(self):
+        rows = [(k, "nan" if k == 7 else (k - 32) * LSB) for k in range(1, 64)]
+        with self.assertRaises(measure.MeasurementError):
+            bench.read_levels(self.write(rows))
+
+
 class Record(unittest.TestCase):
 
     def write(self, text):
