@@ -166,6 +166,27 @@ def effective_bits(sinad_db):
 
 
 # ------------------------------------------------------------------------------
+# Spectrum
+# ------------------------------------------------------------------------------
+def spectrum(codes):
+    """Bins 0 to N/2 of a coherent record of codes, in dB of a full-scale sine.
+
+    No window is applied, so the record must hold a whole number of cycles. A
+    sine of 32 codes amplitude reads 0 dBFS in its bin.
+    """
+    measured = _codes(codes)
+    count = measured.size
+    if count < 16 or count & (count - 1):
+        raise MeasurementError(f"codes: a spectrum needs a power of two of at least 16 samples, got {count}")
+    magnitude = np.abs(np.fft.rfft(measured.astype(float))) / count
+    magnitude[1:-1] *= 2
+
+    # empty bins sit at the floor rather than at minus infinity
+    full_scale = CODES / 2
+    return 20 * np.log10(np.maximum(magnitude / full_scale, 1e-15))
+
+
+# ------------------------------------------------------------------------------
 # Codes from bit waveforms
 # ------------------------------------------------------------------------------
 def codes_from_bits(bits, high):

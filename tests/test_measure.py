@@ -163,6 +163,31 @@ class SineFit(unittest.TestCase):
             measure.sine_fit(["x"] * 64, self.cycles)
 
 
+class Spectrum(unittest.TestCase):
+    def test_exact_tone_bin_and_level(self):
+        # A tone at a quarter of the rate takes the exact codes 48, 32, 16, 32
+        n = np.arange(256)
+        codes = 32 + np.round(16 * np.cos(math.pi * n / 2)).astype(int)
+        bins = measure.spectrum(codes)
+        self.assertEqual(bins.size, 129)
+        self.assertEqual(int(np.argmax(bins[1:])) + 1, 64)
+        self.assertAlmostEqual(bins[64], 20 * math.log10(0.5), places=9)
+        self.assertAlmostEqual(bins[0], 0.0, places=9)
+        self.assertLess(np.max(np.delete(bins, [0, 64])), -200)
+
+    def test_quantized_tone_level(self):
+        n = np.arange(4096)
+        codes = np.floor(16 * np.sin(2 * math.pi * 1987 * n / 4096 + 0.3) + 32).astype(int)
+        bins = measure.spectrum(codes)
+        self.assertEqual(int(np.argmax(bins[1:])) + 1, 1987)
+        self.assertAlmostEqual(bins[1987], 20 * math.log10(0.5), delta=0.1)
+
+    def test_wrong_length_or_garbled_fails(self):
+        for codes in ([32] * 100, [32] * 8, [32] * 255 + [64], [32] * 255 + [1.5], ["x"] * 256, []):
+            with self.assertRaises(measure.MeasurementError):
+                measure.spectrum(codes)
+
+
 class Bits(unittest.TestCase):
     def test_bit_order(self):
         rows = [[1.2, 0, 0, 0, 0, 0], [0, 0, 0, 0, 0, 1.2], [1.2] * 6]
