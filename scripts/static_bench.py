@@ -238,6 +238,19 @@ def write_offsets(path, offsets):
             handle.write(f"{p:8d}  {1e3 * offset:9.3f}\n")
 
 
+def read_offsets(path):
+    """Offsets in volts, as write_offsets writes them."""
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: unreadable ({error})")
+    if data.shape != (COMPARATORS, 2) or np.any(data[:, 0] != np.arange(COMPARATORS)):
+        raise BenchError(f"{path}: expected masters 0 to {COMPARATORS - 1} in order, each with its offset")
+    if not np.all(np.isfinite(data[:, 1])):
+        raise BenchError(f"{path}: holds an offset that is not finite")
+    return 1e-3 * data[:, 1]
+
+
 def main():
     folder = os.environ["SIGNOFF_DIR"]
     with open(os.path.join(folder, ".spiceinit"), "w") as handle:

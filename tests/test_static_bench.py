@@ -217,6 +217,32 @@ class OffsetsFile(unittest.TestCase):
         self.assertAlmostEqual(table[0, 1], 4.2, places=3)
         self.assertAlmostEqual(table[1, 1], -10.5, places=3)
 
+    def test_read_back_in_volts(self):
+        offsets = np.linspace(-0.0121, 0.0087, bench.COMPARATORS)
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, bench.OFFSETS_FILE)
+            bench.write_offsets(path, offsets)
+            read = bench.read_offsets(path)
+        self.assertTrue(np.allclose(read, offsets, atol=1e-6))
+        self.assertAlmostEqual(read[0], -0.0121, places=6)
+
+    def test_missing_or_garbled_file_fails(self):
+        rows = [f"{p} 1.0" for p in range(bench.COMPARATORS)]
+        garbled = {"missing": None,
+                   "short": rows[:-1],
+                   "swapped": [rows[1], rows[0]] + rows[2:],
+                   "text": rows[:3] + ["3 x"] + rows[4:],
+                   "nan": rows[:3] + ["3 nan"] + rows[4:],
+                   "empty": []}
+        with tempfile.TemporaryDirectory() as folder:
+            for name, lines in garbled.items():
+                path = os.path.join(folder, name)
+                if lines is not None:
+                    with open(path, "w") as handle:
+                        handle.write("# master  offset_mv\n" + "\n".join(lines) + "\n")
+                with self.subTest(name), self.assertRaises(bench.BenchError):
+                    bench.read_offsets(path)
+
 
 if __name__ == "__main__":
     unittest.main()
