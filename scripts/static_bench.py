@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+import warnings
 
 import numpy as np
 
@@ -241,7 +242,10 @@ def write_offsets(path, offsets):
 def read_offsets(path):
     """Offsets in volts, as write_offsets writes them."""
     try:
-        data = np.loadtxt(path, ndmin=2)
+        # an empty file warns, and fails on its shape below
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: unreadable ({error})")
     if data.shape != (COMPARATORS, 2) or np.any(data[:, 0] != np.arange(COMPARATORS)):
