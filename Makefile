@@ -32,10 +32,19 @@ $(BUILD)/layout/fine_array.gds: layout/fine_array.py
 	mkdir -p $(dir $@)
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd output=$@ -r layout/fine_array.py
 
-# The picture in doc/ is committed, and made again here from the GDS.
+# ------------------------------------------------------------------------------
+# Datasheet plots
+# ------------------------------------------------------------------------------
+# RUN is the folder of one signoff run, with spec/BENCH/CORNER below it.
+# MODEL_SINE draws the model's spectrum from another record than the run's.
+RUN        := $(BUILD)/signoff/nectar
+MODEL_SINE :=
+
+# The pictures in doc/ are committed, and made again here.
 plots: $(BUILD)/layout/fine_array.gds
 	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$< -rd output=doc/fine_array_layout.png \
 		-r layout/fine_array_png.py
+	$(PYTHON) scripts/plots.py --run $(RUN) --out doc $(if $(MODEL_SINE),--model-sine $(MODEL_SINE))
 
 # ------------------------------------------------------------------------------
 # Encoder place and route

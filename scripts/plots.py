@@ -33,7 +33,7 @@ MODEL_SAMPLES  = 4096
 MODEL_CYCLES   = 1987
 MODEL_RATE_HZ  = 500e6
 
-# As benches/ref_start.sp drives and loads the reference
+# As benches/ref_start.sp drives, loads and measures the reference
 REF_PD_HIGH_S  = (300e-9, 600e-9)
 REF_WAVES      = ["vcca", "pd", "nbias", "eq", "iload", "boost"]
 
@@ -106,6 +106,27 @@ def read_model_sine(path):
     if np.any(samples != np.arange(MODEL_SAMPLES)):
         raise PlotError(f"{path}: samples are not numbered 0 to {MODEL_SAMPLES - 1} in order")
     return np.array([row[1] for row in rows]), np.array([row[2] for row in rows])
+
+
+def read_printed(path, names):
+    """Figures that an ngspice deck printed, one 'name = value' a line."""
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise PlotError(f"{path}: {error}")
+    figures = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+        if len(found) != 1:
+            raise PlotError(f"{path}: {name} printed {len(found)} times, once expected")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise PlotError(f"{path}: {name} is not a number")
+        if not math.isfinite(figures[name]):
+            raise PlotError(f"{path}: {name} is not finite")
+    return figures
 
 
 def read_ref_start(path):
@@ -250,7 +271,7 @@ def plot_wake(run, folder):
     waves = [wake_codes(run, corner) for corner in corners]
 
     fig = figure()
-    axes = fig.subplots(1, 2, sharey=True, gridspec_kw={"left": 0.08, "right": 0.98, "top": 0.88,
+    axes = fig.subplots(1, 2, sharey=True, gridspec_kw={"left": 0.08, "right": 0.98, "top": 0.84,
                                                         "bottom": 0.15, "wspace": 0.08})
     for axis, corner, wave in zip(axes, corners, waves):
         read = wave["codes"] >= 0
@@ -263,13 +284,14 @@ def plot_wake(run, folder):
         good = WAKE_RELEASE_S * 1e9 + wave["wake_ns"]
         axis.axvline(good, color="tab:green", lw=0.8)
         axis.text(WAKE_RELEASE_S * 1e9 + 0.5, 61, "PD released", fontsize=8)
-        axis.text(good + 0.5, 2, f"good from +{wave['wake_ns']:.0f} ns", fontsize=8, color="tab:green")
+        axis.text(good + 0.5, 45, f"good from +{wave['wake_ns']:.0f} ns", fontsize=8, color="tab:green")
         axis.set_title(f"{corner}, {wave['temp']:.0f} C", fontsize=10)
         axis.set_xlabel("sampling instant (ns)")
         axis.set_ylim(-1, 64)
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("code")
-    axes[1].legend(loc="upper right", fontsize=8)
+    handles, labels = axes[0].get_legend_handles_labels()
+    fig.legend(handles, labels, loc="upper center", ncol=3, fontsize=8, frameon=False, bbox_to_anchor=(0.5, 0.945))
     fig.suptitle("Codes after power-down release, 20 MHz sine of 0.72 V peak to peak", fontsize=11)
 
     return save(fig, folder, "wake_codes.png",
@@ -282,47 +304,54 @@ def plot_wake(run, folder):
 # ------------------------------------------------------------------------------
 def ref_start_runs(run):
     """Run folders of the reference start-up at typical, one per temperature."""
-    corner = os.path.join(run, "spec", "ref_start")
-    if not os.path.isdir(corner):
-        raise PlotError(f"{corner}: missing")
-    folders = sorted(name for name in os.listdir(corner) if name.startswith("typical"))
+    bench = os.path.join(run, "spec", "ref_start")
+    if not os.path.isdir(bench):
+        raise PlotError(f"{bench}: missing")
     found = []
-    for name in folders:
-        path = os.path.join(corner, name, "ref_start_run.txt")
-        if os.path.isfile(path):
-            found.append((deck_number(input_file(run, "ref_start", name, "run.sp"), "temp"), path))
+    for name in sorted(os.listdir(bench)):
+        if name == "typical" or name.startswith("typical_"):
+            deck = input_file(run, "ref_start", name, "run.sp")
+            found.append((deck_number(deck, "temp"), os.path.join(bench, name)))
     if not found:
-        raise PlotError(f"{corner}: no typical run holds ref_start_run.txt")
+        raise PlotError(f"{bench}: no run at typical")
     return sorted(found)
 
 
 def plot_ref_start(run, folder):
-    runs = [(temp, *read_ref_start(path)) for temp, path in ref_start_runs(run)]
+    runs = []
+    for temp, path in ref_start_runs(run):
+        time, waves = read_ref_start(os.path.join(path, "ref_start_run.txt"))
+        printed = read_printed(os.path.join(path, "run.log"), ["settle_ramp_ns", "settle_wake_ns"])
+        runs.append((temp, time * 1e9, waves, printed))
 
     fig = figure()
-    axes = fig.subplots(3, 1, sharex=True, gridspec_kw={"height_ratios": [1, 1.4, 1.4], "left": 0.1,
-                                                        "right": 0.97, "top": 0.91, "bottom": 0.12,
-                                                        "hspace": 0.12})
-    for temp, time, waves in runs:
-        ns = time * 1e9
-        label = f"{temp:.0f} C"
-        axes[0].plot(ns, waves["vcca"], lw=1, label=f"VCCA, {label}")
-        axes[0].plot(ns, waves["pd"], lw=1, ls="--", label=f"PD, {label}")
-        axes[1].plot(ns, waves["iload"] * 1e3, lw=1, label=label)
-        axes[2].plot(ns, waves["nbias"], lw=1, label=label)
-    for axis in axes:
-        axis.axvspan(*(edge * 1e9 for edge in REF_PD_HIGH_S), color="0.9")
-        axis.grid(alpha=0.3)
-    axes[0].set_ylabel("V")
-    axes[0].legend(loc="center right", fontsize=7, ncol=2)
-    axes[1].set_ylabel("1100 tails (mA)")
-    axes[1].legend(loc="center right", fontsize=8)
-    axes[2].set_ylabel("NBIAS (V)")
-    axes[2].set_xlabel("time (ns), power-down shaded")
-    axes[2].set_xlim(0, time[-1] * 1e9)
-    fig.suptitle("Reference start-up after the supply ramp and after power-down release", fontsize=11)
+    axes = fig.subplots(2, 2, sharex="col", sharey="row", gridspec_kw={"left": 0.09, "right": 0.98, "top": 0.87,
+                                                                       "bottom": 0.14, "hspace": 0.1,
+                                                                       "wspace": 0.06})
+    windows = [(0.0, 60.0, 0.0, "settle_ramp_ns", "after the supply ramp from 0 ns"),
+               (REF_PD_HIGH_S[1] * 1e9 - 5, REF_PD_HIGH_S[1] * 1e9 + 55, REF_PD_HIGH_S[1] * 1e9 + 0.05,
+                "settle_wake_ns", "after PD release at 600 ns")]
+    for column, (begin, end, origin, figure_name, title) in enumerate(windows):
+        current, bias = axes[0, column], axes[1, column]
+        for index, (temp, ns, waves, printed) in enumerate(runs):
+            color = f"C{index}"
+            settled = origin + printed[figure_name]
+            label = f"{temp:.0f} C, within 1 % at +{printed[figure_name]:.1f} ns"
+            current.plot(ns, waves["iload"] * 1e3, color=color, lw=1, label=label)
+            bias.plot(ns, waves["nbias"], color=color, lw=1)
+            for axis in (current, bias):
+                axis.axvline(settled, color=color, ls=":", lw=1)
+        current.set_title(title, fontsize=10)
+        current.legend(loc="lower right", fontsize=8)
+        bias.set_xlabel("time (ns)")
+        bias.set_xlim(begin, end)
+        for axis in (current, bias):
+            axis.grid(alpha=0.3)
+    axes[0, 0].set_ylabel("1100 unit tails (mA)")
+    axes[1, 0].set_ylabel("NBIAS (V)")
+    fig.suptitle("Reference start-up, final value within 1 % at the dotted lines", fontsize=11)
 
-    temps = " and ".join(f"{temp:.0f} C" for temp, _, _ in runs)
+    temps = " and ".join(f"{temp:.0f} C" for temp, _, _, _ in runs)
     return save(fig, folder, "ref_start.png", f"bench ref_start, corner typical at {temps}: schematic")
 
 

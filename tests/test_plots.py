@@ -101,6 +101,21 @@ class RunDeck(unittest.TestCase):
             with self.assertRaises(plots.PlotError):
                 plots.deck_number(os.path.join(folder, "missing.sp"), "vddd")
 
+    def test_printed_figures(self):
+        log = ["settle_ns           =  1.0 from=  2.5e-07", "settle_ramp_ns = 3.4208970048e+01",
+               "settle_wake_ns = 2.6981430366e+01", "unit_ua = 5.1e+01"]
+        names = ["settle_ramp_ns", "settle_wake_ns"]
+        with tempfile.TemporaryDirectory() as folder:
+            printed = plots.read_printed(write(folder, "run.log", log), names)
+            self.assertEqual(printed, {"settle_ramp_ns": 34.208970048, "settle_wake_ns": 26.981430366})
+            garbled = {"missing": log[:2], "twice": log + [log[1]], "text": log[:2] + ["settle_wake_ns = fast"],
+                       "nan": log[:2] + ["settle_wake_ns = nan"]}
+            for name, lines in garbled.items():
+                with self.subTest(name), self.assertRaises(plots.PlotError):
+                    plots.read_printed(write(folder, name, lines), names)
+            with self.assertRaises(plots.PlotError):
+                plots.read_printed(os.path.join(folder, "none.log"), names)
+
     def test_ref_start_waves(self):
         time = np.linspace(0, 9e-7, 50)
         columns = []
