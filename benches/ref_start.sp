@@ -25,11 +25,11 @@ cnb   nbias 0 2p                                      ; wire estimate, bias line
 
 .control
 set num_threads=1
-save i(vcc) i(vld) i(vlu) v(vcca) v(pd) v(nbias) v(xdut.xcore.eq) v(xdut.xcore.qc) v(xdut.xcore.vb) v(xdut.xcore.boost) v(xdut.pgate)
+save i(vcc) i(vld) i(vlu) v(nbias) v(xdut.xcore.eq) v(xdut.xcore.qc) v(xdut.xcore.vb) v(xdut.xcore.boost) v(xdut.pgate)
 tran 0.1n 900n 0 0.1n
 
 * ---- waveforms for the datasheet plot ----------------------------------------
-wrdata ref_start_run.txt v(vcca) v(pd) v(nbias) v(xdut.xcore.eq) i(vld) v(xdut.xcore.boost)
+wrdata ref_start_run.txt v(nbias) v(xdut.xcore.eq) i(vld)
 
 * ---- final values ------------------------------------------------------------
 let iref_end1  = -1e30

@@ -35,7 +35,7 @@ MODEL_RATE_HZ  = 500e6
 
 # As benches/ref_start.sp drives, loads and measures the reference
 REF_PD_HIGH_S  = (300e-9, 600e-9)
-REF_WAVES      = ["vcca", "pd", "nbias", "eq", "iload", "boost"]
+REF_WAVES      = ["nbias", "eq", "iload"]
 
 
 class PlotError(RuntimeError):
@@ -325,31 +325,32 @@ def plot_ref_start(run, folder):
         runs.append((temp, time * 1e9, waves, printed))
 
     fig = figure()
-    axes = fig.subplots(2, 2, sharex="col", sharey="row", gridspec_kw={"left": 0.09, "right": 0.98, "top": 0.87,
-                                                                       "bottom": 0.14, "hspace": 0.1,
+    axes = fig.subplots(3, 2, sharex="col", sharey="row", gridspec_kw={"left": 0.09, "right": 0.98, "top": 0.87,
+                                                                       "bottom": 0.12, "hspace": 0.1,
                                                                        "wspace": 0.06})
     windows = [(0.0, 60.0, 0.0, "settle_ramp_ns", "after the supply ramp from 0 ns"),
                (REF_PD_HIGH_S[1] * 1e9 - 5, REF_PD_HIGH_S[1] * 1e9 + 55, REF_PD_HIGH_S[1] * 1e9 + 0.05,
                 "settle_wake_ns", "after PD release at 600 ns")]
     for column, (begin, end, origin, figure_name, title) in enumerate(windows):
-        current, bias = axes[0, column], axes[1, column]
         for index, (temp, ns, waves, printed) in enumerate(runs):
             color = f"C{index}"
-            settled = origin + printed[figure_name]
             label = f"{temp:.0f} C, within 1 % at +{printed[figure_name]:.1f} ns"
-            current.plot(ns, waves["iload"] * 1e3, color=color, lw=1, label=label)
-            bias.plot(ns, waves["nbias"], color=color, lw=1)
-            for axis in (current, bias):
-                axis.axvline(settled, color=color, ls=":", lw=1)
-        current.set_title(title, fontsize=10)
-        current.legend(loc="lower right", fontsize=8)
-        bias.set_xlabel("time (ns)")
-        bias.set_xlim(begin, end)
-        for axis in (current, bias):
+            axes[0, column].plot(ns, waves["iload"] * 1e3, color=color, lw=1, label=label)
+            axes[1, column].plot(ns, waves["eq"] * 1e3, color=color, lw=1)
+            axes[2, column].plot(ns, waves["nbias"], color=color, lw=1)
+            for axis in axes[:, column]:
+                axis.axvline(origin + printed[figure_name], color=color, ls=":", lw=1)
+        axes[0, column].set_title(title, fontsize=10)
+        axes[0, column].legend(loc="lower right", fontsize=7)
+        axes[2, column].set_xlabel("time (ns)")
+        axes[2, column].set_xlim(begin, end)
+        for axis in axes[:, column]:
             axis.grid(alpha=0.3)
-    axes[0, 0].set_ylabel("1100 unit tails (mA)")
-    axes[1, 0].set_ylabel("NBIAS (V)")
-    fig.suptitle("Reference start-up, final value within 1 % at the dotted lines", fontsize=11)
+    axes[0, 0].set_ylabel("1100 tails (mA)")
+    axes[1, 0].set_ylabel("delta-Vbe (mV)")
+    axes[1, 0].set_ylim(bottom=-10)
+    axes[2, 0].set_ylabel("NBIAS (V)")
+    fig.suptitle("Reference start-up, load and core current within 1 % at the dotted lines", fontsize=11)
 
     temps = " and ".join(f"{temp:.0f} C" for temp, _, _, _ in runs)
     return save(fig, folder, "ref_start.png", f"bench ref_start, corner typical at {temps}: schematic")

@@ -125,8 +125,8 @@ class RunDeck(unittest.TestCase):
             path = os.path.join(folder, "ref_start_run.txt")
             np.savetxt(path, np.column_stack(columns))
             _, waves = plots.read_ref_start(path)
-            self.assertEqual(waves["vcca"][0], 1.0)
-            self.assertEqual(waves["iload"][0], -5.0)
+            self.assertEqual(waves["nbias"][0], 1.0)
+            self.assertEqual(waves["iload"][0], -3.0)
             np.savetxt(path, np.column_stack(columns[:-2]))
             with self.assertRaises(plots.PlotError):
                 plots.read_ref_start(path)
