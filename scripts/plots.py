@@ -28,6 +28,9 @@ SINE_CYCLES    = 31
 WAKE_RELEASE_S = 10e-9
 LATENCY        = 3
 
+# As benches/wake.sp drives the converter
+WAKE_INPUT     = "20 MHz sine of 0.72 V peak to peak"
+
 # As the model bench writes its record
 MODEL_SAMPLES  = 4096
 MODEL_CYCLES   = 1987
@@ -292,7 +295,7 @@ def plot_wake(run, folder):
     axes[0].set_ylabel("code")
     handles, labels = axes[0].get_legend_handles_labels()
     fig.legend(handles, labels, loc="upper center", ncol=3, fontsize=8, frameon=False, bbox_to_anchor=(0.5, 0.945))
-    fig.suptitle("Codes after power-down release, 20 MHz sine of 0.72 V peak to peak", fontsize=11)
+    fig.suptitle(f"Codes after power-down release, {WAKE_INPUT}", fontsize=11)
 
     return save(fig, folder, "wake_codes.png",
                 "bench wake, corners slow_cold and fast_hot: whole converter, extracted fine columns, "

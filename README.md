@@ -65,6 +65,19 @@ at the ends of the array are drawn but unbiased.
  PD ── bias_reference (delta-Vbe, start-up, power-down, wake boost) ── NBIAS
 ```
 
+### 1.1 Drawn fine array
+
+The fine columns are drawn in KLayout by a short script, one slice mirrored
+and repeated with dummies at both ends, and the picture below shows their
+metals and devices. The drawn cell measures 861.4 by 396.3 um, 0.341 mm2
+(fine_columns.area_um2 from the LVS item), with 11.8 pF of extracted wiring
+(fine_columns.wiring_fF), against 0.378 mm2 and 12.0 pF for the drawing of
+one device column per slice that first landed. The columns pass the kit's DRC
+with no error and match their schematic by LVS, 1120 devices after netgen
+merges parallel ones, with 89 ports, and the planted missing via is caught.
+
+![Drawn fine columns](doc/fine_array_layout.png)
+
 ## 2. Ports
 
 The macro has the following ports. Analog levels are referred to VCCA.
@@ -83,102 +96,200 @@ The macro has the following ports. Analog levels are referred to VCCA.
 | OVR | output | VDDD CMOS | Input beyond full scale |
 | DCLK | output | VDDD CMOS | Data clock, D is stable at its rising edge |
 
-## 3. Results
+## 3. Operating conditions
 
-The figures below come from the `signoff run` of the continuous-integration
-script on a clean clone of this version. Every analog block is transistors
-and the encoder is co-simulated in Icarus. The fine columns are drawn, and
-every converter bench that holds them simulates their extraction, with the
-drawn clock spine's resistance from the layout script, so every figure of the
-fine array and of the whole converter below is extracted. The front end,
-reference and clock buffer are schematics. The behavioural model is not
-built. A dash means that the run gave no figure, and signoff/pending says
-why.
+Every result is given at the three corners of the specification, which the
+table below lists. The passive and HBT models follow the MOS corner.
+
+| Corner | MOS | Resistors, capacitors, npn13G2 | VCCA | VDDD | Temperature |
+|--------|-----|--------------------------------|------|------|-------------|
+| typical | tt | typical | 2.5 V | 1.2 V | 27 C |
+| slow_cold | ss | worst case (slow) | 2.25 V | 1.08 V | -40 C |
+| fast_hot | ff | best case (fast) | 2.75 V | 1.32 V | 125 C |
+
+## 4. Results
+
+### 4.1 Source of the figures
+
+The figures in the tables come from the `signoff run` of the
+continuous-integration script on a clean clone of commit 7e29f5b, which took
+54.1 minutes on 8 cores. Every analog block is transistors and the encoder is
+co-simulated in Icarus. The fine columns are drawn, and every converter bench
+that holds them simulates their extraction, with the drawn clock spine's
+resistance from the layout script, so every figure of the fine array and of
+the whole converter below is extracted. The front end, reference and clock
+buffer are schematics. The behavioural model is not built. A blank cell means
+that the row is judged at other corners, and signoff/pending lists what is
+open. doc/verification.rst gives the time of each bench.
+
+The plots are drawn by `make plots` (scripts/plots.py) from `signoff sim`
+runs outside CI of the static, sine, wake and ref_start benches on this
+version, whose circuits are those of commit 7e29f5b. Each plot names its
+bench, its corner and whether it is schematic or extracted. Every figure that
+a plot prints and the table holds is the table's figure from the CI run.
+
+### 4.2 Static linearity
+
+The static bench sweeps the schematic front end in DC and takes each fine
+master's offset from a clocked run of the extracted columns. Its rows are
+given in the table below.
 
 | Row | Limit | typical | slow_cold | fast_hot | State |
 |-----|-------|---------|-----------|----------|-------|
 | DNL, static | 0.5 LSB | 0.126 | 0.125 | 0.204 | met |
 | INL, static | 0.75 LSB | 0.331 | 0.289 | 0.494 | met |
 | DNL over 30 mismatch seeds | 0.7 LSB | 0.672 worst of 30 | | | met |
-| Code error, 64-sample ramp at 500 MS/s | 1 LSB | 1 | 1 | 1 | met |
-| Code error, 242 MHz sine at 500 MS/s | 1.5 LSB | 1 | 1 | 1 | met |
-| Total power at 500 MS/s | 160 mW | 159.1 | | | met |
-| Wake-up after power-down | 100 ns | 15 | 21 | 15 | met |
-| VCCA current in power-down | 20 uA | | | 5.54 | met |
-| VDDD current in power-down | 20 uA | | | 4.76 | met |
-| Largest npn13G2 Vce at 2.75 V | 1.5 V | 1.307 | 1.410 | 1.290 | met |
-| Slave transitions with master 0 offset | 1 | 1 | 1 | 1 | met |
-| Reference start-up, -40 and 125 C | 50 ns | 34.2 | 44.3 | 30.7 | met |
-| Reference loop gain margin | 6 dB | 9.52 | 9.33 | 9.71 | met |
-| Encoder bench failures | 0 | 0 | | | met |
-| Encoder reset, unknown outputs | 0 | 0 | | | met |
-| Encoder setup slack, slow and fast corners | 0 ns | 0.202 | | | met |
-| Encoder hold slack, slow and fast corners | 0 ns | 0.117 | | | met |
-| Encoder routing violations | 0 | 0 | | | met |
-| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 1 | 2 | 1 | missed, stretch |
-| Model ENOB, model agreement | 5.3 bit, 0.3 LSB | | | | not built |
 
 The worst DNL over the 30 mismatch seeds is 0.672 LSB at seed 13, 0.03 LSB
 under the row, and the worst INL is 2.168 LSB, at seed 1, which no row
 judges. The 30 seeds' 480 masters have a sigma of 2.33 mV of own offset. The
-sine benches also print the SINAD and effective bits of their 64-sample
-record from a three-parameter fit at the known frequency, which the table
-below gives beside the project's own rows for the causes of earlier misses.
+plot below gives the transfer, DNL and INL at typical without mismatch.
 
-| Project row or figure | Limit | typical | slow_cold | fast_hot | State |
-|-----------------------|-------|---------|-----------|----------|-------|
+![Static transfer, DNL and INL at typical](doc/static_transfer.png)
+
+### 4.3 Conversion at 500 MS/s
+
+The whole converter runs in transient with the encoder acting. The table
+below gives the specification's rows, and the project's rows for the causes
+of earlier misses, with the figures that the benches print beside them. The
+sine benches print the SINAD and effective bits of their 64-sample record
+from a three-parameter fit at the known frequency.
+
+| Row or figure | Limit | typical | slow_cold | fast_hot | State |
+|---------------|-------|---------|-----------|----------|-------|
+| Code error, 64-sample ramp at 500 MS/s | 1 LSB | 1 | 1 | 1 | met |
+| Code error, 242 MHz sine at 500 MS/s | 1.5 LSB | 1 | 1 | 1 | met |
 | Sine SINAD, 242 MHz, 500 MS/s | | 36.24 dB | 36.24 dB | 35.51 dB | printed |
 | Sine effective bits | | 5.73 | 5.73 | 5.61 | printed |
-| Fine comparator hysteresis | 1 mV | 0.5 | 0.5 | 1 | met |
-| Aperture error on the 242 MHz sine | 0.75 LSB | 0.608 | 0.645 | 0.607 | met |
-| Coarse to median fine delay | 100 ps | 38.4 | 37.4 | 39.9 | met |
-| Capture setup margin | 200 ps | 303 | 251 | 287 | met |
-| Capture hold margin | 200 ps | 1472 | 1529 | 1444 | met |
+| Code error, 363 MHz sine at 750 MS/s (stretch) | 1.5 LSB | 1 | 2 | 1 | missed, stretch |
+| Slave transitions with master 0 offset | 1 | 1 | 1 | 1 | met |
+| Fine comparator hysteresis (project) | 1 mV | 0.5 | 0.5 | 1 | met |
+| Aperture error on the 242 MHz sine (project) | 0.75 LSB | 0.608 | 0.645 | 0.607 | met |
+| Coarse to median fine delay (project) | 100 ps | 38.4 | 37.4 | 39.9 | met |
+| Capture setup margin (project) | 200 ps | 303 | 251 | 287 | met |
+| Capture hold margin (project) | 200 ps | 1472 | 1529 | 1444 | met |
 | Spine's fall at the far column | | 163.7 ps | 156.0 ps | 177.4 ps | printed |
-| Clock skew between comparator columns | 3 ps | 1.2 | 1.3 | 1.2 | met |
-| Logic-supply current in power-down | 20 uA | | | 4.76 | met |
-| Converter outputs from their rail in power-down | 50 mV | | | 0.02 | met |
+| Clock skew between comparator columns (project) | 3 ps | 1.2 | 1.3 | 1.2 | met |
+
+The hysteresis bench steps each master with its neighbours held where the
+converter holds them, so that only its own slave changes with it
+(doc/design_notes.rst, note 43). The plot below folds the 64 codes of the
+sine record at typical onto one period of the sine fitted to them, with each
+code's distance from the ideal quantizer of the fit.
+
+![Sine codes against the fitted sine at typical](doc/sine_codes.png)
+
+### 4.4 Power
+
+Power is judged at typical during the sine run, as the table below gives.
+
+| Row | Limit | typical | State |
+|-----|-------|---------|-------|
+| Total power at 500 MS/s | 160 mW | 159.1 | met |
 
 The total power of 159.1 mW is 156.1 mW from VCCA, 1.09 mW from VDDD and
 1.94 mW of encoder power from OpenSTA on its synthesised netlist with the
-activity of the same run. The reference start-up figure is the worse of its
-two temperatures at each corner. The hysteresis bench steps each master with
-its neighbours held where the converter holds them, so that only its own
-slave changes with it (doc/design_notes.rst, note 43). The fine columns pass
-the kit's DRC with no error and match their schematic by LVS, 1120 devices
-after netgen merges parallel ones, with 89 ports, and the planted missing via
-is caught. The drawn cell measures 861.4 by 396.3 um, 0.341 mm2
-(fine_columns.area_um2 from the LVS item), with 11.8 pF of extracted wiring
-(fine_columns.wiring_fF), against 0.378 mm2 and 12.0 pF for the drawing of
-one device column per slice that first landed. The rest of the macro is
-estimated at about 0.39 mm2 by scaling the columns' area per npn13G2, with
-their MOS, resistors and wiring, to the 821 npn13G2 outside them. That
-estimate is not drawn, so it carries the columns' density and no more. The
-matching budget and the current table are in doc/budgets.rst. The
-continuous-integration run of commit 7e29f5b took 54.1 minutes on 8 cores,
-and doc/verification.rst gives the time of each bench.
+activity of the same run. The current table is in doc/budgets.rst.
 
-## 4. Build and test
+### 4.5 Power-down, wake-up and reference
+
+The macro powers down on PD and wakes in a bounded time. The table below
+gives its rows. The wake and sleep benches run the whole converter with the
+extracted columns, and the reference benches its schematic alone.
+
+| Row | Limit | typical | slow_cold | fast_hot | State |
+|-----|-------|---------|-----------|----------|-------|
+| Wake-up after power-down | 100 ns | 15 | 21 | 15 | met |
+| VCCA current in power-down | 20 uA | | | 5.54 | met |
+| VDDD current in power-down | 20 uA | | | 4.76 | met |
+| Logic-supply current in power-down (project) | 20 uA | | | 4.76 | met |
+| Converter outputs from their rail in power-down (project) | 50 mV | | | 0.02 | met |
+| Reference start-up, -40 and 125 C | 50 ns | 34.2 | 44.3 | 30.7 | met |
+| Reference loop gain margin | 6 dB | 9.52 | 9.33 | 9.71 | met |
+
+The reference start-up figure is the worse of its two temperatures at each
+corner. The first plot below gives the codes after PD is released at 10 ns,
+at slow_cold (-40 C) and fast_hot (125 C), against the ideal codes of the
+input, and marks the first sample from which every code is within 1 LSB.
+
+![Codes after power-down release at -40 and 125 C](doc/wake_codes.png)
+
+The second plot gives the reference's load current, delta-Vbe and bias line
+at typical at both temperatures, after the supply ramp and after PD release,
+with the time at which the bench reads them within 1 % of their final value.
+
+![Reference start-up at typical, -40 and 125 C](doc/ref_start.png)
+
+### 4.6 Device stress
+
+The largest collector-emitter voltage of any npn13G2 is read in the whole
+converter at the highest analog supply, as the table below gives.
+
+| Row | Limit | typical | slow_cold | fast_hot | State |
+|-----|-------|---------|-----------|----------|-------|
+| Largest npn13G2 Vce at 2.75 V | 1.5 V | 1.307 | 1.410 | 1.290 | met |
+
+### 4.7 Encoder
+
+The encoder's rows come from its logic benches in Icarus and its
+place-and-route flow, and each is judged once, as the table below gives.
+
+| Row | Limit | Figure | State |
+|-----|-------|--------|-------|
+| Encoder bench failures | 0 | 0 | met |
+| Encoder reset, unknown outputs | 0 | 0 | met |
+| Encoder setup slack, slow and fast corners | 0 ns | 0.202 | met |
+| Encoder hold slack, slow and fast corners | 0 ns | 0.117 | met |
+| Encoder routing violations | 0 | 0 | met |
+
+### 4.8 Behavioural model
+
+The model's rows are given in the table below.
+
+| Row | Limit | typical | slow_cold | fast_hot | State |
+|-----|-------|---------|-----------|----------|-------|
+| Model ENOB, model agreement | 5.3 bit, 0.3 LSB | | | | not built |
+
+## 5. Area
+
+The drawn fine columns are measured and the rest of the macro is estimated,
+as the table below gives.
+
+| Part | Area | Source |
+|------|------|--------|
+| Fine columns | 0.341 mm2 | measured, fine_columns.area_um2 from the LVS item |
+| Rest of the macro | about 0.39 mm2 | estimated, not drawn |
+
+The rest of the macro is estimated by scaling the columns' area per npn13G2,
+with their MOS, resistors and wiring, to the 821 npn13G2 outside them. That
+estimate is not drawn, so it carries the columns' density and no more. The
+matching budget is in doc/budgets.rst.
+
+## 6. Build and test
 
 `make` builds everything from source (the encoder for co-simulation and the
 fine array's GDS). `make test` runs the unit tests of the project's
 measurements and then `signoff run` on each configuration in signoff/, side by
 side. `make crossings` runs each block's shortest bench at the crossed corners
-outside CI, and `make plots` draws the array's picture again.
+outside CI. `make plots` draws the array's picture again from its GDS and the
+datasheet's plots from the folder of one run, with `spec/BENCH/CORNER` below
+it, which RUN names (build/signoff/nectar, the folder of a whole
+`signoff run` of the converter, unless given).
 
 ```
 make
 make test
+make plots RUN=build/signoff/nectar
 ```
 
 The project needs `signoff`, the sign-off command installed on the design
 machine, together with ngspice, Icarus Verilog, Yosys, OpenROAD with
 OpenROAD-flow-scripts, KLayout, Magic, Netgen and the IHP SG13G2 kit under
-`$PDK_ROOT`. Only a
-verdict of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
+`$PDK_ROOT`, and Python 3 with NumPy and Matplotlib. Only a verdict of
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is listed in signoff/pending, which CI prints.
 
-## 5. Files
+## 7. Files
 
 The table below gives the place of each part of the design.
 
@@ -189,8 +300,8 @@ The table below gives the place of each part of the design.
 | benches/ | ngspice decks, one per figure of the specification or project row |
 | layout/ | The klayout.db script that draws the fine columns and writes the spine's resistance, and the one that pictures them |
 | crossings/ | The configuration of the crossed corners that `make crossings` runs |
-| scripts/ | Measurements (sine fit, linearity, code error), the static bench, the encoder flow and power |
+| scripts/ | Measurements (sine fit, linearity, code error, spectrum), the static bench, the encoder flow and power, and the datasheet's plots |
 | flow/encoder/ | OpenROAD-flow-scripts configuration of the encoder |
 | signoff/ | Sign-off configurations of the converter and the drawn array, the locked limits and the pending list |
-| tests/ | Unit tests of the measurements, the encoder benches and the planted faults |
-| doc/ | Block notes, the review table, the design notes, the matching budget and current table, the crossed corners, the verification time and the array's picture (doc/fine_array_layout.png, made by `make plots` from the GDS) |
+| tests/ | Unit tests of the measurements and the plots' readers, the encoder benches, the planted faults and a test record of the model's spectrum |
+| doc/ | Block notes, the review table, the design notes, the matching budget and current table, the crossed corners, the verification time, and the array's picture and the datasheet's plots, which `make plots` makes |
