@@ -36,8 +36,8 @@ MODEL_SAMPLES  = 4096
 MODEL_CYCLES   = 1987
 MODEL_RATE_HZ  = 500e6
 
-# As benches/ref_start.sp drives, loads and measures the reference
-REF_PD_HIGH_S  = (300e-9, 600e-9)
+# As benches/ref_start.sp writes its waves and counts settling after PD falls
+REF_RELEASE_NS = 600.05
 REF_WAVES      = ["nbias", "eq", "iload"]
 
 
@@ -332,8 +332,8 @@ def plot_ref_start(run, folder):
                                                                        "bottom": 0.12, "hspace": 0.1,
                                                                        "wspace": 0.06})
     windows = [(0.0, 60.0, 0.0, "settle_ramp_ns", "after the supply ramp from 0 ns"),
-               (REF_PD_HIGH_S[1] * 1e9 - 5, REF_PD_HIGH_S[1] * 1e9 + 55, REF_PD_HIGH_S[1] * 1e9 + 0.05,
-                "settle_wake_ns", "after PD release at 600 ns")]
+               (REF_RELEASE_NS - 5, REF_RELEASE_NS + 55, REF_RELEASE_NS, "settle_wake_ns",
+                "after PD release at 600 ns")]
     for column, (begin, end, origin, figure_name, title) in enumerate(windows):
         for index, (temp, ns, waves, printed) in enumerate(runs):
             color = f"C{index}"
