@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+import warnings
 
 import numpy as np
 
@@ -249,6 +250,22 @@ def write_offsets(path, offsets):
         handle.write("# master  offset_mv\n")
         for p, offset in enumerate(offsets):
             handle.write(f"{p:8d}  {1e3 * offset:9.3f}\n")
+
+
+def read_offsets(path):
+    """Offsets in volts, as write_offsets writes them."""
+    try:
+        # an empty file warns, and fails on its shape below
+        with warnings.catch_warnings():
+            warnings.simplefilter("ignore", UserWarning)
+            data = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"{path}: unreadable ({error})")
+    if data.shape != (COMPARATORS, 2) or np.any(data[:, 0] != np.arange(COMPARATORS)):
+        raise BenchError(f"{path}: expected masters 0 to {COMPARATORS - 1} in order, each with its offset")
+    if not np.all(np.isfinite(data[:, 1])):
+        raise BenchError(f"{path}: holds an offset that is not finite")
+    return 1e-3 * data[:, 1]
 
 
 def main():
