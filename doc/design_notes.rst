@@ -1206,3 +1206,62 @@ other. The aperture bench stopped at fast_hot_low (fast MOS and passives at
 2.25 V and 125 C), where the operating point of its transient failed with a
 timestep too small, and gave no figure. Neither was traced further, and both
 stay on the pending list (Crossed Corners, section 3).
+
+
+51. Model transitions in the odd folds
+--------------------------------------
+
+The first model bench took the model's transition levels from a slow ramp
+through the model and the encoder, and the comparators' hysteresis from an
+offset run ramped up and then down in 2 mV steps. At fast_hot the model's
+transitions 17 to 30 and 49 to 62 lay 0.15 to 0.21 LSB below the schematic's,
+and the others within 0.04 LSB (``signoff sim``, model_fast_hot). Those are
+the odd folds, where a rising input drives each master's signal down, so the
+model's master meets its threshold from above, at its offset less half its
+hysteresis. The static bench reads every master from below. The 2 mV steps
+also read the fast_hot hysteresis as 1.86 mV on every master, one step, where
+the hysteresis bench reads 1 mV.
+
+The agreement row now compares the model's own static levels, each master
+met from below as the static bench meets it, and the bench prints the ramp's
+difference as ``ramp_error_lsb`` beside it. The offset run of the model bench
+ramps over 5 mV either side in 0.5 mV steps, as fine as the hysteresis
+bench's window, which read 0.54 and 1.04 mV of hysteresis at typical and
+fast_hot, and -0.46 mV at slow_cold. A difference under zero, which the two
+grids of ramp steps can give, now reads as none. The agreement then read 0.019, 0.019 and
+0.025 LSB at the three corners, and the ramp 0.050, 0.043 and 0.131 LSB
+(``signoff sim``, model_typ2, model_sc2 and model_fh2).
+
+
+52. Model fault on the ring
+---------------------------
+
+The first planted fault for the model drew one ring segment, between taps 7
+and 8 on the positive side, at twice its length. The model builds the ring
+from equal segments of the simulated resistance, so only the schematic moves,
+but the schematic's transitions moved by 0.23 LSB at most and the agreement
+read 0.2295 LSB, under the 0.3 LSB row (``signoff sim`` on a patched copy,
+model_fault). The ring's loads hold each driven node, so a segment changes
+only the three taps beside it, by a fraction of its own share.
+
+The fault is now a folding block's reference taken from the neighbouring
+ladder tap, tap 56 in place of tap 58 for the third CDP of folding block 1,
+a slip of one tap name in the top level. It moves that threshold by one LSB
+and read 0.8414 LSB of agreement (model_fault2).
+
+
+53. Masters' common offset under the static bench's step
+--------------------------------------------------------
+
+The model bench's offset run in 0.5 mV steps reads every master's switching
+level from below at +1.02 mV at typical, masters 0 and 15 at +0.52 mV, where
+the static bench's 2 mV steps read +0.07 mV for all (``signoff sim``,
+model_typ2 and the static bench of the same version). A common offset moves
+the transitions of even folds one way and of odd folds the other, so the
+same front-end sweep with the finer offsets reads a DNL of 0.175 LSB and an
+INL of 0.406 LSB at typical, against 0.126 and 0.331 LSB with the static
+bench's offsets, and 0.347 and 0.613 LSB at fast_hot against 0.204 and
+0.494 LSB. Every figure stays inside its row. The static bench keeps its
+2 mV steps, which cover the mismatch draws' offsets in the time that its 33
+runs in CI allow, and its dnl_mismatch reading was not repeated with finer
+steps. That stays on the pending list.

@@ -227,6 +227,18 @@ def aperture_skews(log):
     return fine, [coarse[k] for k in COARSE_K]
 
 
+def hysteresis(rising, falling):
+    """Switching level from below less that from above, never under zero.
+
+    A latch's memory only ever favours its last decision. The two levels lie
+    on two grids of ramp steps, so a difference under zero is the grids'
+    quantization and reads as none.
+    """
+    rising = measure._finite_array(rising, "rising levels")
+    falling = measure._finite_array(falling, "falling levels", rising.size)
+    return np.maximum(rising - falling, 0.0)
+
+
 def write_parameters(path, scalars, arrays, corner):
     with open(path, "w") as handle:
         handle.write(f"# model parameters at {corner}, written by scripts/model_bench.py\n")
@@ -352,7 +364,7 @@ def main():
     arrays = {"threshold": enumerate(thresholds),
               "coarse_threshold": enumerate(coarse_thresholds),
               "offset": enumerate(0.5 * (rising + falling)),
-              "hysteresis": enumerate(rising - falling),
+              "hysteresis": enumerate(hysteresis(rising, falling)),
               "skew_up": [(k, fine_skews[k][0]) for k in range(1, 64)],
               "skew_down": [(k, fine_skews[k][1]) for k in range(1, 64)],
               "coarse_skew_up": enumerate(s[0] for s in coarse_skews),
@@ -386,7 +398,7 @@ def main():
     print(f"post_tau_ps = {1e12 * post_tau:.2f}")
     print(f"load_ohm = {load_ohm:.1f}")
     print(f"segment_ohm = {segment_ohm:.2f}")
-    print(f"hysteresis_max_mv = {1e3 * np.max(np.abs(rising - falling)):.3f}")
+    print(f"hysteresis_max_mv = {1e3 * np.max(hysteresis(rising, falling)):.3f}")
     print(f"model_dnl_lsb = {abs(measure.worst(dnl)):.4f}")
     print(f"model_inl_lsb = {abs(measure.worst(inl)):.4f}")
     print(f"worst_transition = {worst}")

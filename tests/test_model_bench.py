@@ -74,6 +74,18 @@ class TimeConstant(unittest.TestCase):
             bench.time_constant(np.array([3e9, 2e9, 1e9]), np.array([1.0, 0.5, 0.2]))
 
 
+class Hysteresis(unittest.TestCase):
+
+    def test_known_difference(self):
+        found = bench.hysteresis([1.0e-3, 0.5e-3], [0.5e-3, 0.6e-3])
+        self.assertAlmostEqual(found[0], 0.5e-3)
+        self.assertEqual(found[1], 0.0)
+
+    def test_mismatched_lengths_fail(self):
+        with self.assertRaises(measure.MeasurementError):
+            bench.hysteresis([1e-3, 2e-3], [1e-3])
+
+
 # ------------------------------------------------------------------------------
 # Aperture log
 # ------------------------------------------------------------------------------
