@@ -63,6 +63,7 @@ module nectar_model #(
     // ------------------------------------------------------------------------
     bit loaded = 1'b0;
     int count  = 0;
+    bit seen [18][64];
 
     function automatic void fail(string message);
         $display("nectar_model: %s", message);
@@ -91,13 +92,37 @@ module nectar_model #(
         else                                 fail({"unknown parameter ", name});
     endfunction
 
+    // Position of a name in the order of store, 17 for an unknown one
+    function automatic int kind(string name);
+        if (name == "cdp_amplitude")    return 0;
+        if (name == "cdp_scale")        return 1;
+        if (name == "fold_offset")      return 2;
+        if (name == "post_current")     return 3;
+        if (name == "post_scale")       return 4;
+        if (name == "post_offset")      return 5;
+        if (name == "post_tau")         return 6;
+        if (name == "load_ohm")         return 7;
+        if (name == "segment_ohm")      return 8;
+        if (name == "threshold")        return 9;
+        if (name == "coarse_threshold") return 10;
+        if (name == "offset")           return 11;
+        if (name == "hysteresis")       return 12;
+        if (name == "skew_up")          return 13;
+        if (name == "skew_down")        return 14;
+        if (name == "coarse_skew_up")   return 15;
+        if (name == "coarse_skew_down") return 16;
+        return 17;
+    endfunction
+
     function automatic int size(string name);
-        if (name == "threshold")                                 return FOLDERS * CDPS;
-        if (name == "coarse_threshold")                          return 6;
-        if (name == "offset" || name == "hysteresis")            return COMPARATORS;
-        if (name == "skew_up" || name == "skew_down")            return 64;
-        if (name == "coarse_skew_up" || name == "coarse_skew_down") return 6;
-        return 1;
+        case (kind(name))
+            9:       return FOLDERS * CDPS;
+            10:      return 6;
+            11, 12:  return COMPARATORS;
+            13, 14:  return 64;
+            15, 16:  return 6;
+            default: return 1;
+        endcase
     endfunction
 
     // Every scalar once, and every array entry once; skews from k = 1 to 63
@@ -119,6 +144,9 @@ module nectar_model #(
             fields = $sscanf(line, "%s %d %f", name, index, value);
             if (fields != 3 || index < 0 || index >= size(name))
                 fail({"unparsed line: ", line});
+            if (seen[kind(name)][index])
+                fail({"repeated line: ", line});
+            seen[kind(name)][index] = 1'b1;
             store(name, index, value);
             count++;
         end

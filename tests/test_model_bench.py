@@ -2,6 +2,8 @@
 # test_model_bench.py        Tests of the model bench's fits and figures
 # ==============================================================================
 import os
+import shutil
+import subprocess
 import sys
 import tempfile
 import unittest
@@ -12,6 +14,8 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import model_bench as bench  # noqa: E402
 import nectar_measure as measure  # noqa: E402
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases")
 LSB = measure.LSB_V
 THRESHOLDS = np.array([bench.threshold_k(0, i) - 32 for i in range(bench.CDPS)]) * LSB
 VOLTS = np.arange(-0.55, 0.55001, 0.0025)
@@ -224,6 +228,57 @@ class Record(unittest.TestCase):
         path = self.write("0 -0.1 20\n1 0.0 64\n2 0.1 40\n")
         with self.assertRaises(measure.MeasurementError):
             bench.read_record(path, 3)
+
+
+# ------------------------------------------------------------------------------
+# Model's parameter file
+# ------------------------------------------------------------------------------
+class ParameterFile(unittest.TestCase):
+
+    @classmethod
+    def setUpClass(cls):
+        cls.folder = tempfile.mkdtemp()
+        cls.binary = os.path.join(cls.folder, "run.vvp")
+        subprocess.run(["iverilog", "-g2012", "-o", cls.binary,
+                        os.path.join(ROOT, "model", "nectar_model_run.sv"),
+                        os.path.join(ROOT, "model", "nectar_model.sv"),
+                        os.path.join(ROOT, "rtl", "nectar_encoder.sv")], check=True)
+        with open(os.path.join(CASES, "model_parameters_typical.txt")) as handle:
+            cls.lines = handle.read().splitlines(keepends=True)
+
+    @classmethod
+    def tearDownClass(cls):
+        shutil.rmtree(cls.folder)
+
+    def levels(self, lines):
+        parameters = os.path.join(self.folder, "parameters.txt")
+        output = os.path.join(self.folder, "levels.txt")
+        with open(parameters, "w") as handle:
+            handle.writelines(lines)
+        result = subprocess.run(["vvp", "-n", self.binary, f"+model_parameters={parameters}",
+                                 "+mode=levels", f"+output={output}"], capture_output=True, text=True)
+        return result.returncode, output
+
+    def test_typical_file_gives_rising_levels(self):
+        status, output = self.levels(self.lines)
+        self.assertEqual(status, 0)
+        levels = bench.read_levels(output)
+        self.assertTrue(np.all(np.diff(levels) > 0))
+        self.assertLess(np.max(np.abs(levels - np.arange(1, 64))), 1.0)
+
+    def test_repeated_line_fails(self):
+        repeated = [line for line in self.lines if line.startswith("offset ")][3]
+        self.assertNotEqual(self.levels(self.lines + [repeated])[0], 0)
+
+    def test_missing_line_fails(self):
+        self.assertNotEqual(self.levels([line for line in self.lines if not line.startswith("post_tau")])[0], 0)
+
+    def test_garbled_value_fails(self):
+        garbled = ["cdp_scale 0 abc\n" if line.startswith("cdp_scale") else line for line in self.lines]
+        self.assertNotEqual(self.levels(garbled)[0], 0)
+
+    def test_unknown_name_fails(self):
+        self.assertNotEqual(self.levels(self.lines + ["colour 0 1.0\n"])[0], 0)
 
 
 if __name__ == "__main__":
