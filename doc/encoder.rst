@@ -99,3 +99,58 @@ encoder_xor_wrap    Planted fault: XOR wrap without the inversion               
 A wrong fine bit beside the transition moves the code by one LSB, which the
 bench allows there. Two adjacent wrong fine bits are not voted out and can give
 a wrong fold, and no test covers them.
+
+1.5 Bench around the model
+--------------------------
+
+The bench ``model_bench`` drives the encoder from the real-number model of the
+converter, which hands its fine and coarse comparator outputs to this encoder
+as the converter does. The model reads the parameters of the typical corner
+that the model bench wrote, kept in ``tests/cases/model_parameters_typical.txt``.
+The input is a differential voltage set before every 15.625 ps model step, the
+clock runs at 500 MHz and PD is released between clock edges. Each group
+settles for eight unchecked cycles before its samples are checked.
+
+Every sample is checked at the DCLK rise three cycles after its edge. D must
+equal the number of the model's own 63 transition levels below the input, and
+OVR must be set where the input lies below the lower or above the upper range
+level. The levels hold the model's comparator offsets. The reference reads the
+input at the edge less the post-amplifier's time constant, because the model
+delays its fine path by that lag and its coarse path by the same time. An
+unknown output after PD release, or a sample that never reaches DCLK, counts
+as a failure.
+
+Around each level the code may differ by one, and OVR may take either value
+around a range level, inside a guard band sized from the model's own
+parameters. The model reads level k from its median master, sampled at the
+edge less that transition's aperture skew in the input's direction, through a
+first-order lag that delays a slow crossing by the time constant and a step by
+ln 2 of it. The band therefore covers the input's crossings between the
+reference instant and the instants that the skew and the lag give, widened by
+the master's hysteresis referred to the input and by 0.003 LSB for the linear
+interpolation of the model's history. On a slow ramp it shrinks to about 0.02
+LSB, and on the fast sine it reaches about one LSB where the slope and the
+skew are largest. Outside the band the code must be exact.
+
+The groups and their results follow. They come from ``bash
+scripts/encoder_bench.sh`` in this work tree, with the typical parameters
+above, in 80 s of one core for the model part.
+
+========================= ========================================== ======= ======= ========= ========
+Group                     Input                                      Vectors In band Widest    Failures
+                                                                                     band
+========================= ========================================== ======= ======= ========= ========
+ramp up over +-1.25 FS    -0.5 V to +0.5 V over 4000 samples         4000    64      0.022 LSB 0
+ramp down over +-1.25 FS  +0.5 V to -0.5 V over 4000 samples         4000    64      0.022 LSB 0
+clipped sine, 1.25 FS     0.5 V peak, 61 cycles in 1024 samples      1024    61      0.166 LSB 0
+sine 242.7 MHz, FS        0.4 V peak, 497 cycles in 1024 samples     1024    417     1.060 LSB 0
+========================= ========================================== ======= ======= ========= ========
+
+The figure ``encoder_bench.failures`` is now the sum of the digital bench of
+section 1.4 and this bench, and the script prints each part as
+``digital_failures`` and ``model_failures``. With the planted fault
+encoder_xor_wrap applied to a copy of the tree, the same script reported 5220
+digital failures and 7836 model failures, 13056 in all. The results in the
+table of section 1.4 come from runs made before this bench was added and hold
+the digital bench alone. This bench has been run with the typical parameters
+only.
