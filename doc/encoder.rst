@@ -128,29 +128,29 @@ first-order lag that delays a slow crossing by the time constant and a step by
 ln 2 of it. The band therefore covers the input's crossings between the
 reference instant and the instants that the skew and the lag give, widened by
 the master's hysteresis referred to the input and by 0.003 LSB for the linear
-interpolation of the model's history. On a slow ramp it shrinks to about 0.02
+interpolation of the model's history. On a slow ramp it shrinks to about 0.06
 LSB, and on the fast sine it reaches about one LSB where the slope and the
 skew are largest. Outside the band the code must be exact.
 
-The groups and their results follow. They come from ``bash
-scripts/encoder_bench.sh`` in this work tree, with the typical parameters
-above, in 80 s of one core for the model part.
+The groups and their results follow. They come from a run of ``bash
+scripts/encoder_bench.sh`` with the typical parameters above, which took 82 s
+of one core for both parts.
 
 ========================= ========================================== ======= ======= ========= ========
 Group                     Input                                      Vectors In band Widest    Failures
                                                                                      band
 ========================= ========================================== ======= ======= ========= ========
-ramp up over +-1.25 FS    -0.5 V to +0.5 V over 4000 samples         4000    64      0.022 LSB 0
-ramp down over +-1.25 FS  +0.5 V to -0.5 V over 4000 samples         4000    64      0.022 LSB 0
-clipped sine, 1.25 FS     0.5 V peak, 61 cycles in 1024 samples      1024    61      0.166 LSB 0
-sine 242.7 MHz, FS        0.4 V peak, 497 cycles in 1024 samples     1024    417     1.060 LSB 0
+ramp up over +-1.25 FS    -0.5 V to +0.5 V over 4000 samples         4000    174     0.064 LSB 0
+ramp down over +-1.25 FS  +0.5 V to -0.5 V over 4000 samples         4000    174     0.064 LSB 0
+clipped sine, 1.25 FS     0.5 V peak, 61 cycles in 1024 samples      1024    74      0.219 LSB 0
+sine 242.7 MHz, FS        0.4 V peak, 497 cycles in 1024 samples     1024    431     1.099 LSB 0
 ========================= ========================================== ======= ======= ========= ========
 
 The figure ``encoder_bench.failures`` is now the sum of the digital bench of
 section 1.4 and this bench, and the script prints each part as
 ``digital_failures`` and ``model_failures``. With the planted fault
 encoder_xor_wrap applied to a copy of the tree, the same script reported 5220
-digital failures and 7836 model failures, 13056 in all. The results in the
+digital failures and 7841 model failures, 13061 in all. The results in the
 table of section 1.4 come from runs made before this bench was added and hold
 the digital bench alone. This bench has been run with the typical parameters
 only.
