@@ -37,14 +37,16 @@ $(BUILD)/layout/fine_array.gds: layout/fine_array.py
 # ------------------------------------------------------------------------------
 # RUN is the folder of one signoff run, with spec/BENCH/CORNER below it.
 # MODEL_SINE draws the model's spectrum from another record than the run's.
+# PLOTS is where the pictures go, doc/ for the committed ones.
 RUN        := $(BUILD)/signoff/nectar
 MODEL_SINE :=
+PLOTS      := doc
 
-# The pictures in doc/ are committed, and made again here.
 plots: $(BUILD)/layout/fine_array.gds
-	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$< -rd output=doc/fine_array_layout.png \
+	mkdir -p $(PLOTS)
+	KLAYOUT_PATH=$(KLAYOUT_PATH) klayout -zz -rd gds=$< -rd output=$(PLOTS)/fine_array_layout.png \
 		-r layout/fine_array_png.py
-	$(PYTHON) scripts/plots.py --run $(RUN) --out doc $(if $(MODEL_SINE),--model-sine $(MODEL_SINE))
+	$(PYTHON) scripts/plots.py --run $(RUN) --out $(PLOTS) $(if $(MODEL_SINE),--model-sine $(MODEL_SINE))
 
 # ------------------------------------------------------------------------------
 # Encoder place and route

@@ -116,23 +116,23 @@ aperture deck, and the front end a schematic.
 =========================================== ========== ========== ========== ==========
 Figure                                      typical    slow_cold  fast_hot   Limit
 =========================================== ========== ========== ========== ==========
-ENOB, 1987 cycles in 4096 samples (bit)     5.431      SLOWENOB   5.387      at least 5.3
-SINAD, same record (dB)                     34.455     SLOWSINAD  34.188
-Transition error against schematic (LSB)    0.019      SLOWERR    0.025      at most 0.3
-Ramp through the encoder against schematic  0.050      SLOWRAMP   0.131
-SINAD at the sine bench's 64 instants (dB)  36.246     SLOW64     35.427
-Model DNL, static levels (LSB)              0.179      SLOWDNL    0.352
-Model INL, static levels (LSB)              0.427      SLOWINL    0.641
+ENOB, 1987 cycles in 4096 samples (bit)     5.431      5.458      5.387      at least 5.3
+SINAD, same record (dB)                     34.455     34.615     34.188
+Transition error against schematic (LSB)    0.019      0.028      0.025      at most 0.3
+Ramp error through the encoder (LSB)        0.050      0.033      0.131
+SINAD at the sine bench's 64 instants (dB)  36.246     36.042     35.427
+Model DNL, static levels (LSB)              0.179      0.132      0.352
+Model INL, static levels (LSB)              0.427      0.323      0.641
 V_c (mV)                                    110.6      87.0       147.6
 tau (ps)                                    28.5       26.4       32.5
 Post-amplifier load (ohm)                   328.4      296.4      370.1
 Ring segment (ohm)                          44.8       48.7       41.1
-Largest hysteresis (mV)                     0.54       SLOWHYS    1.04
+Largest hysteresis (mV)                     0.54       0.04       1.04
 =========================================== ========== ========== ========== ==========
 
 The whole converter's sine bench reads 36.24, 36.24 and 35.51 dB of SINAD on
 its 64 samples at the three corners (CI run of commit 7e29f5b, extracted
-columns), and the model on the same 64 instants reads 36.25, SLOW64 and
+columns), and the model on the same 64 instants reads 36.25, 36.04 and
 35.43 dB. The model's 4096 samples read about 1.8 dB less than its 64, so
 the 64 instants of the sine bench happen to miss part of the aperture skews'
 error, which a longer record meets. A copy of the typical parameter file

@@ -29,7 +29,7 @@ RING_TEST_A  = 1e-3
 
 # Ramp the masters over +-5 mV in 0.5 mV steps, up and then down, as fine as
 # the hysteresis bench's window. The nominal corners' masters switch within
-# 0.1 mV of zero, and a master outside the ramp stops the bench.
+# 1.1 mV of zero, and a master outside the ramp stops the bench.
 OFFSET_RAMP_V = 0.005
 
 # Sine near 240 MHz, coherent over 4096 samples, and a ramp of 0.02 LSB a

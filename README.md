@@ -118,7 +118,7 @@ co-simulated in Icarus. The fine columns are drawn, and every converter bench
 that holds them simulates their extraction, with the drawn clock spine's
 resistance from the layout script, so every figure of the fine array and of
 the whole converter below is extracted. The front end, reference and clock
-buffer are schematics. The behavioural model is not built. A blank cell means
+buffer are schematics. The model's figures come from the model. A blank cell means
 that the row is judged at other corners, and signoff/pending lists what is
 open. doc/verification.rst gives the time of each bench.
 
@@ -244,11 +244,32 @@ place-and-route flow, and each is judged once, as the table below gives.
 
 ### 4.8 Behavioural model
 
-The model's rows are given in the table below.
+The real-number model (doc/model.rst) runs in Icarus with the project's
+encoder, and takes its parameters at each corner from simulations of the
+ladder, one folding block, the interpolator ring, the fine array's offsets
+and the aperture delays, which the model bench makes at that corner. Its rows
+are given in the table below, with figures from the model. The agreement
+compares the model's 63 transition levels with the static bench's DC sweep of
+the schematic front end and the offsets of the extracted columns.
 
-| Row | Limit | typical | slow_cold | fast_hot | State |
-|-----|-------|---------|-----------|----------|-------|
-| Model ENOB, model agreement | 5.3 bit, 0.3 LSB | | | | not built |
+| Row or figure | Limit | typical | slow_cold | fast_hot | State |
+|---------------|-------|---------|-----------|----------|-------|
+| Model ENOB, 242.55 MHz, 4096 samples | 5.3 bit | 5.431 | 5.458 | 5.387 | met |
+| Model ENOB (stretch) | 5.6 bit | 5.431 | 5.458 | 5.387 | missed, stretch |
+| Model against schematic transitions | 0.3 LSB | 0.019 | | | met |
+| Model SINAD at the sine bench's 64 instants | | 36.25 dB | 36.04 dB | 35.43 dB | printed |
+
+On the 64 sampling instants of the whole converter's sine bench the model
+reads the SINAD that the transistors read there, 36.25 against 36.24 dB at
+typical. Its 4096 samples meet more of the aperture skews and read 34.46 dB.
+The model holds no noise term. The plot below gives the model's spectrum at
+typical.
+
+![Model spectrum at 242.55 MHz, typical](doc/model_spectrum.png)
+
+The Walden figure of merit, P / (2^ENOB f_s), is 7.38 pJ per conversion step
+at typical, from the model's ENOB of 5.431 bit and the whole converter's
+159.1 mW of transistor power in its sine run at 500 MS/s.
 
 ## 5. Area
 
