@@ -1258,10 +1258,17 @@ level from below at +1.02 mV at typical, masters 0 and 15 at +0.52 mV, where
 the static bench's 2 mV steps read +0.07 mV for all (``signoff sim``,
 model_typ2 and the static bench of the same version). A common offset moves
 the transitions of even folds one way and of odd folds the other, so the
-same front-end sweep with the finer offsets reads a DNL of 0.175 LSB and an
-INL of 0.406 LSB at typical, against 0.126 and 0.331 LSB with the static
-bench's offsets, and 0.347 and 0.613 LSB at fast_hot against 0.204 and
-0.494 LSB. Every figure stays inside its row. The static bench keeps its
-2 mV steps, which cover the mismatch draws' offsets in the time that its 33
-runs in CI allow, and its dnl_mismatch reading was not repeated with finer
-steps. That stays on the pending list.
+same front-end sweep with the finer offsets reads a DNL and INL of 0.175 and
+0.406 LSB at typical, 0.120 and 0.286 LSB at slow_cold and 0.347 and
+0.613 LSB at fast_hot, against 0.126 and 0.331, 0.125 and 0.289, and 0.204
+and 0.494 LSB with the static bench's offsets (model_typ2, model_sc3 and
+model_fh2 against the CI run of commit 7e29f5b).
+
+A copy of the static bench ramped over its 40 mV in 80 periods, 0.5 mV a
+period, was then run over the 30 mismatch seeds at typical (``signoff sim``
+of a patched copy outside CI, static_fine, 9 CPU-minutes a seed). Its worst
+DNL is 0.696 LSB at seed 16, every seed at most 0.7 LSB, against 0.672 LSB at
+seed 13 in 2 mV steps, and its worst INL 2.13 LSB. Every row stays met with
+the finer steps, by 0.004 LSB for dnl_mismatch. The static bench in CI keeps
+its 2 mV steps, which its 33 runs can afford, so its figures carry up to one
+step of offset, about 0.1 LSB, and the figures above are the finer reading.

@@ -134,4 +134,5 @@ outside CI, against 27 on the first landing.
 
 ``make crossings`` runs outside CI (doc/crossings.rst). The mismatch of the
 static bench runs only at the typical corner, as the limits ask. The model
-and its rows are not built.
+bench runs at the three corners without mismatch, and its planted fault
+reruns it at typical alone, where its agreement row is judged.

@@ -143,7 +143,11 @@ given in the table below.
 The worst DNL over the 30 mismatch seeds is 0.672 LSB at seed 13, 0.03 LSB
 under the row, and the worst INL is 2.168 LSB, at seed 1, which no row
 judges. The 30 seeds' 480 masters have a sigma of 2.33 mV of own offset. The
-plot below gives the transfer, DNL and INL at typical without mismatch.
+bench reads each master's offset to its 2 mV step. A copy of it in 0.5 mV
+steps, run outside CI, read a DNL of 0.175 LSB and an INL of 0.406 LSB at
+typical and a worst DNL of 0.696 LSB over the 30 seeds, as the masters share
+a switching level 1 mV above zero (design note 53). The plot below gives the
+transfer, DNL and INL at typical without mismatch.
 
 ![Static transfer, DNL and INL at typical](doc/static_transfer.png)
 
