@@ -99,19 +99,17 @@ also runs the model on the 64 sampling instants of the whole converter's sine
 bench and prints that record's SINAD, as a check of the model's dynamic
 error against the transistors.
 
-The bench costs about 7 CPU-minutes a corner: half a minute for the block
-decks, 4.5 minutes for the offset run of 87 ns, 1.5 minutes for the aperture
-deck, half a minute for the static sweep and 1.5 minutes for the four model
-runs in Icarus (``signoff sim`` runs of this version, outside CI, with other
-runs sharing the machine).
+The bench took 7.0, 8.1 and 7.1 minutes at typical, slow_cold and fast_hot
+in the CI run of commit 60cd106. Most of it is the offset run of 87 ns and
+the aperture deck, and the four model runs in Icarus take about 1.5 minutes.
 
 1.5 Results
 -----------
 
 The table below gives the model's rows and the figures that the bench prints
-beside them, from ``signoff sim`` runs of the model bench on this version
-outside CI, with the fine columns extracted for the offset run and the
-aperture deck, and the front end a schematic.
+beside them, from the CI run of commit 60cd106, with the fine columns
+extracted for the offset run and the aperture deck, and the front end a
+schematic.
 
 =========================================== ========== ========== ========== ==========
 Figure                                      typical    slow_cold  fast_hot   Limit
@@ -131,7 +129,7 @@ Largest hysteresis (mV)                     0.54       0.04       1.04
 =========================================== ========== ========== ========== ==========
 
 The whole converter's sine bench reads 36.24, 36.24 and 35.51 dB of SINAD on
-its 64 samples at the three corners (CI run of commit 7e29f5b, extracted
+its 64 samples at the three corners (CI run of commit 60cd106, extracted
 columns), and the model on the same 64 instants reads 36.25, 36.04 and
 35.43 dB. The model's 4096 samples read about 1.8 dB less than its 64, so
 the 64 instants of the sine bench happen to miss part of the aperture skews'
@@ -141,4 +139,5 @@ with every skew set to zero, run by hand through the same harness, read
 
 The planted fault ``folder_tap`` (tests/faults/folder_tap.patch) moves one
 threshold of folding block 1 by one LSB in the schematic and not in the
-model's folding plan, and the agreement then reads 0.841 LSB at typical.
+model's folding plan, and the agreement then read 0.841 LSB at typical in the
+same CI run, which caught it.

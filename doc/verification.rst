@@ -13,68 +13,68 @@ machine's tools are there, runs ``make`` (the encoder for co-simulation and
 the fine array's GDS) and ``make test``. That target runs the unit tests of
 the project's measurements and then ``signoff run`` on signoff/nectar.toml and
 signoff/fine_array.toml side by side, each into its own log, and prints both
-logs and the pending list. The converter's configuration simulates every
-analog block as a schematic at the three corners of the limits, with the
-encoder in Icarus, and the array's configuration checks the drawn array by
+logs. The script then draws the datasheet's plots from the converter's run
+folder into build/plots and prints the pending list. The converter's
+configuration simulates every analog block as a schematic at the three
+corners of the limits, with the encoder in Icarus, runs the model bench and
+the encoder benches, and the array's configuration checks the drawn array by
 DRC and LVS and simulates its extraction.
 
 2. Time of each bench
 ---------------------
 
-The table below gives the minutes of each run in the CI run of this version
-(commit 7e29f5b) on a clean clone with 8 cores, beside the totals of the CI
-run of the version before it (commit dff6598), whose only difference is the
-array master's narrower loads. They are read from the run folders that each
-run left, as the time from the deck's writing to the last write of its log,
-so they are wall minutes on a machine with every core busy, which is close
-to the CPU minutes of each run. During the first 25 minutes of the run of
-this version two to three further ngspice runs shared the machine, a
-``signoff run`` of the array's configuration for design note 49, which
-lengthened its runs against the run before. The ``minutes``
-key of each bench in signoff/nectar.toml and signoff/fine_array.toml is set
-from these times with room for a slower machine.
+The table below gives the minutes of each run in the CI run of commit
+60cd106 on a clean clone with 8 cores, beside the totals of the CI run of
+commit 7e29f5b, the last before the model. They are read from the run folders
+that each run left, as the time from the deck's writing to the last write in
+its folder, so they are wall minutes on a machine with every core busy, which
+is close to the CPU minutes of each run. The ``minutes`` key of each bench in
+signoff/nectar.toml and signoff/fine_array.toml is set from these times with
+room for a slower machine.
 
 ================== ==== ====================== ============ ============ ==========
 Bench              Runs Minutes a run          Total        Total, run   ``minutes``
                                                             before
 ================== ==== ====================== ============ ============ ==========
-sine               3    19.0 to 19.8           58.2         47.4         60
-sine750            3    14.2 to 15.3           44.3         38.1         60
-function           3    17.0 to 17.8           52.5         43.8         60
-vce                3    6.6 to 7.4             20.7         17.3         35
-wake               3    5.6 to 8.1             21.3         17.4         30
-sleep              1    1.5                    1.5          1.4          10
-static             33   2.8 to 3.5             101.8        71.6         12
-averaging          3    3.9 to 4.1             11.9         9.4          15
-aperture           3    2.9 to 3.9             10.2         7.5          15
-hysteresis         3    13.5 to 14.8           42.1         36.6         40
-capture            3    1.0 to 1.2             3.3          2.9          8
-encoder_flow       1    1.3                    1.3          1.2          20
-ref_start          6    0.1                    0.6          0.5          default
+sine               3    17.3 to 18.0           53.0         58.2         60
+sine750            3    13.5 to 13.9           41.2         44.3         60
+function           3    15.6 to 16.4           48.2         52.5         60
+vce                3    6.5 to 6.9             19.9         20.7         35
+wake               3    5.4 to 6.9             18.9         21.3         30
+sleep              1    1.5                    1.5          1.5          10
+static             33   2.1 to 3.1             81.0         101.8        12
+model              3    7.0 to 8.1             22.3         none         30
+averaging          3    3.6 to 4.1             11.4         11.9         15
+aperture           3    2.7 to 3.4             8.9          10.2         15
+hysteresis         3    12.4 to 13.7           38.6         42.1         40
+capture            3    1.0 to 1.2             3.2          3.3          8
+encoder_flow       1    1.4                    1.4          1.3          20
+encoder_bench      1    1.7                    1.7          under 0.1    5
+ref_start          6    0.1                    0.7          0.6          default
 ref_loop           3    under 0.1              0.1          0.1          default
-encoder_bench      1    under 0.1              under 0.1    under 0.1    default
 encoder_reset      1    under 0.1              under 0.1    under 0.1    default
-hysteresis, array  3    20.8 to 22.6           64.9         50.3         40
+hysteresis, array  3    17.6 to 18.8           54.0         64.9         40
 ================== ==== ====================== ============ ============ ==========
 
 Every bench that holds the fine array simulates its extraction. The array's
-configuration took 20 s for DRC, 25 s for the extraction, 25 s for LVS, 23
-minutes for the hysteresis bench at its three corners and 35 s for its
-planted fault, side by side with the converter's configuration. The
-converter's planted faults rerun the averaging bench at three corners, on a
-drawing made again with the slip, and the encoder bench once, in 4.5 minutes.
+configuration checked DRC, extraction and LVS and ran its hysteresis bench at
+its three corners and its planted fault, side by side with the converter's
+configuration. The converter's planted faults took 7.7 minutes after its
+rows. They rerun the averaging bench at three corners on a drawing made again
+with the slip, the encoder bench once, and the model bench at typical, which
+sets that time.
 
-The run of commit 7e29f5b took 54.1 minutes of wall time, with 435 minutes
-of runs by the table's measure, and exited 0, with the array's configuration
-SIGNOFF PASS, the converter's SIGNOFF OPEN on the model's two rows alone, and
-every planted fault caught. The run of commit dff6598 took 45.0 minutes with
-345 minutes of runs, against 42.0 minutes and 267 minutes for commit 1c91dbf
-of the version before. The hysteresis bench now steps six groups of masters
-twice over 392 ns, where it ran 60 ns with a common input (design note 43),
-and its runs in both configurations took 87 minutes in the run of dff6598
-against 18 before. The signoff command starts the rows in the order of the
-limits file, so the 33 static runs come first and the three sine750 runs and
-the converter's hysteresis runs last.
+The run of commit 60cd106 took 56.3 minutes of wall time, with 406 minutes of
+runs by the table's measure, and exited 0 with SIGNOFF PASS for both
+configurations and every planted fault caught. The run of commit 7e29f5b took
+54.1 minutes with 435 minutes of runs, two to three further ngspice runs
+sharing the machine for its first 25 minutes. The model bench adds 22 minutes
+of runs at the three corners and its fault 7 minutes at the end of the run,
+which keeps the run under the hour only by 3.7 minutes. A machine with fewer
+cores would take longer in proportion to the 406 minutes. The signoff
+command starts the rows in the order of the limits file, so the 33 static
+runs come first and the three sine750 runs, the converter's hysteresis runs
+and the faults last.
 
 3. Where the time went
 ----------------------

@@ -112,21 +112,21 @@ table below lists. The passive and HBT models follow the MOS corner.
 ### 4.1 Source of the figures
 
 The figures in the tables come from the `signoff run` of the
-continuous-integration script on a clean clone of commit 7e29f5b, which took
-54.1 minutes on 8 cores. Every analog block is transistors and the encoder is
-co-simulated in Icarus. The fine columns are drawn, and every converter bench
-that holds them simulates their extraction, with the drawn clock spine's
-resistance from the layout script, so every figure of the fine array and of
-the whole converter below is extracted. The front end, reference and clock
-buffer are schematics. The model's figures come from the model. A blank cell means
-that the row is judged at other corners, and signoff/pending lists what is
-open. doc/verification.rst gives the time of each bench.
+continuous-integration script on a clean clone of commit 60cd106, which took
+56.3 minutes on 8 cores and gave SIGNOFF PASS for both configurations. Every
+analog block is transistors and the encoder is co-simulated in Icarus. The
+fine columns are drawn, and every converter bench that holds them simulates
+their extraction, with the drawn clock spine's resistance from the layout
+script, so every figure of the fine array and of the whole converter below
+is extracted. The front end, reference and clock buffer are schematics. The
+model's figures come from the model, with parameters from those simulations
+at each corner. A blank cell means that the row is judged at other corners,
+and signoff/pending lists what is open. doc/verification.rst gives the time
+of each bench.
 
-The plots are drawn by `make plots` (scripts/plots.py) from `signoff sim`
-runs outside CI of the static, sine, wake and ref_start benches on this
-version, whose circuits are those of commit 7e29f5b. Each plot names its
-bench, its corner and whether it is schematic or extracted. Every figure that
-a plot prints and the table holds is the table's figure from the CI run.
+The plots were drawn by `make plots` (scripts/plots.py) in the same CI run,
+from that run's outputs, and copied into doc/. Each plot names its bench, its
+corner and whether it is schematic, extracted or model.
 
 ### 4.2 Static linearity
 
@@ -246,6 +246,12 @@ place-and-route flow, and each is judged once, as the table below gives.
 | Encoder hold slack, slow and fast corners | 0 ns | 0.117 | met |
 | Encoder routing violations | 0 | 0 | met |
 
+The encoder bench's figure is the sum of two benches' failures. The digital
+bench drives the encoder with ideal comparator codes, bubbles and coarse
+errors. The bench around the model drives the model with ramps over 1.25
+times full scale, a clipped sine and a 242.7 MHz sine, and checks D and OVR
+against the model's own transition levels (doc/encoder.rst, section 1.5).
+
 ### 4.8 Behavioural model
 
 The real-number model (doc/model.rst) runs in Icarus with the project's
@@ -322,11 +328,12 @@ The table below gives the place of each part of the design.
 |------|----------|
 | circuits/ | One SPICE subcircuit file per block, the master latch and converter leaf cells, the top level nectar_adc.spice, and fine_array.spice, which the layout script writes from the drawn clock spine |
 | rtl/ | The encoder in SystemVerilog |
+| model/ | The real-number model of the converter and its run harness |
 | benches/ | ngspice decks, one per figure of the specification or project row |
 | layout/ | The klayout.db script that draws the fine columns and writes the spine's resistance, and the one that pictures them |
 | crossings/ | The configuration of the crossed corners that `make crossings` runs |
-| scripts/ | Measurements (sine fit, linearity, code error, spectrum), the static bench, the encoder flow and power, and the datasheet's plots |
+| scripts/ | Measurements (sine fit, linearity, code error, spectrum), the static and model benches, the encoder flow and power, and the datasheet's plots |
 | flow/encoder/ | OpenROAD-flow-scripts configuration of the encoder |
 | signoff/ | Sign-off configurations of the converter and the drawn array, the locked limits and the pending list |
-| tests/ | Unit tests of the measurements and the plots' readers, the encoder benches, the planted faults and a test record of the model's spectrum |
+| tests/ | Unit tests of the measurements, the model bench and the plots' readers, the encoder benches with the one around the model, the planted faults, the model's typical parameters that the encoder bench reads, and a test record of the model's spectrum |
 | doc/ | Block notes, the review table, the design notes, the matching budget and current table, the crossed corners, the verification time, and the array's picture and the datasheet's plots, which `make plots` makes |
