@@ -277,7 +277,7 @@ typical.
 
 ![Model spectrum at 242.55 MHz, typical](doc/model_spectrum.png)
 
-The Walden figure of merit, P / (2^ENOB f_s), is 7.38 pJ per conversion step
+The Walden figure of merit, P / (2^ENOB f_s), is 7.37 pJ per conversion step
 at typical, from the model's ENOB of 5.431 bit and the whole converter's
 159.1 mW of transistor power in its sine run at 500 MS/s.
 
