@@ -133,8 +133,9 @@ LSB, and on the fast sine it reaches about one LSB where the slope and the
 skew are largest. Outside the band the code must be exact.
 
 The groups and their results follow. They come from a run of ``bash
-scripts/encoder_bench.sh`` with the typical parameters above, which took 82 s
-of one core for both parts.
+scripts/encoder_bench.sh`` outside CI with the typical parameters above,
+which took 82 s of one core for both parts. The CI run of commit 60cd106
+read 0 failures for both parts as well.
 
 ========================= ========================================== ======= ======= ========= ========
 Group                     Input                                      Vectors In band Widest    Failures

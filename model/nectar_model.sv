@@ -206,7 +206,7 @@ module nectar_model #(
             for (int c = 0; c < NODES; c++) begin
                 pivot = c;
                 for (int r = c + 1; r < NODES; r++)
-                    if ((g[r][c] > 0 ? g[r][c] : -g[r][c]) > (g[pivot][c] > 0 ? g[pivot][c] : -g[pivot][c]))
+                    if ($abs(g[r][c]) > $abs(g[pivot][c]))
                         pivot = r;
                 for (int k = 0; k <= NODES; k++) begin
                     factor = g[c][k];

@@ -37,20 +37,7 @@ module nectar_model_run;
         return start + (stop - start) * (t / PERIOD - WARMUP) / samples;
     endfunction
 
-    // Set the input a femtosecond before each model step, so that the step
-    // reads the exact value of its instant.
-    initial begin
-        #(STEP - 0.001);
-        forever begin
-            vin = input_at($realtime + 0.001);
-            #(STEP);
-        end
-    end
-
-    initial begin
-        #(PERIOD / 2);
-        forever #(PERIOD / 2) clk = ~clk;
-    end
+    `include "nectar_model_drive.svh"
 
     // ------------------------------------------------------------------------
     // Record

@@ -82,7 +82,7 @@ run encoder_bench failures "$base/encoder_bench" \
 digital=$value
 
 run model_bench failures "$base/model_bench" \
-    "$root/tests/encoder/model_bench.sv" "$root/model/nectar_model.sv" \
+    -I "$root/model" "$root/tests/encoder/model_bench.sv" "$root/model/nectar_model.sv" \
     "$root/rtl/nectar_encoder.sv" -- "+model_parameters=$parameters" || exit 1
 model=$value
 

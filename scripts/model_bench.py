@@ -134,33 +134,14 @@ def aperture_deck():
             + body.replace("$ROOT", ROOT))
 
 
-def run_logged(folder, name, text):
-    """Run a deck and return its log; ngspice's errors open their line."""
-    deck = os.path.join(folder, f"{name}.sp")
-    with open(deck, "w") as handle:
-        handle.write(text)
-    with open(os.path.join(folder, f"{name}.log"), "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    with open(os.path.join(folder, f"{name}.log")) as log:
-        text = log.read()
-    if result.returncode != 0 or re.search(r"^\s*error", text, re.I | re.M):
-        raise BenchError(f"{name}: ngspice failed, see {name}.log")
-    return text
+def error_line(log):
+    """An ngspice error opens its line, where the aperture deck's figures hold the word too."""
+    return re.search(r"^\s*error", log, re.I | re.M) is not None
 
 
 # ------------------------------------------------------------------------------
 # Parameters from the block runs
 # ------------------------------------------------------------------------------
-def read_columns(path, count):
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: unreadable ({error})")
-    if data.shape[1] != 2 * count or data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise BenchError(f"{path}: expected {count} finite vectors")
-    return data[:, 0], data[:, 1::2]
-
-
 def fit_folding(volts, folding, thresholds):
     """A, V_c and B of folding = B + A sum(s_i tanh((v - theta_i) / V_c))."""
     best = None
@@ -256,7 +237,7 @@ def run_model(folder, name, mode, arguments):
     """Run the model into model_NAME.txt, its log into model_NAME.log."""
     binary = os.path.join(folder, "nectar_model_run.vvp")
     if not os.path.exists(binary):
-        result = subprocess.run(["iverilog", "-g2012", "-o", binary,
+        result = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", binary,
                                  os.path.join(ROOT, "model", "nectar_model_run.sv"),
                                  os.path.join(ROOT, "model", "nectar_model.sv"),
                                  os.path.join(ROOT, "rtl", "nectar_encoder.sv")],
@@ -274,27 +255,33 @@ def run_model(folder, name, mode, arguments):
     return os.path.join(folder, f"model_{name}.txt")
 
 
-def read_record(path, samples):
-    """Inputs and codes of a model record, every sample once and in order."""
+def read_rows(path, first, count, what):
+    """Rows numbered first to first + count - 1 in order, each with finite values."""
     try:
         data = np.loadtxt(path, ndmin=2, comments="#")
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: unreadable ({error})")
-    if data.shape != (samples, 3) or np.any(data[:, 0] != np.arange(samples)):
-        raise BenchError(f"{path}: expected samples 0 to {samples - 1} with input and code")
-    return data[:, 1], measure._codes(data[:, 2])
+    if data.shape[0] != count or data.shape[1] < 2 or np.any(data[:, 0] != np.arange(first, first + count)):
+        raise BenchError(f"{path}: expected rows {first} to {first + count - 1}, each with {what}")
+    if not np.all(np.isfinite(data)):
+        raise BenchError(f"{path}: holds a value that is not finite")
+    return data[:, 1:]
+
+
+def read_record(path, samples):
+    """Inputs and codes of a model record."""
+    data = read_rows(path, 0, samples, "input and code")
+    if data.shape[1] != 2:
+        raise BenchError(f"{path}: expected sample, input and code")
+    return data[:, 0], measure._codes(data[:, 1])
 
 
 def read_levels(path):
     """The model's static transition levels 1 to 63, on the LSB scale."""
-    try:
-        data = np.loadtxt(path, ndmin=2, comments="#")
-    except (OSError, ValueError) as error:
-        raise BenchError(f"{path}: unreadable ({error})")
-    if data.shape != (measure.CODES - 1, 2) or np.any(data[:, 0] != np.arange(1, measure.CODES)):
-        raise BenchError(f"{path}: expected transitions 1 to 63 with their levels")
-    levels = measure._finite_array(data[:, 1], "model levels")
-    return levels / measure.LSB_V + measure.CODES // 2
+    data = read_rows(path, 1, measure.CODES - 1, "its level")
+    if data.shape[1] != 1:
+        raise BenchError(f"{path}: expected transition and level")
+    return data[:, 0] / measure.LSB_V + measure.CODES // 2
 
 
 def ramp_transitions(volts, codes):
@@ -331,8 +318,8 @@ def main():
         handle.write(static.SPICEINIT.format(pdk=os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2")))
 
     # blocks
-    run_logged(folder, "model_blocks", block_deck())
-    volts, vectors = read_columns(os.path.join(folder, "model_folder.txt"), 3 + FOLDERS * CDPS + 6)
+    static.run(folder, "model_blocks", block_deck())
+    volts, vectors = static.read_vectors(os.path.join(folder, "model_folder.txt"), 3 + FOLDERS * CDPS + 6)
     folding, current, ring_volts = vectors[:, 0], vectors[:, 1], vectors[:, 2]
     thresholds = vectors[:, 3:3 + FOLDERS * CDPS].mean(axis=0)
     coarse_thresholds = vectors[:, 3 + FOLDERS * CDPS:].mean(axis=0)
@@ -341,22 +328,23 @@ def main():
         POLARITY * np.tanh((volts[:, None] - thresholds[None, :CDPS]) / cdp_scale)).sum(axis=1)
     post_current, post_scale, post_offset, post_error = fit_post(model_folding, current)
 
-    steps, load = read_columns(os.path.join(folder, "model_load.txt"), 1)
+    steps, load = static.read_vectors(os.path.join(folder, "model_load.txt"), 1)
     if steps.size != 3:
         raise BenchError("model_load.txt: expected three hold levels")
     load_ohm = abs((steps[-1] - steps[0]) / (load[-1, 0] - load[0, 0]))
-    frequency, magnitude = read_columns(os.path.join(folder, "model_folder_ac.txt"), 1)
+    frequency, magnitude = static.read_vectors(os.path.join(folder, "model_folder_ac.txt"), 1)
     post_tau = time_constant(frequency, magnitude[:, 0])
     segment_ohm = float(np.mean(ring_volts)) / RING_TEST_A / 8
 
     # comparators, both directions
-    run_logged(folder, "model_offsets", static.offset_deck(descending=True, ramp_v=OFFSET_RAMP_V))
+    static.run(folder, "model_offsets", static.offset_deck(descending=True, ramp_v=OFFSET_RAMP_V))
     offsets_path = os.path.join(folder, "static_offsets.txt")
     rising = static.switching_levels(offsets_path)
     falling = static.switching_levels(offsets_path, descending=True)
 
     # aperture delays
-    fine_skews, coarse_skews = aperture_skews(run_logged(folder, "model_aperture", aperture_deck()))
+    log = static.run(folder, "model_aperture", aperture_deck(), failed=error_line)
+    fine_skews, coarse_skews = aperture_skews(log)
 
     scalars = {"cdp_amplitude": amplitude, "cdp_scale": cdp_scale, "fold_offset": fold_offset,
                "post_current": post_current, "post_scale": post_scale, "post_offset": post_offset,
@@ -387,7 +375,7 @@ def main():
     dnl, inl = measure.linearity(model_levels)
 
     # schematic transitions, as the static bench finds them
-    run_logged(folder, "static_sweep", static.sweep_deck())
+    static.run(folder, "static_sweep", static.sweep_deck())
     schematic_levels = static.transitions(os.path.join(folder, "static_sweep.txt"), rising)
     error, worst = transition_error(model_levels, schematic_levels)
     ramp_error, _ = transition_error(ramp_levels, schematic_levels)

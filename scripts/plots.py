@@ -15,6 +15,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import converter_post as post  # noqa: E402
+import model_bench  # noqa: E402
 import nectar_measure as measure  # noqa: E402
 import static_bench as static  # noqa: E402
 
@@ -32,8 +33,8 @@ LATENCY        = 3
 WAKE_INPUT     = "20 MHz sine of 0.72 V peak to peak"
 
 # As the model bench writes its record
-MODEL_SAMPLES  = 4096
-MODEL_CYCLES   = 1987
+MODEL_SAMPLES  = model_bench.SINE_SAMPLES
+MODEL_CYCLES   = model_bench.SINE_CYCLES
 MODEL_RATE_HZ  = 500e6
 
 # As benches/ref_start.sp writes its waves and counts settling after PD falls
@@ -84,31 +85,10 @@ def deck_number(path, name):
 
 def read_model_sine(path):
     """Inputs and codes of the model's record, one row per sample in order."""
-    rows = []
     try:
-        with open(path) as handle:
-            for number, line in enumerate(handle, 1):
-                if line.startswith("#") or not line.strip():
-                    continue
-                fields = line.split()
-                if len(fields) != 3:
-                    raise PlotError(f"{path}:{number}: expected sample, input and code")
-                try:
-                    sample, code = int(fields[0]), int(fields[2])
-                    volts = float(fields[1])
-                except ValueError:
-                    raise PlotError(f"{path}:{number}: unreadable row")
-                if not math.isfinite(volts) or not 0 <= code < measure.CODES:
-                    raise PlotError(f"{path}:{number}: input not finite or code out of range")
-                rows.append((sample, volts, code))
-    except OSError as error:
-        raise PlotError(f"{path}: {error}")
-    if len(rows) != MODEL_SAMPLES:
-        raise PlotError(f"{path}: {len(rows)} samples, {MODEL_SAMPLES} expected")
-    samples = np.array([row[0] for row in rows])
-    if np.any(samples != np.arange(MODEL_SAMPLES)):
-        raise PlotError(f"{path}: samples are not numbered 0 to {MODEL_SAMPLES - 1} in order")
-    return np.array([row[1] for row in rows]), np.array([row[2] for row in rows])
+        return model_bench.read_record(path, MODEL_SAMPLES)
+    except (model_bench.BenchError, measure.MeasurementError) as error:
+        raise PlotError(str(error))
 
 
 def read_printed(path, names):

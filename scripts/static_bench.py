@@ -148,7 +148,12 @@ def offset_deck(descending=False, ramp_v=RAMP_V):
     return "\n".join(lines) + "\n"
 
 
-def run(folder, name, text):
+def any_error(log):
+    return "error" in log.lower()
+
+
+def run(folder, name, text, failed=any_error):
+    """Run a deck into NAME.log and return the log."""
     deck = os.path.join(folder, f"{name}.sp")
     with open(deck, "w") as handle:
         handle.write(text)
@@ -156,8 +161,9 @@ def run(folder, name, text):
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     with open(os.path.join(folder, f"{name}.log")) as log:
         text = log.read()
-    if result.returncode != 0 or "error" in text.lower():
+    if result.returncode != 0 or failed(text):
         raise BenchError(f"{name}: ngspice failed, see {name}.log")
+    return text
 
 
 # ------------------------------------------------------------------------------

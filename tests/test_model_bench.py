@@ -195,7 +195,7 @@ class Levels(unittest.TestCase):
 
     def test_not_finite_fails(self):
         rows = [(k, "nan" if k == 7 else (k - 32) * LSB) for k in range(1, 64)]
-        with self.assertRaises(measure.MeasurementError):
+        with self.assertRaises(bench.BenchError):
             bench.read_levels(self.write(rows))
 
 
@@ -224,6 +224,11 @@ class Record(unittest.TestCase):
         with self.assertRaises(bench.BenchError):
             bench.read_record(path, 3)
 
+    def test_input_not_finite_fails(self):
+        path = self.write("0 -0.1 20\n1 nan 32\n2 0.1 40\n")
+        with self.assertRaises(bench.BenchError):
+            bench.read_record(path, 3)
+
     def test_code_out_of_range_fails(self):
         path = self.write("0 -0.1 20\n1 0.0 64\n2 0.1 40\n")
         with self.assertRaises(measure.MeasurementError):
@@ -239,7 +244,7 @@ class ParameterFile(unittest.TestCase):
     def setUpClass(cls):
         cls.folder = tempfile.mkdtemp()
         cls.binary = os.path.join(cls.folder, "run.vvp")
-        subprocess.run(["iverilog", "-g2012", "-o", cls.binary,
+        subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", cls.binary,
                         os.path.join(ROOT, "model", "nectar_model_run.sv"),
                         os.path.join(ROOT, "model", "nectar_model.sv"),
                         os.path.join(ROOT, "rtl", "nectar_encoder.sv")], check=True)

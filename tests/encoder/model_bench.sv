@@ -77,20 +77,7 @@ module model_bench;
         return FULL_SCALE * $abs(stop[g]) * 2.0 * PI * cycles[g] / samples[g] / PERIOD;
     endfunction
 
-    // Set the input a femtosecond before each model step, so that the step
-    // reads the exact value of its instant.
-    initial begin
-        #(STEP - 0.001);
-        forever begin
-            vin = input_at($realtime + 0.001);
-            #(STEP);
-        end
-    end
-
-    initial begin
-        #(PERIOD / 2);
-        forever #(PERIOD / 2) clk = ~clk;
-    end
+    `include "nectar_model_drive.svh"
 
     // ------------------------------------------------------------------------
     // Ideal quantizer with the model's own levels
