@@ -95,26 +95,25 @@ The vce bench of the whole converter found 2.75 V across the eight-fold core
 device in power-down, because the mirror gate sat at VCCA and the bases at
 VSS. An HV PMOS in series with the 8 kohm collector drop now opens in
 power-down, and an HV NMOS holds the collectors at VSS. The table below comes
-from the schematic in the continuous-integration run of this version.
+from the schematic in the continuous-integration run of commit 60cd106.
 
 ============ ====== ========= =========
 Corner       Temp   settle_ns gain
                               margin dB
 ============ ====== ========= =========
-typical      -40 C  33.0
-typical      125 C  35.0
+typical      -40 C  22.8
+typical      125 C  34.2
 typical      27 C             9.52
-slow_cold    -40 C  30.7
-slow_cold    125 C  45.2
-slow_cold    -40 C            no figure
-fast_hot     -40 C  30.9
+slow_cold    -40 C  38.3
+slow_cold    125 C  44.3
+slow_cold    -40 C            9.33
+fast_hot     -40 C  30.7
 fast_hot     125 C  26.1
-fast_hot     125 C            9.70
+fast_hot     125 C            9.71
 ============ ====== ========= =========
 
-Every start-up run meets the specification's limit of 50 ns. The loop bench
-at slow_cold now finds its operating point in the zero-current state and
-gives no margin, so that row stays open. The start-up budget of 30 ns is
-missed in five of the six runs. The whole-converter vce bench reads 1.345 V
-at typical, 1.437 V at slow_cold and 1.262 V at fast_hot at 2.75 V, with
-power-down among its points.
+Every start-up run meets the specification's limit of 50 ns, and the loop
+bench gives a margin at every corner. The start-up budget of 30 ns is missed
+in four of the six runs. The whole-converter vce bench reads 1.307 V at
+typical, 1.410 V at slow_cold and 1.290 V at fast_hot at 2.75 V, with
+power-down among its points, in the same run.

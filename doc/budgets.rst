@@ -152,7 +152,7 @@ and +4.1 mV, and the next worst seed read 0.651 LSB (run static30_latch4, a
 CI run of that version read 0.709 LSB at seed 18. With the loads of four
 times the area (design note 49) every seed reads at most 0.7 LSB, the worst
 0.672 LSB at seed 13, in the run static30_loads outside CI. The last row
-comes from that run, and the CI run of this version gives its own figure in
+comes from that run, and the CI run of commit 7e29f5b gives its own figure in
 the README.
 
 The row asks 0.7 LSB, which needs a DNL sigma of 0.197 LSB, so a master

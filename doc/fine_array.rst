@@ -176,8 +176,8 @@ the step is capped at 20 ps. The extracted npn13G2 keep the model's thermal
 node, and without these two the bench stopped on the extraction at typical
 and failed its operating point at fast_hot (design note 32).
 
-The bench simulates the extracted columns. The table below lists its runs on
-this version with ``signoff sim``, outside CI. The slave figure counts the
+The bench simulates the extracted columns. The table below lists its runs in
+the CI run of commit 60cd106. The slave figure counts the
 transitions of the cyclic code with the inverted wrap and gives the count
 furthest from 1. The master figure counts the same on the latched master
 outputs and shows that the offset does produce a bubble. The delay is the
@@ -190,15 +190,16 @@ Figure                       typical   slow_cold fast_hot
 ============================ ========= ========= =========
 slave_transitions            1         1         1
 master_transitions           3         3         3
-undecided_reads              0         1         0
-delay_ps                     1022      1166      1056
-CPU minutes of the run       4.8       5.7       5.0
+undecided_reads              0         0         0
+delay_ps                     943       1020      954
+Minutes of the run           3.6       4.1       3.7
 ============================ ========= ========= =========
 
 The two-to-one vote switched FINE8 at every corner, with the delays above,
-which are more than twice the 435 to 471 ps of the schematic's last CI run.
-At slow_cold one read still fell inside the undecided band, so the extracted
-array leaves the encoder's capture little margin there (design note 32). A
+which are about twice the 435 to 471 ps of the schematic's last CI run. When
+the array was first extracted, one read at slow_cold fell inside the
+undecided band with a delay of 1166 ps (design note 32). No read does now,
+and the capture bench meets its margin at the three corners. An earlier
 6 ns run of the hysteresis deck read the held swing of slave 8 at the end of a
 hold period as 373 mV at typical, 368 mV at slow_cold and 371 mV at fast_hot.
 
@@ -260,7 +261,7 @@ passes. The bench gives no figure unless every master is decided low one LSB
 down and high at +1.75 mV and switches inside both windows of both passes,
 so a missing master output gives none either.
 
-The table below lists the runs of this bench in the CI run of this version,
+The table below lists the runs of this bench in the CI run of commit 7e29f5b,
 on the extracted columns, with the minutes of each ngspice run. Both
 configurations read the same levels.
 
@@ -453,7 +454,7 @@ The array's configuration matches ``fine_columns`` by LVS against its
 schematic and simulates the hysteresis bench of section 5 on its extracted
 netlist. The register load of the benches is drawn as its own cell beside the
 array. The table below lists what the ``signoff run`` of the array's
-configuration in the CI run of this version gave. It ended SIGNOFF PASS.
+configuration in the CI run of commit 7e29f5b gave. It ended SIGNOFF PASS.
 
 =========================== =====================================================================
 Check                       Result

@@ -109,7 +109,7 @@ the aperture deck, and the four model runs in Icarus take about 1.5 minutes.
 The table below gives the model's rows and the figures that the bench prints
 beside them, from the CI run of commit 60cd106, with the fine columns
 extracted for the offset run and the aperture deck, and the front end a
-schematic.
+schematic. The CI run of commit a0f6a9b read the same figures.
 
 =========================================== ========== ========== ========== ==========
 Figure                                      typical    slow_cold  fast_hot   Limit

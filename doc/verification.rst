@@ -24,57 +24,60 @@ DRC and LVS and simulates its extraction.
 ---------------------
 
 The table below gives the minutes of each run in the CI run of commit
-60cd106 on a clean clone with 8 cores, beside the totals of the CI run of
-commit 7e29f5b, the last before the model. They are read from the run folders
-that each run left, as the time from the deck's writing to the last write in
-its folder, so they are wall minutes on a machine with every core busy, which
-is close to the CPU minutes of each run. The ``minutes`` key of each bench in
-signoff/nectar.toml and signoff/fine_array.toml is set from these times with
-room for a slower machine.
+a0f6a9b on a clean clone with 8 cores, beside the totals of the CI run of
+commit 60cd106, the first with the model, and of commit 7e29f5b, the last
+before it. They are read from the run folders that each run left, as the
+time from the deck's writing to the last write in its folder, so they are
+wall minutes on a machine with every core busy, which is close to the CPU
+minutes of each run. The ``minutes`` key of each bench in signoff/nectar.toml
+and signoff/fine_array.toml is set from these times with room for a slower
+machine.
 
-================== ==== ====================== ============ ============ ==========
-Bench              Runs Minutes a run          Total        Total, run   ``minutes``
-                                                            before
-================== ==== ====================== ============ ============ ==========
-sine               3    17.3 to 18.0           53.0         58.2         60
-sine750            3    13.5 to 13.9           41.2         44.3         60
-function           3    15.6 to 16.4           48.2         52.5         60
-vce                3    6.5 to 6.9             19.9         20.7         35
-wake               3    5.4 to 6.9             18.9         21.3         30
-sleep              1    1.5                    1.5          1.5          10
-static             33   2.1 to 3.1             81.0         101.8        12
-model              3    7.0 to 8.1             22.3         none         30
-averaging          3    3.6 to 4.1             11.4         11.9         15
-aperture           3    2.7 to 3.4             8.9          10.2         15
-hysteresis         3    12.4 to 13.7           38.6         42.1         40
-capture            3    1.0 to 1.2             3.2          3.3          8
-encoder_flow       1    1.4                    1.4          1.3          20
-encoder_bench      1    1.7                    1.7          under 0.1    5
-ref_start          6    0.1                    0.7          0.6          default
-ref_loop           3    under 0.1              0.1          0.1          default
-encoder_reset      1    under 0.1              under 0.1    under 0.1    default
-hysteresis, array  3    17.6 to 18.8           54.0         64.9         40
-================== ==== ====================== ============ ============ ==========
+================== ==== ============= ======= ======= ======= ==========
+Bench              Runs Minutes a run Total   Total,  Total,  ``minutes``
+                                              60cd106 7e29f5b
+================== ==== ============= ======= ======= ======= ==========
+sine               3    17.9 to 18.3  54.3    53.0    58.2    60
+sine750            3    14.9 to 15.5  45.7    41.2    44.3    60
+function           3    16.0 to 16.5  49.0    48.2    52.5    60
+vce                3    6.4 to 7.0    20.3    19.9    20.7    35
+wake               3    5.6 to 7.3    19.8    18.9    21.3    30
+sleep              1    1.6           1.6     1.5     1.5     10
+static             33   2.1 to 2.8    79.9    81.0    101.8   12
+model              3    7.8 to 9.3    25.1    22.3    none    30
+averaging          3    3.5 to 4.3    11.6    11.4    11.9    15
+aperture           3    3.0 to 3.7    9.8     8.9     10.2    15
+hysteresis         3    12.9 to 15.1  42.5    38.6    42.1    40
+capture            3    1.0 to 1.3    3.4     3.2     3.3     8
+encoder_flow       1    1.7           1.7     1.4     1.3     20
+encoder_bench      1    1.7           1.7     1.7     0.0     5
+ref_start          6    0.1           0.6     0.7     0.6     default
+ref_loop           3    under 0.1     0.1     0.1     0.1     default
+encoder_reset      1    under 0.1     0.0     0.0     0.0     default
+hysteresis, array  3    17.3 to 19.5  54.4    54.0    64.9    40
+================== ==== ============= ======= ======= ======= ==========
 
 Every bench that holds the fine array simulates its extraction. The array's
 configuration checked DRC, extraction and LVS and ran its hysteresis bench at
 its three corners and its planted fault, side by side with the converter's
-configuration. The converter's planted faults took 7.7 minutes after its
+configuration. The converter's planted faults took 7.0 minutes after its
 rows. They rerun the averaging bench at three corners on a drawing made again
 with the slip, the encoder bench once, and the model bench at typical, which
 sets that time.
 
-The run of commit 60cd106 took 56.3 minutes of wall time, with 406 minutes of
+The run of commit a0f6a9b took 56.9 minutes of wall time, with 422 minutes of
 runs by the table's measure, and exited 0 with SIGNOFF PASS for both
-configurations and every planted fault caught. The run of commit 7e29f5b took
-54.1 minutes with 435 minutes of runs, two to three further ngspice runs
-sharing the machine for its first 25 minutes. The model bench adds 22 minutes
-of runs at the three corners and its fault 7 minutes at the end of the run,
-which keeps the run under the hour only by 3.7 minutes. A machine with fewer
-cores would take longer in proportion to the 406 minutes. The signoff
-command starts the rows in the order of the limits file, so the 33 static
-runs come first and the three sine750 runs, the converter's hysteresis runs
-and the faults last.
+configurations and every planted fault caught. Every figure of its
+values.csv equals that of the run of commit 60cd106, which took 56.3 minutes
+with 406 minutes of runs, and both drew the same plots. The run of commit
+7e29f5b took 54.1 minutes with 435 minutes of runs, two to three further
+ngspice runs sharing the machine for its first 25 minutes. The model bench
+adds 22 to 25 minutes of runs at the three corners and its fault 7 minutes
+at the end of the run, which keeps the run under the hour by only 3 minutes.
+A machine with fewer cores would take longer in proportion to the runs'
+minutes. The signoff command starts the rows in the order of the limits
+file, so the 33 static runs come first and the three sine750 runs, the
+converter's hysteresis runs and the faults last.
 
 3. Where the time went
 ----------------------

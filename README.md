@@ -112,8 +112,9 @@ table below lists. The passive and HBT models follow the MOS corner.
 ### 4.1 Source of the figures
 
 The figures in the tables come from the `signoff run` of the
-continuous-integration script on a clean clone of commit 60cd106, which took
-56.3 minutes on 8 cores and gave SIGNOFF PASS for both configurations. Every
+continuous-integration script on a clean clone of commit a0f6a9b, which took
+56.9 minutes on 8 cores and gave SIGNOFF PASS for both configurations, with
+every figure equal to that of the run of commit 60cd106 before it. Every
 analog block is transistors and the encoder is co-simulated in Icarus. The
 fine columns are drawn, and every converter bench that holds them simulates
 their extraction, with the drawn clock spine's resistance from the layout
@@ -124,9 +125,10 @@ at each corner. A blank cell means that the row is judged at other corners,
 and signoff/pending lists what is open. doc/verification.rst gives the time
 of each bench.
 
-The plots were drawn by `make plots` (scripts/plots.py) in the same CI run,
-from that run's outputs, and copied into doc/. Each plot names its bench, its
-corner and whether it is schematic, extracted or model.
+The plots were drawn by `make plots` (scripts/plots.py) in the CI run of
+commit 60cd106, from that run's outputs, and copied into doc/. The run of
+commit a0f6a9b drew the same files byte for byte. Each plot names its bench,
+its corner and whether it is schematic, extracted or model.
 
 ### 4.2 Static linearity
 
