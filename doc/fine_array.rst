@@ -307,22 +307,23 @@ votes with the masters of transitions k - 1, k and k + 1, so the converter's
 transition k is the median of T_k-1, T_k and T_k+1. The median bounds a master whose own
 offset passes a neighbour's transition, as the slave's vote does.
 
-The table below lists the ``signoff sim`` runs of the static bench at typical
-with this reading, on the extracted columns. The run without mismatch judges
-the dnl and inl rows, and the 30 seeds judge the dnl_mismatch row.
+The table below lists the static bench's figures at typical in the CI run of
+commit a0f6a9b, on the extracted columns, as the datasheet gives them in
+section 4.2. The run without mismatch judges the dnl and inl rows, and the 30
+seeds judge the dnl_mismatch row.
 
 ================================== ================ ====================
 Figure                             no mismatch      30 seeds
 ================================== ================ ====================
-dnl_lsb                            0.126            worst 1.122, seed 24
-inl_lsb                            0.333            worst 1.842, seed 2
-offset_max_mv                      0.077            worst 12.06, seed 3
-Minutes of the two decks           4.3              2.2 to 4.8
+dnl_lsb                            0.126            worst 0.672, seed 13
+inl_lsb                            0.331            worst 2.168, seed 1
+Sigma of the own offsets (mV)                       2.33
 ================================== ================ ====================
 
-Twenty of the 30 seeds read more than 0.7 LSB of DNL. The own offsets of the
-480 masters of the 30 seeds have a sigma of 3.14 mV. Design note 34 compares
-these figures with those of the former reading, which took the slave outputs.
+Every seed reads at most 0.7 LSB of DNL. Each of the 33 static runs of that CI
+run took 2.1 to 2.8 minutes (NECTAR verification, section 2). Design note 34
+compares the first drawn columns' figures in this reading with those of the
+former reading, which took the slave outputs.
 
 6. Layout
 =========
@@ -559,5 +560,6 @@ of ngspice.
 The slice is two columns of devices facing one track field, but each master
 output carries 76 to 87 fF of wiring with the latch pair in four instances,
 more than on the slice of one device column, and the master and converter
-keep the sizes chosen for that wiring. The masters' own offsets still miss
-the dnl_mismatch row (design notes 47 and 48).
+keep the sizes chosen for that wiring. The masters' own offsets leave the
+dnl_mismatch row met with little margin, 0.672 LSB at the offset run's 2 mV
+step and 0.696 LSB at 0.5 mV over the 30 seeds (datasheet, section 4.2).
