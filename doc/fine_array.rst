@@ -308,9 +308,9 @@ transition k is the median of T_k-1, T_k and T_k+1. The median bounds a master w
 offset passes a neighbour's transition, as the slave's vote does.
 
 The table below lists the static bench's figures at typical in the CI run of
-commit a0f6a9b, on the extracted columns, as the datasheet gives them in
-section 4.2. The run without mismatch judges the dnl and inl rows, and the 30
-seeds judge the dnl_mismatch row.
+commit a0f6a9b, from the schematic front end and the extracted columns, as the
+datasheet gives them in section 4.2. The run without mismatch judges the dnl
+and inl rows, and the 30 seeds judge the dnl_mismatch row.
 
 ================================== ================ ====================
 Figure                             no mismatch      30 seeds
@@ -561,5 +561,7 @@ The slice is two columns of devices facing one track field, but each master
 output carries 76 to 87 fF of wiring with the latch pair in four instances,
 more than on the slice of one device column, and the master and converter
 keep the sizes chosen for that wiring. The masters' own offsets leave the
-dnl_mismatch row met with little margin, 0.672 LSB at the offset run's 2 mV
-step and 0.696 LSB at 0.5 mV over the 30 seeds (datasheet, section 4.2).
+dnl_mismatch row met with little margin over the 30 seeds, on the extracted
+columns. It reads 0.672 LSB at the offset run's 2 mV step in the CI run of
+commit a0f6a9b, and 0.696 LSB at 0.5 mV in a patched copy of the static bench
+run outside CI (design note 53, datasheet section 4.2).
